@@ -1,0 +1,65 @@
+* RIMDET bias: operating point of extractor, core, averager and comparator
+.param vref=0.0286
+vdda vdda 0 {vdd}
+ibias vdda ibias 1u
+vrefn refnp refnm {vref}
+vrefp refpp refpm {vref}
+vcm common 0 {vdd/2}
+rsp common inp 50
+rsn common inn 50
+
+xvtx ibias vbn vbp vbnpre vbppre icmp pd pdb pre preb vdda 0 rimdet_vtx
+xcore inp inn refnp refnm refpp refpm vbn vbp vbnpre vbppre clear va vr pre preb pd pdb vdda 0 rimdet_core
+xavg va vr pd pre vdda 0 rimdet_averager
+xcmp vr va los_raw icmp pd pdb vdda 0 rimdet_comparator
+
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+vpre pre 0 0
+vpreb preb 0 {vdd}
+vclear clear 0 {vdd}
+
+.control
+set num_threads=1
+op
+
+* squarer bias against the extracted thresholds
+let vtn = @m.xcore.xsqp.xmn.msky130_fd_pr__nfet_01v8[vth]
+let vtp = @m.xcore.xsqp.xmp.msky130_fd_pr__pfet_01v8[vth]
+let vbn_below_vtn = 1000*(vtn - v(vbn))
+let vbp_above = 1000*(v(vbp) - (v(vdda) - abs(vtp)))
+let squarer_n = 1e9*@m.xcore.xsqp.xmn.msky130_fd_pr__nfet_01v8[id]
+let squarer_p = 1e9*abs(@m.xcore.xsqp.xmp.msky130_fd_pr__pfet_01v8[id])
+echo "vbn_below_vtn_mv = $&vbn_below_vtn"
+echo "vbp_above_vdd_less_vtp_mv = $&vbp_above"
+echo "squarer_nmos_na = $&squarer_n"
+echo "squarer_pmos_na = $&squarer_p"
+
+* averaged voltages and comparator input headroom
+let va_mv = 1000*v(va)
+let vr_mv = 1000*v(vr)
+let headroom_p = 1000*(abs(@m.xcmp.xip1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xip1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let headroom_n = 1000*(abs(@m.xcmp.xin1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xin1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "va_mv = $&va_mv"
+echo "vr_mv = $&vr_mv"
+echo "comparator_plus_headroom_mv = $&headroom_p"
+echo "comparator_minus_headroom_mv = $&headroom_n"
+
+* replica gates against their ladder levels, clear tap
+let half = 0.5*(v(refnp) - v(refnm))
+let error_a = abs((v(xcore.xrep.xqa.gn) - v(vbn))/half - 1)
+let error_b = abs((v(vbn) - v(xcore.xrep.xqb.gn))/half - 1)
+let error_c = abs((v(xcore.xrep.xqa.gp) - v(vbp))/half - 1)
+let error_d = abs((v(vbp) - v(xcore.xrep.xqb.gp))/half - 1)
+compose errors values error_a error_b error_c error_d
+let worst = 100*vecmax(errors)
+echo "replica_gate_error_pct = $&worst"
+
+* replica quiescent current against the core's, reference at zero
+alterparam vref=0
+reset
+op
+let mismatch = 100*abs(v(vr)/v(va) - 1)
+echo "replica_quiescent_error_pct = $&mismatch"
+.endc
+.end

@@ -1,0 +1,82 @@
+* RIMDET threshold: averaged V_a against amplitude, and the comparator trips with the averager connected
+.include SIGNOFF_HEADER
+.include SIGNOFF_NETLIST
+
+.param vref=0.0286
+.param cmdrive={vdd/2} frequency=62.5e6
+
+* supply, bias and floating reference levels
+vdda vdda 0 {vdd}
+ibias vdda ibias 1u
+vrefn refnp refnm {vref}
+vrefp refpp refpm {vref}
+
+* blocks
+xvtx ibias vbn vbp vbnpre vbppre icmp pd pdb pre preb vdda 0 rimdet_vtx
+xcore inp inn refnp refnm refpp refpm vbn vbp vbnpre vbppre clear va vr pre preb pd pdb vdda 0 rimdet_core
+xavg va vr pd pre vdda 0 rimdet_averager
+xcmp vr va los_raw icmp pd pdb vdda 0 rimdet_comparator
+cload los_raw 0 30f
+
+* controls held active
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+vpre pre 0 0
+vpreb preb 0 {vdd}
+
+* tap at the clear level unless altered
+vclear clear 0 {vdd}
+
+* currents into and out of V_a for the comparator trips, swept in DC
+iup 0 va 0
+idown va 0 0
+vhalf half 0 {vdd/2}
+
+* 62.5 MHz sine through 50 ohm, amplitude stepped every 2 us (peak differential at the source)
+venv envelope 0 pwl(0 0
++ 2u 0 2.02u 0.018 4u 0.018 4.02u 0.026 6u 0.026 6.02u 0.034
++ 8u 0.034 8.02u 0.042 10u 0.042 10.02u 0.050 12u 0.050
++ 12.02u 0.060 14u 0.060 14.02u 0.072 16u 0.072 16.02u 0.086
++ 18u 0.086)
+vcm common 0 {cmdrive}
+bsp sourcep common v = 0.5*v(envelope)*sin(2*pi*frequency*time)
+bsn sourcen common v = -0.5*v(envelope)*sin(2*pi*frequency*time)
+rsp sourcep inp 50
+rsn sourcen inn 50
+
+.control
+set num_threads=1
+set wr_singlescale
+option noinit
+
+* sine sweep, tap at the clear level
+tran 0.25n 18u 0 0.5n
+let vdiff = v(inp) - v(inn)
+wrdata sweep.txt v(va) vdiff v(envelope)
+
+* comparator trips in DC with no signal. A coarse sweep finds the trip, then a fine one starts 4 mV
+* short of it, outside the comparator's own hysteresis, and follows its branch to the switch.
+* Clear tap, current into V_a rising
+dc iup 0 1.2u 40n
+let current = 40n*vector(length(v(va)))
+let low = v(los_raw) lt v(half)
+let first = vecmin(current + 2u*(1 - low))
+let start = first - 40n
+let stop = first + 10n
+dc iup $&start $&stop 0.5n
+wrdata trip_clear.txt v(va) v(los_raw) v(vr)
+
+* set tap, 1.2 uA in, then a rising current out of V_a
+alter vclear dc=0
+alter iup dc=1.2u
+dc idown 0 1.2u 40n
+let current = 40n*vector(length(v(va)))
+let high = v(los_raw) gt v(half)
+let first = vecmin(current + 2u*(1 - high))
+let start = first - 40n
+let stop = first + 10n
+dc idown $&start $&stop 0.5n
+wrdata trip_set.txt v(va) v(los_raw) v(vr)
+quit
+.endc
+.end

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Wake-up of the whole circuit: time to a valid output with a 90 mV sine, and LOS clearings with no input
+and with a sine and a PRBS7 2 dB below this corner's clear level, the enable at several input phases."""
+
+import math
+import sys
+
+import bench_run
+import threshold
+from bench_run import levels
+
+STRONG = 0.090
+ENABLE = 0.2e-6
+# a square-law detector sees twice the mean square in a PRBS of the same peak as a sine
+PRBS_SCALE = 1 / math.sqrt(2)
+
+
+def main():
+    folder, vdd = bench_run.folder(), bench_run.vdd()
+    result = threshold.measure(folder, vdd)
+    clear = levels.amplitude_at(result["points"], result["clear_trip"]) / result["pin_ratio"]
+    below = clear * 10 ** (-2 / 20)
+
+    strong = bench_run.simulate("wakeup.sp", folder, name="wakeup_strong", amp=STRONG, enable=ENABLE)
+    if strong["first_clear_us"] < 0:
+        raise levels.MeasurementError("LOS never cleared with a 90 mV sine")
+    wake = strong["first_clear_us"] - 1e6 * ENABLE
+
+    cases = [("wakeup_idle", {})]
+    cases += [(f"wakeup_sine_{phase}", {"amp": below, "phase": phase}) for phase in (0, 90)]
+    cases += [(f"wakeup_prbs_{index}", {"word": below * PRBS_SCALE, "enable": ENABLE + index * 0.52e-6})
+              for index in range(2)]
+    false_clears = 0
+    for name, values in cases:
+        figures = bench_run.simulate("wakeup.sp", folder, name=name, **values)
+        print(f"{name}_clears = {figures['clears']:g}")
+        false_clears += int(figures["clears"])
+
+    print(f"below_clear_mv = {1000 * below:.4f}")
+    print(f"time_us = {wake:.4f}")
+    print(f"false_clears = {false_clears}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (levels.MeasurementError, KeyError) as error:
+        print(f"wakeup: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,53 @@
+* RIMDET wakeup: whole circuit from EN low, one input case a run
+.include SIGNOFF_HEADER
+.include SIGNOFF_NETLIST
+.include ../spice/rimdet.spice
+.include chip_bias.inc
+.include prbs7.inc
+
+.param amp=0 word=0 phase=0 enable=0.2u cmdrive={vdd/2} frequency=62.5e6
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrefn refnp refnm 0.0286
+vrefp refpp refpm 0.0286
+ven en 0 pwl(0 0 {enable} 0 {enable+0.2n} {vddd})
+vclk clk 0 pulse(0 {vddd} 0 200p 200p 19.8n 40n)
+
+* input present from the start, peak differential at the source
+vcm common 0 {cmdrive}
+bsp sourcep common v = 0.5*{amp}*sin(2*pi*frequency*time + {phase}*pi/180) + 0.5*{word}*v(prbs)
+bsn sourcen common v = -0.5*{amp}*sin(2*pi*frequency*time + {phase}*pi/180) - 0.5*{word}*v(prbs)
+rsp sourcep inp 50
+rsn sourcen inn 50
+
+xdut inp inn refnp refnm refpp refpm ibias en clk los vdda 0 vddd 0 rimdet
+cload los 0 20f
+
+.control
+set num_threads=1
+option noinit method=gear
+tran 5n 8u 0 1n
+
+* clearings and the first one, on a 5 ns grid
+linearize v(los) v(vddd)
+let half = v(vddd)[0]/2
+let count = 0
+let first = -1
+let index = 1
+let last = length(time) - 1
+while index <= last
+  if v(los)[index] lt half
+    if v(los)[index - 1] ge half
+      let count = count + 1
+      if first lt 0
+        let first = 1e6*time[index]
+      end
+    end
+  end
+  let index = index + 1
+end
+echo "clears = $&count"
+echo "first_clear_us = $&first"
+.endc
+.end

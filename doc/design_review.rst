@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed twice before any design work, by reading the specification and the plan and working
+concrete cases by hand. The first review found faults 1 to 9, the second cases 10 to 12, and faults 13 and
+14 were found here while building the first circuit. Each row gives the failing case, its severity, the
+fix, and the test or run that covers it with its present result. "Not run yet" means exactly that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 1
+     - The clear-level excess E was first taken from the pure exponential law at beta 0.93. In moderate
+       inversion at beta 0.8, E at ff_hot is about 1.8 %, so the planned mismatch is 0.77 E and about one
+       part in seven never sets LOS.
+     - fatal
+     - Squarer gates a fixed step below the extracted threshold in weak inversion, beta at least 0.9,
+       E taken from simulation at each corner, additive errors held to E/10 (sigma).
+     - ``bias`` at every corner prints the step below VTN (58 mV tt, 67 mV ss_cold, 43 mV ff_hot).
+       ``threshold`` prints E as ``excess_pct``. FAULT1_RESULT
+   * - 2
+     - One floating ladder centred on VBN cannot bias the PMOS replica gates, which need VBP plus or minus
+       Vr/2. The PMOS replica is then fully on or off and LOS never clears.
+     - fatal
+     - Two matched ladders, REFN at VBN and REFP at VBP, driven with the same level.
+     - ``bias`` rows ``replica_gate_level`` and ``replica_quiescent_match`` (limit 1 %), run at tt, ss_cold
+       and ff_hot: worst gate error 0.022 % (ff_hot), quiescent match within 0.0003 %. Passed.
+   * - 3
+     - With V_a on the comparator's + input, los_raw is low with no signal, so LOS reports a signal that
+       is absent.
+     - serious
+     - V_r on +, V_a on -. los_raw high selects the clear tap and is the power-down level.
+     - ``detect`` at tt (row ``detect_typical``). FAULT3_RESULT
+   * - 4
+     - Extractors of two stacked diodes need two thresholds of headroom (1.78 V at ss_cold against 1.62 V),
+       and their current spread five to seven times over corners.
+     - serious
+     - Each output is a large diode fed by a small, long copy of IBIAS, so one threshold of headroom is
+       enough and the current density is fixed.
+     - ``bias`` at ss_cold, ff_hot, and ff_hot at 1.62 V (the 125 C, low-supply crossing). Steps below VTN
+       67, 43 and 46 mV. VBP above VDD-abs(VTP) by 39, 90 and 93 mV. Squarer NMOS 0.95, 1.15 and 1.07 uA.
+       V_a 514, 526 and 486 mV, V_r 550, 540 and 499 mV. Comparator input devices keep 513/1221, 289/755
+       and 206/659 mV of vds beyond vdsat. Passed.
+   * - 5
+     - Additive errors move the set level about twice as far as the clear level. With a 0.668 tap and a
+       comparator hysteresis of 15 % of E, hysteresis reaches 6 to 7 dB at ff_hot and the set excess goes
+       negative at 3 sigma.
+     - serious
+     - Tap ratio 0.72, comparator hysteresis under 5 % of E, additive errors budgeted against the set
+       excess.
+     - ``threshold`` at ff_hot prints ``set_mv`` for every sample, and rows ``set_level_mismatch`` and
+       ``set_with_no_input`` judge them (case 10). FAULT5_RESULT
+   * - 6
+     - A precharge short stores the instantaneous input on Cc at release, so inputs from about 30 mV could
+       wake cleared and the hysteresis then keeps LOS cleared.
+     - serious
+     - Precharge through Rb/10, ladder tap and LOS held at the set state until ready.
+     - ``wakeup`` with a sine and a PRBS7 2 dB below the corner's clear level at two phases each.
+       FAULT6_RESULT
+   * - 7
+     - Replica gates sat on VBN and VBP while core gates hang on Cc, so a 7 mV VDDA step or a 25 mV
+       common-mode step cleared LOS at ff_hot.
+     - serious
+     - Replica gates biased through matched Rb from the taps and coupled through matched Cc to the input
+       common mode, matched averaging loads.
+     - ``detect`` with a 10 mV VDDA step and a 25 mV common-mode step after the idle period, at every
+       corner. FAULT7_RESULT
+   * - 8
+     - The squarer's own PMOS mirror has a slow pole (0.4 to 0.6 us) that the response budget left out,
+       and its gate starts at VDDA after power-down.
+     - serious
+     - Response budget counts the mirror pole, the mirror gate is precharged.
+     - ``response`` and ``wakeup`` at every corner. FAULT8_RESULT
+   * - 9
+     - CI fits its time only if a whole-circuit transient costs about 10 CPU seconds per simulated us.
+     - minor
+     - Time the first whole-circuit run.
+     - FAULT9_RESULT
+   * - 10
+     - Only the clear level is judged with mismatch. A sample at the clear row's lower limit can have a
+       set excess below zero, so LOS never sets once cleared, and the clear row still accepts it.
+     - serious
+     - ``threshold`` solves the set level in every sample and says whether LOS sets with no input. Rows
+       ``set_level_mismatch`` (mean less 3 sigma at least 15.95 mV, the lowest clear level allowed less
+       6 dB) and ``set_with_no_input`` (every sample).
+     - CASE10_RESULT
+   * - 11
+     - A class-B squarer draws more current with a larger input, and no bench ran above 90 mV. At a normal
+       300 mV swing the core and its mirrors could take the total past 200 uA.
+     - serious
+     - The largest input is stated as 400 mV peak differential. ``supply`` takes the active current as the
+       larger of idle and 400 mV, and row ``large_input_clears`` checks that LOS clears there.
+     - CASE11_RESULT
+   * - 12
+     - A threshold bench that runs the comparator alone and divides its offset by the nominal resistance
+       leaves out the mismatch between R_a and R_r.
+     - serious
+     - The comparator's trips are found by ramping a current into V_a with the averager's kit resistors
+       and the replica connected, in the same ngspice run (the same mismatch sample) as the amplitude
+       sweep.
+     - ``threshold``, every sample. Handled in the bench from the start.
+   * - 13
+     - Precharging the gates from VBN and VBP through Rb/10 cannot work: a diode-connected extractor
+       output sources at most its own 1 uA, and four NMOS gates of about 16 pF need over 20 us.
+     - fatal
+     - Precharge drivers in the extractor, active only in precharge, to which the core ties the bias
+       nets. The replica taps, the common-mode divider and the averager were changed so that core and
+       replica gates finish precharge together (see the design failure log).
+     - ``detect`` and ``wakeup`` at every corner. FAULT13_RESULT
+   * - 14
+     - The coupling capacitors that beta needs make each input about 20 pF. From a 50 ohm source the
+       62.5 MHz amplitude at the pins is about 1.5 % below the source's.
+     - minor
+     - No change to the circuit. Every level is stated at the pins, and the benches measure the pin
+       amplitude.
+     - ``threshold`` prints ``pin_ratio``. FAULT14_RESULT

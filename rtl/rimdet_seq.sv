@@ -1,0 +1,87 @@
+// Wake-up sequencer for RIMDET.
+//
+// EN resets every register asynchronously, which powers the analog blocks
+// down and holds LOS set without needing a clock. Once EN has passed a
+// two-flop synchroniser, the blocks power up with their nodes precharged for
+// N_PRECHARGE cycles, then settle for N_SETTLE cycles, and only then may the
+// comparator's los_raw reach LOS, which is combinational so that it follows
+// los_raw without waiting for CLK.
+
+module rimdet_seq (
+    input  logic EN,
+    input  logic CLK,
+    input  logic los_raw,
+    output logic LOS,
+    output logic pd,
+    output logic pdb,
+    output logic pre,
+    output logic preb
+);
+
+    // Phase lengths in CLK cycles (25 MHz)
+    localparam int N_PRECHARGE = 36;
+    localparam int N_SETTLE    = 50;
+
+    localparam int COUNT_BITS = $clog2(N_PRECHARGE > N_SETTLE ? N_PRECHARGE : N_SETTLE);
+
+    logic                  en_meta;
+    logic                  en_sync;
+    logic                  pd_q;
+    logic                  pre_q;
+    logic                  ready;
+    logic [COUNT_BITS-1:0] count;
+
+    // EN synchroniser
+    always_ff @(posedge CLK or negedge EN) begin
+        if (!EN) begin
+            en_meta <= 1'b0;
+            en_sync <= 1'b0;
+        end else begin
+            en_meta <= 1'b1;
+            en_sync <= en_meta;
+        end
+    end
+
+    // Phase registers
+    // EN also releases these flops asynchronously, possibly right at a CLK
+    // edge. That is safe because they hold their reset values until en_sync
+    // rises two edges later.
+    always_ff @(posedge CLK or negedge EN) begin
+        if (!EN) begin
+            pd_q  <= 1'b1;
+            pre_q <= 1'b0;
+            ready <= 1'b0;
+            count <= '0;
+        end else if (en_sync) begin
+            if (pd_q) begin
+                pd_q  <= 1'b0;
+                pre_q <= 1'b1;
+            end else if (pre_q) begin
+                if (count == COUNT_BITS'(N_PRECHARGE - 1)) begin
+                    pre_q <= 1'b0;
+                    count <= '0;
+                end else begin
+                    count <= count + 1'b1;
+                end
+            end else if (!ready) begin
+                if (count == COUNT_BITS'(N_SETTLE - 1)) begin
+                    ready <= 1'b1;
+                end else begin
+                    count <= count + 1'b1;
+                end
+            end
+        end
+    end
+
+    // Switch controls
+    // Each one is a flop output or a single inverter on one, so the analog
+    // switches never see a decoding glitch.
+    assign pd   = pd_q;
+    assign pdb  = ~pd_q;
+    assign pre  = pre_q;
+    assign preb = ~pre_q;
+
+    // los_raw is asynchronous to CLK and must reach LOS through gates only
+    assign LOS = ~ready | los_raw;
+
+endmodule

@@ -1,0 +1,35 @@
+* RIMDET signal-detect macro, top level
+.include ../build/seq/rimdet_seq.spice
+
+.subckt rimdet INP INN REFNP REFNM REFPP REFPM IBIAS EN CLK LOS VDDA VSSA VDDD VSSD
+
+* bias
+xvtx IBIAS vbn vbp vbnpre vbppre icmp pd pdb pre preb VDDA VSSA rimdet_vtx
+
+* squarers, replica and mirrors
+xcore INP INN REFNP REFNM REFPP REFPM vbn vbp vbnpre vbppre LOS va vr pre preb pd pdb VDDA VSSA rimdet_core
+
+* averaging loads
+xavg va vr pd pre VDDA VSSA rimdet_averager
+
+* decision
+xcmp vr va los_raw icmp pd pdb VDDA VSSA rimdet_comparator
+
+* wake-up sequencer
+xseq EN CLK los_raw LOS pd pdb pre preb VDDD VSSD rimdet_seq
+
+* estimated wire loads
+cw_vbn vbn VSSA 40f
+cw_vbp vbp VSSA 40f
+cw_vbnpre vbnpre VSSA 30f
+cw_vbppre vbppre VSSA 30f
+cw_icmp icmp VSSA 20f
+cw_va va VSSA 25f
+cw_vr vr VSSA 25f
+cw_los_raw los_raw VSSA 15f
+cw_los LOS VSSA 30f
+cw_pd pd VSSA 40f
+cw_pdb pdb VSSA 40f
+cw_pre pre VSSA 40f
+cw_preb preb VSSA 40f
+.ends rimdet

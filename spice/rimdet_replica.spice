@@ -1,0 +1,39 @@
+* RIMDET replica squarer pair on two floating ladders
+.subckt rimdet_replica cm out refnp refnm refpp refpm vbn vbp clear pre preb pd pdb vdda vssa
+
+* NMOS ladder, mid tap at vbn; taps at 0.72 for the set level
+xln1 refnp tnp vssa sky130_fd_pr__res_high_po_1p41 l=3 ; 0.7k outer
+xln2 tnp vbn vssa sky130_fd_pr__res_high_po_1p41 l=7.8 ; 1.8k inner, tap ratio 0.72, low so precharge reaches the taps
+xln3 vbn tnm vssa sky130_fd_pr__res_high_po_1p41 l=7.8
+xln4 tnm refnm vssa sky130_fd_pr__res_high_po_1p41 l=3
+
+* PMOS ladder, mid tap at vbp
+xlp1 refpp tpp vssa sky130_fd_pr__res_high_po_1p41 l=3
+xlp2 tpp vbp vssa sky130_fd_pr__res_high_po_1p41 l=7.8
+xlp3 vbp tpm vssa sky130_fd_pr__res_high_po_1p41 l=7.8
+xlp4 tpm refpm vssa sky130_fd_pr__res_high_po_1p41 l=3
+
+* tap select, clear level while clear is high
+xinv_p clearb clear vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_n clearb clear vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsa1 refnp clear bnp vdda vssa rimdet_gate
+xsa2 tnp clearb bnp vdda vssa rimdet_gate
+xsa3 refpp clear bpp vdda vssa rimdet_gate
+xsa4 tpp clearb bpp vdda vssa rimdet_gate
+xsb1 refnm clear bnm vdda vssa rimdet_gate
+xsb2 tnm clearb bnm vdda vssa rimdet_gate
+xsb3 refpm clear bpm vdda vssa rimdet_gate
+xsb4 tpm clearb bpm vdda vssa rimdet_gate
+
+* squarers at +Vr/2 and -Vr/2
+xqa cm out bnp bpp vbp pre preb pd pdb vdda vssa rimdet_squarer
+xqb cm out bnm bpm vbp pre preb pd pdb vdda vssa rimdet_squarer
+.ends rimdet_replica
+
+* transmission gate, on while en is high
+.subckt rimdet_gate a en b vdda vssa
+xn a en b vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 1k so the precharge current barely moves the tap
+xi enb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xj enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp a enb b vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends rimdet_gate

@@ -1,0 +1,104 @@
+# RIMDET
+
+RIMDET is a signal-detect hard macro for the receive lane of a 125 Mbaud optical link on SKY130. It watches
+the differential output of the limiting amplifier and asserts loss of signal (LOS) when the swing falls
+below about 45 mV peak differential. LOS clears at that level and sets again about 3 dB lower, so it does
+not chatter on a marginal link. EN powers the whole macro down between bursts, and LOS is held high while
+it is down and until it has settled after enable.
+
+The detector is built from class-B MOS squarers whose gates sit a fixed step below threshold. Each input
+is AC-coupled onto a four-transistor squarer (the CMOS squarer of Minaei and Yuce, "New Squarer Circuits
+and a Current-Mode Full-Wave Rectifier Topology Suitable for Integration", section 2), so the averaged
+output current grows with the square of the input amplitude. A replica squarer pair sees a DC level of
+plus and minus Vr/2 from the REF pins instead of the signal. Both currents are mirrored into matched RC
+averagers, and a comparator decides which is larger. The device prefactor and the threshold voltage then
+cancel, and the clear level depends only on the REF level, the coupling ratio and a resistor tap:
+
+    vd_clear = sqrt(2) * Vr / beta
+
+With REF at 28.6 mV and beta near 0.9 this gives 45 mV. The hysteresis comes from LOS itself, which moves
+the replica's bias from the full REF level to a tap at 0.72 of it.
+
+```
+ INP ─┬─Cc─ squarer (4T) ─┐                              ┌────────────┐
+      │                   ├─ mirror x2 ─► R_a ∥ C_a ─ V_a ─► −          │
+ INN ─┼─Cc─ squarer (4T) ─┘                              │ comparator ├─ los_raw ─┐
+      └─ 1.5k │ 1.5k ─ common mode ─┐                     │ two-stage, │           │
+ REFN± ─ ladder, mid tap at VBN ─┐  ├ replica pair ─ mirror x2 ─► R_r ∥ C_r ─ V_r ─► +     │  ┌─────┴─────┐
+ REFP± ─ ladder, mid tap at VBP ─┴──┘  tap 1.0 or 0.72 by LOS                       └────────────┘  │ sequencer ├─ LOS
+ IBIAS ─► threshold extractor ─► VBN, VBP, precharge drivers, comparator bias                         │  EN, CLK  │
+                                                                                                      └───────────┘
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| INP, INN | analog in | Limiting-amplifier output, AC-coupled inside; about 20 pF each |
+| REFNP, REFNM | analog in | Floating DC level across the NMOS replica ladder (REFN+ and REFN-); its common mode is set inside |
+| REFPP, REFPM | analog in | The same level across the PMOS replica ladder (REFP+ and REFP-) |
+| IBIAS | analog in | 1 uA into the pin from the chip's bias; blocked in power-down |
+| EN | digital in | High to run; low powers every block down and resets the sequencer |
+| CLK | digital in | 25 MHz reference clock for the wake-up sequence |
+| LOS | digital out | High for loss of signal, while EN is low and until the sequencer is ready |
+| VDDA, VSSA | supply | Analog blocks, 1.62 to 1.98 V |
+| VDDD, VSSD | supply | Sequencer, same range |
+
+The REF pins carry a floating level of about 29 mV (the clear level times beta over sqrt 2). Each ladder
+draws about 5.7 uA from it. The largest input the macro takes is 400 mV peak differential.
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| Threshold extractor | `spice/rimdet_vtx.spice` | Ratioed pairs give VBN and VBP at the squarer devices' own current density in weak inversion, so the gates sit a fixed step below threshold at every corner. Precharge drivers for wake-up, and the comparator's bias current |
+| Squarer | `spice/rimdet_squarer.spice` | Four transistors: NMOS and PMOS inputs, PMOS mirror. MIM coupling capacitors with the bottom plate on the input, high-po bias resistors, Rb/10 precharge paths |
+| Replica | `spice/rimdet_replica.spice` | Two squarers identical to the core's, biased from two ladders and coupled to the input common mode. LOS selects the tap |
+| Mirror | `spice/rimdet_mirror.spice` | Ratio-2 mirror from the squarer output into the averaging load |
+| Core | `spice/rimdet_core.spice` | Squarer pair, replica pair and both mirrors, the block that matching sizes and that will be drawn in common centroid |
+| Averager | `spice/rimdet_averager.spice` | Matched R_a parallel C_a and R_r parallel C_r to VSSA, held at zero in power-down and precharge |
+| Comparator | `spice/rimdet_comparator.spice` | PMOS-input two-stage comparator with a sub-millivolt cross-coupled hysteresis, V_r on + and V_a on - |
+| Sequencer | `rtl/rimdet_seq.sv` | EN synchroniser, precharge for 36 clocks, settle for 50, then ready. `LOS = !ready | los_raw` |
+| Top | `spice/rimdet.spice` | The macro with its pins and estimated wire loads |
+
+The sequencer is synthesised with Yosys to sky130_fd_sc_hd (`scripts/synth_seq.tcl`), and
+`scripts/seq_spice.py` writes the gate netlist as a SPICE subcircuit of kit cells
+(`build/seq/rimdet_seq.spice`, built and never committed). Every whole-circuit deck therefore runs the
+logic on transistors.
+
+## Results at tt
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs ngspice, Yosys with `read_slang`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the
+packages in `requirements.txt`, and `signoff`, the sign-off tool of this workplace. `signoff` judges every
+row of the specification over the corners. Only its last line `SIGNOFF PASS` means signed off;
+`SIGNOFF OPEN` means every failure is still listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | The main run: the whole circuit at tt with a 62.5 MHz sine stepped up and down across the threshold, plotted to `doc/los_sweep.png` |
+| `make test` | The measurement tests, then `signoff run signoff/rimdet.toml` |
+| `make seq` | Synthesises the sequencer and writes its SPICE netlist |
+| `signoff sim signoff/rimdet.toml BENCH --corner tt` | One bench at one corner, while designing |
+
+CI runs `.ci/run`, which installs the Python packages and calls `make test`, then prints the open items.
+
+## Benches
+
+| Bench | Kind | What it runs |
+|---|---|---|
+| `threshold` | command | Extractor, core, averager and comparator. A sine stepped through nine amplitudes gives V_a against amplitude; a current ramp into V_a with the averager connected gives the comparator's trips at both taps. `scripts/levels.py` solves for the clear and set levels |
+| `detect` | deck | Whole circuit after wake-up: no input and 11 mV keep LOS set, 90 mV sine and PRBS7 clear it, a 10 mV VDDA step and a 25 mV common-mode step leave it set |
+| `response` | command | This corner's levels from a threshold run, then the whole circuit stepped from 3 dB below set to 3 dB above clear and back |
+| `wakeup` | command | Whole circuit from EN low with a 90 mV sine (time to a valid output), with no input, and with a sine and a PRBS7 2 dB below this corner's clear level at several phases |
+| `supply` | deck | Whole circuit idle and with a 400 mV sine (active current, both supplies), then EN low (VDDA current) |
+| `prbs` | deck | Whole circuit with a 15 mV PRBS7, LOS clearings counted |
+| `bias` | deck | Operating point of the analog blocks: bias against threshold, replica gate levels and quiescent match |
+| `sweep` | deck | The main run behind `make` |
+
+Inputs come through 50 ohm per side from a 62.5 MHz sine or a 125 Mb/s PRBS7 with 200 ps edges
+(`benches/prbs7.inc`, written by `scripts/prbs7.py`). Amplitudes in the figures are peak differential at
+the pins unless a bench says "at the source".
