@@ -45,3 +45,12 @@ def folder():
 
 def vdd():
     return float(os.environ["SIGNOFF_VDD"])
+
+
+def run(main, name):
+    """Runs a bench's main and turns a failed measurement into a message and exit status 1."""
+    try:
+        main()
+    except (levels.MeasurementError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -37,7 +37,7 @@ tran 1n 27.5u 0 1n
 let half = v(vddd)[0]/2
 
 * must stay set: no input, 11 mV, after each signal, supply step, common-mode step
-meas tran set_idle min v(los) from=4.2u to=5u
+meas tran set_idle min v(los) from=4.7u to=5u
 meas tran set_small min v(los) from=5u to=8u
 meas tran set_after_sine min v(los) from=14.5u to=15.5u
 meas tran set_after_word min v(los) from=22u to=23u

@@ -2,8 +2,6 @@
 """LOS response of the whole circuit to a step from 3 dB below this corner's set level to 3 dB above its
 clear level, and back. The levels come from a threshold run at the same corner and sample."""
 
-import sys
-
 import bench_run
 import threshold
 from bench_run import levels
@@ -26,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (levels.MeasurementError, KeyError) as error:
-        print(f"response: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_run.run(main, "response")

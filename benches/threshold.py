@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Clear and set levels of one corner and sample, from benches/threshold.sp."""
 
-import sys
-
 import bench_run
 from bench_run import levels
 
@@ -50,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (levels.MeasurementError, KeyError) as error:
-        print(f"threshold: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_run.run(main, "threshold")

@@ -3,7 +3,6 @@
 and with a sine and a PRBS7 2 dB below this corner's clear level, the enable at several input phases."""
 
 import math
-import sys
 
 import bench_run
 import threshold
@@ -42,8 +41,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (levels.MeasurementError, KeyError) as error:
-        print(f"wakeup: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_run.run(main, "wakeup")

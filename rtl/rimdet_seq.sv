@@ -19,8 +19,8 @@ module rimdet_seq (
 );
 
     // Phase lengths in CLK cycles (25 MHz)
-    localparam int N_PRECHARGE = 36;
-    localparam int N_SETTLE    = 50;
+    localparam int N_PRECHARGE = 44;
+    localparam int N_SETTLE    = 62;
 
     localparam int COUNT_BITS = $clog2(N_PRECHARGE > N_SETTLE ? N_PRECHARGE : N_SETTLE);
 

@@ -23,7 +23,7 @@ def main(source, target):
         axes.plot([1000 * row[1] for row in settled], [row[2] for row in settled], label=label, color=colour)
     axes.set_xlabel("sine amplitude at the source, mV peak differential")
     axes.set_ylabel("LOS, V")
-    axes.set_title("RIMDET at tt, 62.5 MHz sine")
+    axes.set_title("RIMDET at tt, 62.5 MHz sine, 3 mV steps of 1.6 us")
     axes.grid(True, alpha=0.3)
     axes.legend(loc="center right", fontsize=8)
     figure.tight_layout()

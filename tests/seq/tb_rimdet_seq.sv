@@ -4,8 +4,8 @@
 module tb_rimdet_seq;
 
     localparam real PERIOD      = 40.0;
-    localparam int  N_PRECHARGE = 36;
-    localparam int  N_SETTLE    = 50;
+    localparam int  N_PRECHARGE = 44;
+    localparam int  N_SETTLE    = 62;
 
     logic EN;
     logic CLK = 1'b0;
