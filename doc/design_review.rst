@@ -23,7 +23,7 @@ fix, and the test or run that covers it with its present result. "Not run yet" m
      - Squarer gates a fixed step below the extracted threshold in weak inversion, beta at least 0.9,
        E taken from simulation at each corner, additive errors held to E/10 (sigma).
      - ``bias`` at every corner prints the step below VTN (58 mV tt, 67 mV ss_cold, 43 mV ff_hot).
-       ``threshold`` prints E as ``excess_pct``. FAULT1_RESULT
+       ``threshold`` prints E as ``excess_pct``. The clear-level excess E from ``threshold`` is 4.5 % (tt), 7.0 % (ss_cold) and 2.8 % (ff_hot). Over 20 mismatch samples the clear level spreads with a sigma of 4.0, 4.3 and 5.2 mV, about twice what the E/10 budget allows, so ``clear_threshold`` is still open (see the pending list). The core is not yet sized for matching.
    * - 2
      - One floating ladder centred on VBN cannot bias the PMOS replica gates, which need VBP plus or minus
        Vr/2. The PMOS replica is then fully on or off and LOS never clears.
@@ -36,7 +36,7 @@ fix, and the test or run that covers it with its present result. "Not run yet" m
        is absent.
      - serious
      - V_r on +, V_a on -. los_raw high selects the clear tap and is the power-down level.
-     - ``detect`` at tt (row ``detect_typical``). FAULT3_RESULT
+     - ``detect`` at tt (row ``detect_typical``). ``detect`` at tt gives correct = 1. Passed.
    * - 4
      - Extractors of two stacked diodes need two thresholds of headroom (1.78 V at ss_cold against 1.62 V),
        and their current spread five to seven times over corners.
@@ -55,14 +55,14 @@ fix, and the test or run that covers it with its present result. "Not run yet" m
      - Tap ratio 0.72, comparator hysteresis under 5 % of E, additive errors budgeted against the set
        excess.
      - ``threshold`` at ff_hot prints ``set_mv`` for every sample, and rows ``set_level_mismatch`` and
-       ``set_with_no_input`` judge them (case 10). FAULT5_RESULT
+       ``set_with_no_input`` judge them (case 10). Nominal hysteresis 3.09 dB (tt), 3.16 dB (ss_cold), 3.16 dB (ff_hot), row ``hysteresis`` met. Across samples it ranges from 2.0 to 5.9 dB, and sample 3 never sets at tt and ff_hot. Open.
    * - 6
      - A precharge short stores the instantaneous input on Cc at release, so inputs from about 30 mV could
        wake cleared and the hysteresis then keeps LOS cleared.
      - serious
      - Precharge through Rb/10, ladder tap and LOS held at the set state until ready.
      - ``wakeup`` with a sine and a PRBS7 2 dB below the corner's clear level at two phases each.
-       FAULT6_RESULT
+       No clearing at tt and ff_hot in five cases each. At ss_cold the sine and the PRBS7 2 dB below the clear level clear LOS during wake-up in all four cases, so row ``wakeup_no_false_clear`` is open and listed.
    * - 7
      - Replica gates sat on VBN and VBP while core gates hang on Cc, so a 7 mV VDDA step or a 25 mV
        common-mode step cleared LOS at ff_hot.
@@ -70,18 +70,18 @@ fix, and the test or run that covers it with its present result. "Not run yet" m
      - Replica gates biased through matched Rb from the taps and coupled through matched Cc to the input
        common mode, matched averaging loads.
      - ``detect`` with a 10 mV VDDA step and a 25 mV common-mode step after the idle period, at every
-       corner. FAULT7_RESULT
+       corner. correct = 1 at tt, ss_cold and ff_hot, steps included. Passed.
    * - 8
      - The squarer's own PMOS mirror has a slow pole (0.4 to 0.6 us) that the response budget left out,
        and its gate starts at VDDA after power-down.
      - serious
      - Response budget counts the mirror pole, the mirror gate is precharged.
-     - ``response`` and ``wakeup`` at every corner. FAULT8_RESULT
+     - ``response`` and ``wakeup`` at every corner. ``response`` takes 2.16 us (tt), 2.01 us (ss_cold) and 2.44 us (ff_hot), set direction the slower, row met. Wake-up to a valid output is 4.33 us at every corner, row ``wakeup_time`` met.
    * - 9
      - CI fits its time only if a whole-circuit transient costs about 10 CPU seconds per simulated us.
      - minor
      - Time the first whole-circuit run.
-     - FAULT9_RESULT
+     - ``detect`` (27.5 us simulated, single thread) took 461 s at tt and 500 s at ss_cold in the full sign-off run on a loaded 8-core machine, about 17 to 18 CPU s per simulated us, twice the figure the CI plan assumed. The whole ``signoff run`` took 2308 s (38 minutes) in its spec check on 8 cores, over the 30-minute aim and inside CI's limit.
    * - 10
      - Only the clear level is judged with mismatch. A sample at the clear row's lower limit can have a
        set excess below zero, so LOS never sets once cleared, and the clear row still accepts it.
@@ -89,14 +89,14 @@ fix, and the test or run that covers it with its present result. "Not run yet" m
      - ``threshold`` solves the set level in every sample and says whether LOS sets with no input. Rows
        ``set_level_mismatch`` (mean less 3 sigma at least 15.95 mV, the lowest clear level allowed less
        6 dB) and ``set_with_no_input`` (every sample).
-     - CASE10_RESULT
+     - Still open and listed. Sample 3 never sets at tt and ff_hot, and the set level's mean less 3 sigma is 12.5 mV at tt against 15.95 mV.
    * - 11
      - A class-B squarer draws more current with a larger input, and no bench ran above 90 mV. At a normal
        300 mV swing the core and its mirrors could take the total past 200 uA.
      - serious
      - The largest input is stated as 400 mV peak differential. ``supply`` takes the active current as the
        larger of idle and 400 mV, and row ``large_input_clears`` checks that LOS clears there.
-     - CASE11_RESULT
+     - ``supply`` at tt: 49.0 uA idle, 96.8 uA with the 400 mV sine, so the active figure is 96.8 uA. LOS clears at 400 mV at tt and ff_hot. Passed.
    * - 12
      - A threshold bench that runs the comparator alone and divides its offset by the nominal resistance
        leaves out the mismatch between R_a and R_r.
@@ -112,11 +112,11 @@ fix, and the test or run that covers it with its present result. "Not run yet" m
      - Precharge drivers in the extractor, active only in precharge, to which the core ties the bias
        nets. The replica taps, the common-mode divider and the averager were changed so that core and
        replica gates finish precharge together (see the design failure log).
-     - ``detect`` and ``wakeup`` at every corner. FAULT13_RESULT
+     - ``detect`` and ``wakeup`` at every corner. ``detect`` correct = 1 at every corner after the fixes, and ``wakeup`` shows no clearing with no input at any corner. The false clears 2 dB below the clear level at ss_cold are fault 6.
    * - 14
      - The coupling capacitors that beta needs make each input about 20 pF. From a 50 ohm source the
-       62.5 MHz amplitude at the pins is about 1.5 % below the source's.
+       62.5 MHz amplitude at the pins is about 3 % below the source's.
      - minor
      - No change to the circuit. Every level is stated at the pins, and the benches measure the pin
        amplitude.
-     - ``threshold`` prints ``pin_ratio``. FAULT14_RESULT
+     - ``threshold`` prints ``pin_ratio``. The pin amplitude is 0.967 of the source's at tt (-0.29 dB).

@@ -18,6 +18,27 @@ The mirror gate precharge pulled too much current
    on and loaded the precharge driver. A 48 kohm resistor now limits that path, and the diode recovers
    quickly from below its operating point.
 
+LOS cleared falsely at wake-up
+   The first whole-circuit run at tt woke with LOS cleared and no input. After precharge the replica
+   gates were still several millivolts short of their taps and settled with the 1.9 us high-pass time
+   constant, while V_a overshot because the mirror gates had been pulled low. Three paths made the replica
+   slower than the core: the 10 kohm ladders, the 5 kohm common-mode divider that returns the replica
+   gates' precharge current, and the mirror-gate precharge, which drew its current through the tap
+   switches. The ladders are now 2.5 kohm a side, the divider 1.5 kohm a side, the mirror gates precharge
+   from the VBP net directly, the tap switches are wider, and the averager is held at zero until the end
+   of precharge so that V_a and V_r both rise from zero.
+
+LOS still cleared at wake-up at ss_cold
+   With those fixes tt woke correctly, but ``detect`` at ss_cold cleared LOS after wake-up, because the
+   extractor and its precharge drivers settle more slowly there. Precharge now lasts 44 clock cycles
+   instead of 36 and settle 62 instead of 50, which brings ready to about 4.3 us after EN. ``detect`` now
+   passes at every corner, but ``wakeup`` at ss_cold still clears LOS during wake-up with a sine or a PRBS7
+   2 dB below the clear level, because V_a still leads V_r when ready rises. That row stays open.
+
+The comparator's input capacitance slowed the averager
+   Each comparator input adds about 2.5 pF to its averaging node, which pushed the time constant to about
+   0.6 us. C_a and C_r were cut from 3.6 pF to 1.8 pF.
+
 Extractor
 ---------
 
@@ -83,6 +104,21 @@ No reset in RTL simulation
 
 Benches and tools
 -----------------
+
+Comparator trips read on a ramp included its delay
+   The first threshold bench ramped a current into V_a over 20 us and took V_a where the comparator
+   switched. Near its trip the comparator regenerates slowly, so each trip read about 4 mV late, which
+   widened the hysteresis to 5.9 dB and made some samples appear never to set. The trips are now found in
+   DC: a coarse sweep, then a fine one in 0.5 nA steps (0.05 mV) starting 4 mV short of the trip.
+
+A fine DC sweep was too slow
+   One DC sweep in 0.5 nA steps over the whole range took about 12 CPU minutes. The coarse-then-fine
+   sweep gives the same clear level (44.73 mV against 44.74 mV at tt) in about a tenth of the time.
+
+Power-down current read high
+   ``supply`` first measured the power-down current 3 to 5 us after EN fell and read 1.1 uA at tt. That
+   was the gate and coupling nodes still discharging through Rb. The window now starts 8 us after EN
+   falls, four Rb Cc time constants.
 
 A parameter named ``ln``
    A sweep deck that named its channel length ``ln`` stopped ngspice with "Expression err", because

@@ -16,18 +16,18 @@ cancel, and the clear level depends only on the REF level, the coupling ratio an
 
     vd_clear = sqrt(2) * Vr / beta
 
-With REF at 28.6 mV and beta near 0.9 this gives 45 mV. The hysteresis comes from LOS itself, which moves
+With REF at 28.6 mV and beta near 0.9 this gives 45 mV. V_r, like V_a, is the mirrored current in a matched R parallel C load. The hysteresis comes from LOS itself, which moves
 the replica's bias from the full REF level to a tap at 0.72 of it.
 
 ```
- INP ─┬─Cc─ squarer (4T) ─┐                              ┌────────────┐
-      │                   ├─ mirror x2 ─► R_a ∥ C_a ─ V_a ─► −          │
- INN ─┼─Cc─ squarer (4T) ─┘                              │ comparator ├─ los_raw ─┐
-      └─ 1.5k │ 1.5k ─ common mode ─┐                     │ two-stage, │           │
- REFN± ─ ladder, mid tap at VBN ─┐  ├ replica pair ─ mirror x2 ─► R_r ∥ C_r ─ V_r ─► +     │  ┌─────┴─────┐
- REFP± ─ ladder, mid tap at VBP ─┴──┘  tap 1.0 or 0.72 by LOS                       └────────────┘  │ sequencer ├─ LOS
- IBIAS ─► threshold extractor ─► VBN, VBP, precharge drivers, comparator bias                         │  EN, CLK  │
-                                                                                                      └───────────┘
+ INP ──┬── Cc ── squarer ──┐
+       │                   ├── mirror x2 ── R_a ∥ C_a ── V_a ─────┐
+ INN ──┼── Cc ── squarer ──┘                                      ├── comparator ── los_raw ──┐
+       └── 1.5k/1.5k common mode ──┐                              │                           │
+ REFN± ── ladder at VBN ──┐        ├── replica ── mirror ── V_r ──┘                           │
+ REFP± ── ladder at VBP ──┴── tap 1.0 or 0.72, set by LOS                                     │
+ IBIAS ── threshold extractor ── VBN, VBP, precharge drivers                                  │
+ EN, CLK ── sequencer ── LOS = !ready | los_raw ──────────────────────────────────────────────┘
 ```
 
 ## Pins
@@ -58,7 +58,7 @@ draws about 5.7 uA from it. The largest input the macro takes is 400 mV peak dif
 | Core | `spice/rimdet_core.spice` | Squarer pair, replica pair and both mirrors, the block that matching sizes and that will be drawn in common centroid |
 | Averager | `spice/rimdet_averager.spice` | Matched R_a parallel C_a and R_r parallel C_r to VSSA, held at zero in power-down and precharge |
 | Comparator | `spice/rimdet_comparator.spice` | PMOS-input two-stage comparator with a sub-millivolt cross-coupled hysteresis, V_r on + and V_a on - |
-| Sequencer | `rtl/rimdet_seq.sv` | EN synchroniser, precharge for 36 clocks, settle for 50, then ready. `LOS = !ready | los_raw` |
+| Sequencer | `rtl/rimdet_seq.sv` | EN synchroniser, precharge for 44 clocks, settle for 62, then ready about 4.3 us after EN. `LOS = !ready \| los_raw` |
 | Top | `spice/rimdet.spice` | The macro with its pins and estimated wire loads |
 
 The sequencer is synthesised with Yosys to sky130_fd_sc_hd (`scripts/synth_seq.tcl`), and
@@ -66,9 +66,37 @@ The sequencer is synthesised with Yosys to sky130_fd_sc_hd (`scripts/synth_seq.t
 (`build/seq/rimdet_seq.spice`, built and never committed). Every whole-circuit deck therefore runs the
 logic on transistors.
 
-## Results at tt
+## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/rimdet.toml` of commit 75fce0c in a clean clone
+(the run that `.ci/run` makes), on the schematic with estimated wire loads. Levels are peak differential at
+the pins. The mismatch figures are over 20 fixed-seed samples.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Clear level, nominal (mV) | 44.73 | 44.53 | 46.04 | 31.82 to 63.63 |
+| Clear level over mismatch, mean and sigma (mV) | 44.3, 4.0 | 43.6, 4.3 | 44.7, 5.2 | mean less 3 sigma at least 31.82 (open) |
+| Set level, nominal (mV) | 31.33 | 30.93 | 31.99 | |
+| Hysteresis, nominal (dB) | 3.09 | 3.16 | 3.16 | 2 to 6 |
+| Excess current at the clear level, share of quiescent (%) | 4.5 | 7.0 | 2.8 | |
+| Detect decisions right (1 = all) | 1 | 1 | 1 | 1 |
+| Response, worse of up and down (us) | 2.16 | 2.01 | 2.44 | 3 |
+| Wake-up to a valid output (us) | 4.33 | 4.33 | 4.33 | 5 |
+| LOS clearings in wake-up, 2 dB below clear | 0 | 4 (open) | 0 | 0 |
+| Active current, idle / 400 mV input (uA) | 49.0 / 96.8 | | 54.8 / 88.9 | 200 at tt |
+| Power-down current, VDDA (uA) | 0.12 | | 1.11 | 2 at ff_hot |
+| LOS clearings with a 15 mV PRBS7 | 0 | 0 | 0 | 0 (stretch) |
+
+Rows that are not met yet, and the parts not built yet (the real-number model, the sequencer's own bench,
+reset test and flow, the drawn core, the planted faults and the datasheet), are listed in
+`signoff/pending` with their reasons. `doc/design_review.rst` holds the review of the plan with each
+fault's test and result, and `doc/failures.rst` the design failures met so far.
+
+![LOS against amplitude](doc/los_sweep.png)
+
+The plot comes from `make` (bench `sweep`, tt, sequencer at 36 and 50 cycles, the version before commit
+75fce0c). The amplitude steps every 1.6 us, which is shorter than the settling near the trip points, so
+LOS switches one step past the static levels above.
 
 ## Running it
 
