@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before any design work, by reading the specification and the plan and working
-concrete cases by hand. The first review found faults 1 to 9, the second cases 10 to 12, and faults 13 and
-14 were found here while building the first circuit. Each row gives the failing case, its severity, the
-fix, and the test or run that covers it with its present result. "Not run yet" means exactly that.
+The plan was reviewed twice before any design work, from the specification and the plan alone, with
+concrete cases worked through it and no simulation. The first review found faults 1 to 9 and the second
+cases 10 to 12. Faults 13 and 14 were found while the first circuit was built. Each row gives the failing
+case, its severity, the fix, and the test or run that covers it with its present result.
 
 .. list-table::
    :header-rows: 1

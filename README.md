@@ -16,8 +16,8 @@ cancel, and the clear level depends only on the REF level, the coupling ratio an
 
     vd_clear = sqrt(2) * Vr / beta
 
-With REF at 28.6 mV and beta near 0.9 this gives 45 mV. V_r, like V_a, is the mirrored current in a matched R parallel C load. The hysteresis comes from LOS itself, which moves
-the replica's bias from the full REF level to a tap at 0.72 of it.
+With REF at 28.6 mV and beta near 0.9 this gives 45 mV. The hysteresis comes from LOS itself, which moves
+the replica's bias from the full REF level to a tap at 0.72 of it (2.85 dB).
 
 ```
  INP ──┬── Cc ── squarer ──┐
@@ -34,7 +34,7 @@ the replica's bias from the full REF level to a tap at 0.72 of it.
 
 | Pin | Direction | Function |
 |---|---|---|
-| INP, INN | analog in | Limiting-amplifier output, AC-coupled inside; about 20 pF each |
+| INP, INN | analog in | Limiting-amplifier output, AC-coupled inside; about 19 pF each, which a 50 ohm source sees as a 3 % loss at 62.5 MHz |
 | REFNP, REFNM | analog in | Floating DC level across the NMOS replica ladder (REFN+ and REFN-); its common mode is set inside |
 | REFPP, REFPM | analog in | The same level across the PMOS replica ladder (REFP+ and REFP-) |
 | IBIAS | analog in | 1 uA into the pin from the chip's bias; blocked in power-down |
