@@ -94,8 +94,8 @@ fault's test and result, and `doc/failures.rst` the design failures met so far.
 
 ![LOS against amplitude](doc/los_sweep.png)
 
-The plot comes from `make` (bench `sweep`, tt, sequencer at 36 and 50 cycles, the version before commit
-75fce0c). The amplitude steps every 1.6 us, which is shorter than the settling near the trip points, so
+The plot comes from `make` (bench `sweep` at tt, run on commit c209dff). The amplitude at the source
+steps every 1.6 us, which is shorter than the settling near the trip points, so
 LOS switches one step past the static levels above.
 
 ## Running it
