@@ -12,12 +12,12 @@ all: sweep
 # sequencer: RTL to kit cells to a SPICE subcircuit
 seq: $(SEQ_NETLIST)
 
-build/seq/rimdet_seq.v: rtl/rimdet_seq.sv scripts/synth_seq.tcl
+build/seq/rimdet_seq.v build/seq/rimdet_seq.json &: rtl/rimdet_seq.sv scripts/synth_seq.tcl
 	mkdir -p build/seq
 	TMPDIR=/tmp yosys -q -l build/seq/synth.log -c scripts/synth_seq.tcl
 
-$(SEQ_NETLIST): build/seq/rimdet_seq.v scripts/seq_spice.py
-	$(PYTHON) scripts/seq_spice.py build/seq/rimdet_seq.v $@
+$(SEQ_NETLIST): build/seq/rimdet_seq.json scripts/seq_spice.py
+	$(PYTHON) scripts/seq_spice.py build/seq/rimdet_seq.json $@
 
 # main run: whole circuit at tt, sine stepped up and down across the threshold
 sweep: seq

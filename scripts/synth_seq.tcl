@@ -28,3 +28,7 @@ yosys opt_clean -purge
 yosys check -assert
 yosys stat -liberty $liberty
 yosys write_verilog -noattr -noexpr -nohex -nodec build/seq/rimdet_seq.v
+
+# The JSON keeps the blackboxes of the cells used, for their pin directions
+yosys hierarchy -top rimdet_seq -purge_lib
+yosys write_json build/seq/rimdet_seq.json
