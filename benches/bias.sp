@@ -11,7 +11,7 @@ rsn common inn 50
 xvtx ibias vbn vbp vbnpre vbppre icmp pd pdb pre preb vdda 0 rimdet_vtx
 xcore inp inn refnp refnm refpp refpm vbn vbp vbnpre vbppre clear va vr pre preb pd pdb vdda 0 rimdet_core
 xavg va vr pd pre vdda 0 rimdet_averager
-xcmp vr va los_raw icmp pd pdb vdda 0 rimdet_comparator
+xcmp va vr signal icmp pd pdb vdda 0 rimdet_comparator
 
 vpd pd 0 0
 vpdb pdb 0 {vdd}

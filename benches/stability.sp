@@ -17,8 +17,8 @@ rsn common inn 50
 xvtx ibias vbn vbp vbnpre vbppre icmp pd pdb pre preb vdda 0 rimdet_vtx
 xcore inp inn refnp refnm refpp refpm vbn vbp vbnpre vbppre clear va vr pre preb pd pdb vdda 0 rimdet_core
 xavg va vr pd pre vdda 0 rimdet_averager
-xcmp vr va los_raw icmp pd pdb vdda 0 rimdet_comparator
-cload los_raw 0 30f
+xcmp va vr signal icmp pd pdb vdda 0 rimdet_comparator
+cload signal 0 30f
 
 * wire loads of the top level
 cw_vbn vbn 0 40f

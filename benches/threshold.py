@@ -17,9 +17,9 @@ def measure(folder, vdd):
     result = {"points": levels.sweep_points(sweep, WINDOWS)}
     result["quiescent"] = result["points"][0][1]
     result["vr_clear"], result["vr_set"] = clear_rows[0][3], set_rows[0][3]
-    result["clear_trip"] = levels.trip_voltage(clear_rows, vdd, falling=True)
+    result["clear_trip"] = levels.trip_voltage(clear_rows, vdd, falling=False)
     try:
-        result["set_trip"] = levels.trip_voltage(set_rows, vdd, falling=False)
+        result["set_trip"] = levels.trip_voltage(set_rows, vdd, falling=True)
     except levels.MeasurementError:
         print("no_input_sets = 0")
         raise levels.MeasurementError("LOS never set on the way down to no input") from None

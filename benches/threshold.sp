@@ -15,8 +15,8 @@ vrefp refpp refpm {vref}
 xvtx ibias vbn vbp vbnpre vbppre icmp pd pdb pre preb vdda 0 rimdet_vtx
 xcore inp inn refnp refnm refpp refpm vbn vbp vbnpre vbppre clear va vr pre preb pd pdb vdda 0 rimdet_core
 xavg va vr pd pre vdda 0 rimdet_averager
-xcmp vr va los_raw icmp pd pdb vdda 0 rimdet_comparator
-cload los_raw 0 30f
+xcmp va vr signal icmp pd pdb vdda 0 rimdet_comparator
+cload signal 0 30f
 
 * controls held active
 vpd pd 0 0
@@ -59,24 +59,24 @@ wrdata sweep.txt v(va) vdiff v(envelope)
 * Clear tap, current into V_a rising
 dc iup 0 1.2u 40n
 let current = 40n*vector(length(v(va)))
-let low = v(los_raw) lt v(half)
-let first = vecmin(current + 2u*(1 - low))
+let high = v(signal) gt v(half)
+let first = vecmin(current + 2u*(1 - high))
 let start = first - 40n
 let stop = first + 10n
 dc iup $&start $&stop 0.5n
-wrdata trip_clear.txt v(va) v(los_raw) v(vr)
+wrdata trip_clear.txt v(va) v(signal) v(vr)
 
 * set tap, 1.2 uA in, then a rising current out of V_a
 alter vclear dc=0
 alter iup dc=1.2u
 dc idown 0 1.2u 40n
 let current = 40n*vector(length(v(va)))
-let high = v(los_raw) gt v(half)
-let first = vecmin(current + 2u*(1 - high))
+let low = v(signal) lt v(half)
+let first = vecmin(current + 2u*(1 - low))
 let start = first - 40n
 let stop = first + 10n
 dc idown $&start $&stop 0.5n
-wrdata trip_set.txt v(va) v(los_raw) v(vr)
+wrdata trip_set.txt v(va) v(signal) v(vr)
 quit
 .endc
 .end

@@ -3,6 +3,7 @@
 and with a sine and a PRBS7 2 dB below this corner's clear level, the enable at several input phases."""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import bench_run
 import threshold
@@ -16,24 +17,35 @@ PRBS_SCALE = 1 / math.sqrt(2)
 
 def main():
     folder, vdd = bench_run.folder(), bench_run.vdd()
-    result = threshold.measure(folder, vdd)
-    clear = levels.amplitude_at(result["points"], result["clear_trip"]) / result["pin_ratio"]
-    below = clear * 10 ** (-2 / 20)
 
-    strong = bench_run.simulate("wakeup.sp", folder, name="wakeup_strong", amp=STRONG, enable=ENABLE)
+    # The cases run side by side, one ngspice thread each. Only those below the clear level wait for
+    # this corner's threshold run.
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        level = pool.submit(threshold.measure, folder, vdd)
+        strong = pool.submit(bench_run.simulate, "wakeup.sp", folder, name="wakeup_strong", amp=STRONG,
+                             enable=ENABLE, duration=6e-6)
+        runs = {"wakeup_idle": pool.submit(bench_run.simulate, "wakeup.sp", folder, name="wakeup_idle")}
+
+        result = level.result()
+        clear = levels.amplitude_at(result["points"], result["clear_trip"]) / result["pin_ratio"]
+        below = clear * 10 ** (-2 / 20)
+        cases = [(f"wakeup_sine_{phase}", {"amp": below, "phase": phase}) for phase in (0, 90)]
+        cases += [(f"wakeup_prbs_{index}", {"word": below * PRBS_SCALE, "enable": ENABLE + index * 0.52e-6})
+                  for index in range(2)]
+        for name, values in cases:
+            runs[name] = pool.submit(bench_run.simulate, "wakeup.sp", folder, name=name, **values)
+
+        strong = strong.result()
+        figures = {name: run.result() for name, run in runs.items()}
+
     if strong["first_clear_us"] < 0:
         raise levels.MeasurementError("LOS never cleared with a 90 mV sine")
     wake = strong["first_clear_us"] - 1e6 * ENABLE
 
-    cases = [("wakeup_idle", {})]
-    cases += [(f"wakeup_sine_{phase}", {"amp": below, "phase": phase}) for phase in (0, 90)]
-    cases += [(f"wakeup_prbs_{index}", {"word": below * PRBS_SCALE, "enable": ENABLE + index * 0.52e-6})
-              for index in range(2)]
     false_clears = 0
-    for name, values in cases:
-        figures = bench_run.simulate("wakeup.sp", folder, name=name, **values)
-        print(f"{name}_clears = {figures['clears']:g}")
-        false_clears += int(figures["clears"])
+    for name, values in figures.items():
+        print(f"{name}_clears = {values['clears']:g}")
+        false_clears += int(values["clears"])
 
     print(f"below_clear_mv = {1000 * below:.4f}")
     print(f"time_us = {wake:.4f}")

@@ -5,7 +5,8 @@
 .include chip_bias.inc
 .include prbs7.inc
 
-.param amp=0 word=0 phase=0 enable=0.2u cmdrive={vdd/2} frequency=62.5e6
+.param amp=0 word=0 phase=0 enable=0.2u duration=8u cmdrive={vdd/2} frequency=62.5e6
+.csparam tran_stop={duration}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -27,7 +28,7 @@ cload los 0 20f
 .control
 set num_threads=1
 option noinit method=gear
-tran 5n 8u 0 1n
+tran 5n $&tran_stop 0 1n
 
 * clearings and the first one, on a 5 ns grid
 linearize v(los) v(vddd)

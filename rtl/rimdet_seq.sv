@@ -4,18 +4,17 @@
 // down and holds LOS set without needing a clock. Once EN has passed a
 // two-flop synchroniser, the blocks power up with their nodes precharged for
 // N_PRECHARGE cycles, then settle for N_SETTLE cycles, and only then may the
-// comparator's los_raw reach LOS, which is combinational so that it follows
-// los_raw without waiting for CLK.
+// comparator's signal output reach LOS, through gates alone so that LOS
+// follows it without waiting for CLK. The clock is gated off once the
+// sequence is done, and EN falling starts it again.
 
 module rimdet_seq (
     input  logic EN,
     input  logic CLK,
-    input  logic los_raw,
+    input  logic signal,
     output logic LOS,
     output logic pd,
-    output logic pdb,
-    output logic pre,
-    output logic preb
+    output logic pre
 );
 
     // Phase lengths in CLK cycles (25 MHz)
@@ -30,9 +29,24 @@ module rimdet_seq (
     logic                  pre_q;
     logic                  ready;
     logic [COUNT_BITS-1:0] count;
+    logic                  done;
+    logic                  run;
+    logic                  gclk;
+
+    // A state left by a supply ramp with EN high can hold ready with pd or
+    // pre set. It does not count as done, so the clock keeps running and the
+    // phase logic clears ready and starts a full wake-up.
+    assign done = ready & ~pd_q & ~pre_q;
+
+    // Clock gate
+    // The enable is latched while CLK is low, so gclk never sees a runt pulse.
+    always_latch begin
+        if (!CLK) run = ~done;
+    end
+    assign gclk = CLK & run;
 
     // EN synchroniser
-    always_ff @(posedge CLK or negedge EN) begin
+    always_ff @(posedge gclk or negedge EN) begin
         if (!EN) begin
             en_meta <= 1'b0;
             en_sync <= 1'b0;
@@ -46,7 +60,7 @@ module rimdet_seq (
     // EN also releases these flops asynchronously, possibly right at a CLK
     // edge. That is safe because they hold their reset values until en_sync
     // rises two edges later.
-    always_ff @(posedge CLK or negedge EN) begin
+    always_ff @(posedge gclk or negedge EN) begin
         if (!EN) begin
             pd_q  <= 1'b1;
             pre_q <= 1'b0;
@@ -56,7 +70,10 @@ module rimdet_seq (
             if (pd_q) begin
                 pd_q  <= 1'b0;
                 pre_q <= 1'b1;
+                ready <= 1'b0;
+                count <= '0;
             end else if (pre_q) begin
+                ready <= 1'b0;
                 if (count == COUNT_BITS'(N_PRECHARGE - 1)) begin
                     pre_q <= 1'b0;
                     count <= '0;
@@ -74,14 +91,13 @@ module rimdet_seq (
     end
 
     // Switch controls
-    // Each one is a flop output or a single inverter on one, so the analog
-    // switches never see a decoding glitch.
-    assign pd   = pd_q;
-    assign pdb  = ~pd_q;
-    assign pre  = pre_q;
-    assign preb = ~pre_q;
+    // Both are flop outputs, so the analog switches never see a decoding
+    // glitch. The level shifters on VDDA make their complements.
+    assign pd  = pd_q;
+    assign pre = pre_q;
 
-    // los_raw is asynchronous to CLK and must reach LOS through gates only
-    assign LOS = ~ready | los_raw;
+    // signal is high for an input above the threshold, so a comparator
+    // without VDDA reads as a loss of signal
+    assign LOS = ~done | ~signal;
 
 endmodule

@@ -7,16 +7,21 @@
 xvtx IBIAS vbn vbp vbnpre vbppre icmp pd pdb pre preb VDDA VSSA rimdet_vtx
 
 * squarers, replica and mirrors
-xcore INP INN REFNP REFNM REFPP REFPM vbn vbp vbnpre vbppre LOS va vr pre preb pd pdb VDDA VSSA rimdet_core
+xcore INP INN REFNP REFNM REFPP REFPM vbn vbp vbnpre vbppre clear va vr pre preb pd pdb VDDA VSSA rimdet_core
 
 * averaging loads
 xavg va vr pd pre VDDA VSSA rimdet_averager
 
 * decision
-xcmp vr va los_raw icmp pd pdb VDDA VSSA rimdet_comparator
+xcmp va vr signal icmp pd pdb VDDA VSSA rimdet_comparator
 
 * wake-up sequencer
-xseq EN CLK los_raw LOS pd pdb pre preb VDDD VSSD rimdet_seq
+xseq EN CLK signal LOS pd_seq pre_seq VDDD VSSD rimdet_seq
+
+* controls from VDDD to VDDA
+xshpd pd_seq pd pdb VDDD VSSD VDDA VSSA rimdet_shift
+xshpre pre_seq pre preb VDDD VSSD VDDA VSSA rimdet_shift
+xshlos LOS clear clearb VDDD VSSD VDDA VSSA rimdet_shift
 
 * estimated wire loads
 cw_vbn vbn VSSA 40f
@@ -26,8 +31,11 @@ cw_vbppre vbppre VSSA 30f
 cw_icmp icmp VSSA 20f
 cw_va va VSSA 25f
 cw_vr vr VSSA 25f
-cw_los_raw los_raw VSSA 15f
+cw_signal signal VSSA 15f
 cw_los LOS VSSA 30f
+cw_clear clear VSSA 30f
+cw_pd_seq pd_seq VSSD 10f
+cw_pre_seq pre_seq VSSD 10f
 cw_pd pd VSSA 40f
 cw_pdb pdb VSSA 40f
 cw_pre pre VSSA 40f

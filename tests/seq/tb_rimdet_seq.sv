@@ -9,12 +9,12 @@ module tb_rimdet_seq;
 
     logic EN;
     logic CLK = 1'b0;
-    logic los_raw = 1'b0;
+    logic signal = 1'b1;
     logic clock_on = 1'b0;
-    wire  LOS, pd, pdb, pre, preb;
+    wire  LOS, pd, pre;
 
     // Icarus can report X on a concatenation of known nets, so test one vector
-    wire [4:0] outputs = {LOS, pd, pdb, pre, preb};
+    wire [2:0] outputs = {LOS, pd, pre};
 
     int failures = 0;
     int checks = 0;
@@ -24,8 +24,8 @@ module tb_rimdet_seq;
     int abort_list[] = '{1, 2, 3, 4, 20, 39, 40, 60, 88, 89};
 
     rimdet_seq dut (
-        .EN(EN), .CLK(CLK), .los_raw(los_raw),
-        .LOS(LOS), .pd(pd), .pdb(pdb), .pre(pre), .preb(preb)
+        .EN(EN), .CLK(CLK), .signal(signal),
+        .LOS(LOS), .pd(pd), .pre(pre)
     );
 
     always begin
@@ -38,22 +38,14 @@ module tb_rimdet_seq;
         checks++;
         if (!ok) begin
             failures++;
-            $display("FAIL %t: %s (LOS=%b pd=%b pdb=%b pre=%b preb=%b)",
-                     $realtime, what, LOS, pd, pdb, pre, preb);
+            $display("FAIL %t: %s (LOS=%b pd=%b pre=%b)", $realtime, what, LOS, pd, pre);
         end
     endtask
 
     task automatic check_reset(input string where);
         check(!$isunknown(outputs), {where, ": unknown output"});
-        check(outputs === 5'b11001, {where, ": not in reset state"});
+        check(outputs === 3'b110, {where, ": not in reset state"});
     endtask
-
-    // Complementary pairs
-    always @(pd, pdb, pre, preb) begin
-        #0.001;
-        check(pdb === ~pd, "pdb is not the complement of pd");
-        check(preb === ~pre, "preb is not the complement of pre");
-    end
 
     // Wake-up from an EN rise at a given offset after a falling CLK edge.
     // Returns after the ready edge, or early if EN falls at abort_cycle.
@@ -88,8 +80,8 @@ module tb_rimdet_seq;
             if (pd_edge < 0) check(!pre, "pre asserted before power-up");
             if (pre_fall > 0 && pre) check(0, "pre asserted again after precharge");
 
-            // LOS must stay set until ready, whatever los_raw does
-            los_raw = ~los_raw;
+            // LOS must stay set until ready, whatever signal does
+            signal = ~signal;
             #1;
             if (pre_fall < 0 || edges < pre_fall + N_SETTLE) begin
                 check(LOS, "LOS cleared before ready");
@@ -118,14 +110,14 @@ module tb_rimdet_seq;
                  ($realtime - 2 - en_time) / 1000.0);
     endtask
 
-    // LOS follows los_raw between clock edges once ready
+    // LOS follows signal between clock edges once ready
     // Checks wait 1 ns after each input change so that the gate netlist can run too.
     task automatic follow();
         for (int i = 0; i < 20; i++) begin
             #(3.7 + i);
-            los_raw = ~los_raw;
+            signal = ~signal;
             #1;
-            check(LOS === los_raw, "LOS does not follow los_raw once ready");
+            check(LOS === ~signal, "LOS does not follow signal once ready");
         end
     endtask
 
@@ -137,8 +129,8 @@ module tb_rimdet_seq;
         #5;
         check_reset("EN low, no clock");
         repeat (4) begin
-            #10 los_raw = ~los_raw;
-            #1 check_reset("EN low, los_raw toggling, no clock");
+            #10 signal = ~signal;
+            #1 check_reset("EN low, signal toggling, no clock");
         end
 
         // Clock running, EN still low
@@ -163,6 +155,19 @@ module tb_rimdet_seq;
             repeat (2) @(posedge CLK);
             #1 check_reset("EN low after abort");
         end
+
+        // Ready with pd set, as a supply ramp with EN high can leave it
+        wake(9.0, -1);
+        signal = 1'b1;
+        @(negedge CLK);
+        dut.pd_q = 1'b1;
+        #1 check(LOS && pd, "LOS not set with pd set and ready held");
+        wait (dut.pre_q);
+        #1 check(!dut.ready, "ready not cleared in precharge");
+        repeat (N_PRECHARGE + N_SETTLE + 4) @(posedge CLK);
+        #1 check(!LOS && !pd && !pre, "no fresh wake-up after ready with pd set");
+        EN = 1'b0;
+        #1 check_reset("EN falling after the fresh wake-up");
 
         // EN falling with the clock stopped
         wake(5.0, -1);
