@@ -10,11 +10,12 @@ WINDOWS = [(index * STEP + 1.4e-6, index * STEP + 1.95e-6) for index in range(9)
 
 def measure(folder, vdd):
     """Levels at the pins, the quiescent V_a, both trips, and the ratio of pin to source amplitude."""
-    bench_run.simulate("threshold.sp", folder)
-    sweep = levels.read_table(folder / "sweep.txt", 4)
+    figures = bench_run.simulate("threshold.sp", folder)
+    sweep = levels.read_table(folder / "sweep.txt", 3)
     clear_rows = levels.read_table(folder / "trip_clear.txt", 4)
     set_rows = levels.read_table(folder / "trip_set.txt", 4)
-    result = {"points": levels.sweep_points(sweep, WINDOWS)}
+    result = {"pin_ratio": figures["pin_ratio"]}
+    result["points"] = levels.sweep_points(sweep, WINDOWS, result["pin_ratio"])
     result["quiescent"] = result["points"][0][1]
     result["vr_clear"], result["vr_set"] = clear_rows[0][3], set_rows[0][3]
     result["clear_trip"] = levels.trip_voltage(clear_rows, vdd, falling=False)
@@ -23,9 +24,6 @@ def measure(folder, vdd):
     except levels.MeasurementError:
         print("no_input_sets = 0")
         raise levels.MeasurementError("LOS never set on the way down to no input") from None
-    time = [row[0] for row in sweep]
-    sources = [levels.window_mean(time, [row[3] for row in sweep], *window) for window in WINDOWS[1:]]
-    result["pin_ratio"] = sum(point[0] / source for point, source in zip(result["points"][1:], sources)) / len(sources)
     return result
 
 

@@ -41,8 +41,10 @@ venv envelope 0 pwl(0 0
 vcm common 0 {cmdrive}
 bsp sourcep common v = 0.5*v(envelope)*sin(2*pi*frequency*time)
 bsn sourcen common v = -0.5*v(envelope)*sin(2*pi*frequency*time)
-rsp sourcep inp 50
-rsn sourcen inn 50
+vap sourcep ap 0 ac 0.5
+van sourcen an 0 ac 0.5 180
+rsp ap inp 50
+rsn an inn 50
 
 .control
 set num_threads=1
@@ -50,9 +52,10 @@ set wr_singlescale
 option noinit
 
 * sine sweep, tap at the clear level
-tran 0.25n 18u 0 0.5n
-let vdiff = v(inp) - v(inn)
-wrdata sweep.txt v(va) vdiff v(envelope)
+* The pin amplitude comes from the ac run below, not from the peaks of the transient: read on 1 ns
+* steps the peaks of a 16 ns sine come out up to 2 % low, while the averaged V_a is already exact.
+tran 0.5n 18u 0 1n
+wrdata sweep.txt v(va) v(envelope)
 
 * comparator trips in DC with no signal. A coarse sweep finds the trip, then a fine one starts 4 mV
 * short of it, outside the comparator's own hysteresis, and follows its branch to the switch.
@@ -77,6 +80,14 @@ let start = first - 40n
 let stop = first + 10n
 dc idown $&start $&stop 0.5n
 wrdata trip_set.txt v(va) v(signal) v(vr)
+
+* pin amplitude against the source's at 62.5 MHz, for 1 V differential at the source, with the
+* trip currents off again
+alter iup dc=0
+alter idown dc=0
+ac lin 1 62.5e6 62.5e6
+let ratio = mag(v(inp) - v(inn))
+echo "pin_ratio = $&ratio"
 quit
 .endc
 .end

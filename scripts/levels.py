@@ -55,20 +55,15 @@ def window_mean(time, values, start, stop):
     return area / (stop - start)
 
 
-def window_amplitude(time, values, start, stop):
-    """Half the peak-to-peak of a waveform over [start, stop]."""
-    inside = [value for moment, value in zip(time, values) if start <= moment <= stop]
-    if len(inside) < 8:
-        raise MeasurementError(f"window {start:g} to {stop:g} s holds too few points")
-    return 0.5 * (max(inside) - min(inside))
-
-
-def sweep_points(rows, windows):
-    """(amplitude, mean V_a) for each window; rows hold time, v(va), differential input."""
+def sweep_points(rows, windows, ratio):
+    """(amplitude at the pins, mean V_a) for each window; rows hold time, v(va) and the source amplitude,
+    and ratio is the pin amplitude over the source's."""
+    if not 0 < ratio <= 1:
+        raise MeasurementError(f"pin ratio {ratio:g} is not in (0, 1]")
     time = [row[0] for row in rows]
     average = [row[1] for row in rows]
-    differential = [row[2] for row in rows]
-    return [(window_amplitude(time, differential, start, stop), window_mean(time, average, start, stop))
+    source = [row[2] for row in rows]
+    return [(ratio * window_mean(time, source, start, stop), window_mean(time, average, start, stop))
             for start, stop in windows]
 
 
@@ -138,16 +133,17 @@ def levels(points, clear_trip, set_trip):
 
 
 def main(arguments):
-    if len(arguments) < 5 or (len(arguments) - 4) % 2:
-        print("usage: levels.py SWEEP CLEAR_TRIP SET_TRIP VDD START STOP [START STOP ...]", file=sys.stderr)
+    if len(arguments) < 7 or (len(arguments) - 5) % 2:
+        print("usage: levels.py SWEEP CLEAR_TRIP SET_TRIP VDD RATIO START STOP [START STOP ...]", file=sys.stderr)
         return 2
-    sweep, clear_file, set_file, vdd = arguments[0], arguments[1], arguments[2], float(arguments[3])
-    bounds = [float(value) for value in arguments[4:]]
+    sweep, clear_file, set_file = arguments[0], arguments[1], arguments[2]
+    vdd, ratio = float(arguments[3]), float(arguments[4])
+    bounds = [float(value) for value in arguments[5:]]
     windows = list(zip(bounds[0::2], bounds[1::2]))
     try:
-        points = sweep_points(read_table(sweep, 3), windows)
-        clear_trip = trip_voltage(read_table(clear_file, 3), vdd, falling=True)
-        set_trip = trip_voltage(read_table(set_file, 3), vdd, falling=False)
+        points = sweep_points(read_table(sweep, 3), windows, ratio)
+        clear_trip = trip_voltage(read_table(clear_file, 3), vdd, falling=False)
+        set_trip = trip_voltage(read_table(set_file, 3), vdd, falling=True)
         clear, set_level, hysteresis = levels(points, clear_trip, set_trip)
     except MeasurementError as error:
         print(f"levels: {error}", file=sys.stderr)

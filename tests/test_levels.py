@@ -13,12 +13,13 @@ import levels  # noqa: E402
 WINDOW = 0.4e-6
 WINDOWS = [(index * WINDOW + 0.1e-6, (index + 1) * WINDOW - 0.01e-6) for index in range(8)]
 CLEAR, SET = 0.045, 0.0324
+RATIO = 0.8
 
 
-def run(sweep, clear="square_trip_clear.txt", set_file="square_trip_set.txt"):
+def run(sweep, clear="square_trip_clear.txt", set_file="square_trip_set.txt", ratio=RATIO):
     bounds = [f"{value:g}" for window in WINDOWS for value in window]
     return subprocess.run([sys.executable, str(ROOT / "scripts" / "levels.py"), str(CASES / sweep),
-                           str(CASES / clear), str(CASES / set_file), "1.8", *bounds],
+                           str(CASES / clear), str(CASES / set_file), "1.8", f"{ratio:g}", *bounds],
                           capture_output=True, text=True)
 
 
@@ -34,6 +35,21 @@ def test_square_law_known_answer():
     assert values["clear_mv"] == pytest.approx(1000 * CLEAR, rel=2e-3)
     assert values["set_mv"] == pytest.approx(1000 * SET, rel=2e-3)
     assert values["hysteresis_db"] == pytest.approx(20 * math.log10(CLEAR / SET), abs=0.02)
+
+
+def test_levels_follow_the_pin_ratio():
+    result = run("square_sweep.txt", ratio=RATIO / 2)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["clear_mv"] == pytest.approx(500 * CLEAR, rel=2e-3)
+    assert values["hysteresis_db"] == pytest.approx(20 * math.log10(CLEAR / SET), abs=0.02)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -0.8, 1.25])
+def test_impossible_pin_ratio_fails(ratio):
+    result = run("square_sweep.txt", ratio=ratio)
+    assert result.returncode != 0
+    assert "pin ratio" in result.stderr
 
 
 def test_descending_sweep_gives_the_same_levels():

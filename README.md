@@ -22,12 +22,13 @@ the replica's bias from the full REF level to a tap at 0.72 of it (2.85 dB).
 ```
  INP ──┬── Cc ── squarer ──┐
        │                   ├── mirror x2 ── R_a ∥ C_a ── V_a ─────┐
- INN ──┼── Cc ── squarer ──┘                                      ├── comparator ── los_raw ──┐
+ INN ──┼── Cc ── squarer ──┘                                      ├── comparator ── signal ───┐
        └── 1.5k/1.5k common mode ──┐                              │                           │
  REFN± ── ladder at VBN ──┐        ├── replica ── mirror ── V_r ──┘                           │
- REFP± ── ladder at VBP ──┴── tap 1.0 or 0.72, set by LOS                                     │
+ REFP± ── ladder at VBP ──┴── tap 1.0 or 0.72, set by LOS (shifted to VDDA)                   │
  IBIAS ── threshold extractor ── VBN, VBP, precharge drivers                                  │
- EN, CLK ── sequencer ── LOS = !ready | los_raw ──────────────────────────────────────────────┘
+ EN, CLK ── sequencer (VDDD) ── LOS = !done | !signal ────────────────────────────────────────┘
+            └── pd, pre ── level shifters ── VDDA blocks
 ```
 
 ## Pins
@@ -41,11 +42,28 @@ the replica's bias from the full REF level to a tap at 0.72 of it (2.85 dB).
 | EN | digital in | High to run; low powers every block down and resets the sequencer |
 | CLK | digital in | 25 MHz reference clock for the wake-up sequence |
 | LOS | digital out | High for loss of signal, while EN is low and until the sequencer is ready |
-| VDDA, VSSA | supply | Analog blocks, 1.62 to 1.98 V |
-| VDDD, VSSD | supply | Sequencer, same range |
+| VDDA, VSSA | supply | Analog blocks and level shifters, 1.62 to 1.98 V |
+| VDDD, VSSD | supply | Sequencer, 1.62 to 1.98 V, independent of VDDA |
 
 The REF pins carry a floating level of about 29 mV (the clear level times beta over sqrt 2). Each ladder
 draws about 5.7 uA from it. The largest input the macro takes is 400 mV peak differential.
+
+## Supplies and power-up
+
+VDDA and VDDD may each sit anywhere in 1.62 to 1.98 V, whatever the other does. The sequencer runs on
+VDDD, and every control it sends to the analog blocks (pd, pre, and LOS to the replica's tap select)
+passes a level shifter on VDDA, so the analog switches are driven rail to rail on VDDA for any pair. The
+fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for switches left half on.
+
+- EN must be held low until both supplies are within their range. Only EN's asynchronous reset defines
+  the sequencer's registers. If a supply ramp with EN high leaves `ready` set together with pd or pre,
+  the sequencer does not count that as done: LOS stays high, the gated clock keeps running and a full
+  wake-up follows.
+- The comparator's output is high for a signal present. With VDDA absent it reads low, so LOS is set.
+- VDDD must be present whenever VDDA is. Without VDDD the shifters' latches hold whatever state they
+  happen to take, so the analog blocks may be powered.
+- The sequencer's clock is gated off once the wake-up is done and runs again after EN falls, so only
+  the clock gate's input stage switches with CLK while the macro runs.
 
 ## Blocks
 
@@ -57,8 +75,9 @@ draws about 5.7 uA from it. The largest input the macro takes is 400 mV peak dif
 | Mirror | `spice/rimdet_mirror.spice` | Ratio-2 mirror from the squarer output into the averaging load |
 | Core | `spice/rimdet_core.spice` | Squarer pair, replica pair and both mirrors, the block that matching sizes and that will be drawn in common centroid |
 | Averager | `spice/rimdet_averager.spice` | Matched R_a parallel C_a and R_r parallel C_r to VSSA, held at zero in power-down and precharge |
-| Comparator | `spice/rimdet_comparator.spice` | PMOS-input two-stage comparator with a sub-millivolt cross-coupled hysteresis, V_r on + and V_a on - |
-| Sequencer | `rtl/rimdet_seq.sv` | EN synchroniser, precharge for 44 clocks, settle for 62, then ready about 4.3 us after EN. `LOS = !ready \| los_raw` |
+| Comparator | `spice/rimdet_comparator.spice` | PMOS-input two-stage comparator with a sub-millivolt cross-coupled hysteresis, V_a on + and V_r on -, so its output `signal` is high for a signal present |
+| Sequencer | `rtl/rimdet_seq.sv` | EN synchroniser, precharge for 44 clocks, settle for 62, then done about 4.3 us after EN, and the clock gated off. `LOS = !done \| !signal` |
+| Level shifter | `spice/rimdet_shift.spice` | Cross-coupled latch from VDDD to VDDA with rail-to-rail drivers, one for each of pd, pre and LOS |
 | Top | `spice/rimdet.spice` | The macro with its pins and estimated wire loads |
 
 The sequencer is synthesised with Yosys to sky130_fd_sc_hd (`scripts/synth_seq.tcl`), and
