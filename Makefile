@@ -5,7 +5,7 @@ CONFIG := signoff/rimdet.toml
 SEQ_NETLIST := build/seq/rimdet_seq.spice
 SWEEP_RUN := build/signoff/rimdet.sim.sweep/spec/sweep/tt
 
-.PHONY: all seq sweep test unit signoff cases prbs clean
+.PHONY: all seq sweep test unit signoff cases prbs cputime clean
 
 all: sweep
 
@@ -32,9 +32,14 @@ unit:
 signoff: seq
 	signoff run $(CONFIG)
 
+# CPU time of every bench at every corner, and the logic's share of a whole-circuit run (not in CI)
+cputime: seq
+	$(PYTHON) scripts/cputime.py
+
 # generated inputs, committed with their generators
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+	$(PYTHON) tests/cases/make_loop_cases.py
 
 prbs:
 	$(PYTHON) scripts/prbs7.py benches/prbs7.inc

@@ -86,6 +86,20 @@ Precharge start drew 1.7 mA peaks
    The first output switches were wide enough to draw 1.7 mA from VDDA at the start of precharge.
    Narrower switches keep the peak under 0.5 mA with no loss of settling time.
 
+Level shifters
+--------------
+
+Controls at VDDD levels left switches half on
+   With VDDA at 1.98 V and VDDD at 1.62 V, the sequencer's outputs drove the analog power-down and
+   precharge switches straight from VDDD, so every PMOS switch kept 0.36 V of gate drive. ``supply`` at
+   ff_hot with that pair gave 31 uA in power-down and 81 uA idle. Every control (pd, pre, and LOS to the
+   tap select) now passes a level shifter on VDDA.
+
+Minimum-length shifter outputs leaked
+   The first shifters had L=0.15 output inverters, and their off devices leaked about 0.4 uA each at
+   ff_hot, so power-down read 2.24 uA against the 2 uA limit. With L=0.5 two shifters leak 0.4 nA from
+   VDDA in a leakage run at ff, 125 C, and ``supply`` at ff_hot reads 1.11 uA.
+
 Sequencer
 ---------
 
@@ -104,6 +118,19 @@ No reset in RTL simulation
 
 Benches and tools
 -----------------
+
+Pin amplitude read from transient peaks
+   The threshold bench took the pin amplitude as half the peak-to-peak of the simulated differential
+   input. On 1 ns steps the peaks of a 16 ns sine are missed by up to 2 %, and one tt sample read its
+   clear level 1.1 % low although V_a itself agreed to 0.02 %. The bench now takes the ratio of pin to
+   source amplitude from an ac run at 62.5 MHz (0.9694 at tt, against 0.9671 from the peaks on 0.5 ns
+   steps) and multiplies the known source amplitude by it, so the sweep can run on 1 ns steps.
+
+The set trip depends on the path to it
+   The fine DC sweep follows the comparator's branch to its fold, and where Newton jumps to the other
+   branch moves by a few 0.5 nA steps with the initial guess. Changing only the transient before it moved
+   the set trip at tt by 0.15 mV (set level 31.28 against 31.39 mV). That is about 1 % of the set excess
+   and stays in the measurement.
 
 Comparator trips read on a ramp included its delay
    The first threshold bench ramped a current into V_a over 20 us and took V_a where the comparator

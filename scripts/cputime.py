@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""CPU time of every bench at every corner, and the sequencer's share of a whole-circuit run."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/rimdet.toml"
+BENCHES = ["threshold", "detect", "response", "wakeup", "supply", "prbs", "bias", "stability"]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+# The sequencer's outputs as sources with its own timing at 25 MHz, for the share measurement only:
+# pd falls at the third CLK edge after EN, pre lasts 44 cycles, ready follows 62 cycles later.
+SOURCES = """.subckt rimdet_seq EN CLK signal LOS pd pre VDDD VSSD
+vpd pd VSSD pwl(0 {vddd} 0.28u {vddd} 0.2802u 0)
+vpre pre VSSD pwl(0 0 0.28u 0 0.2802u {vddd} 2.04u {vddd} 2.0402u 0)
+vready ready VSSD pwl(0 0 4.52u 0 4.5202u {vddd})
+blos LOS VSSD v = (v(ready, VSSD) < {0.5*vddd} || v(signal, VSSD) < {0.5*vddd}) ? {vddd} : 0
+.ends rimdet_seq
+"""
+
+
+def cpu_seconds(command, log):
+    """Runs a command and returns its children's user plus system CPU time."""
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise RuntimeError(f"{' '.join(command)} failed, see {log}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench_run(out, bench, corner):
+    folder = out / f"{bench}-{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", str(folder)]
+    start = time.monotonic()
+    seconds = cpu_seconds(command, out / f"{bench}-{corner}.log")
+    return bench, corner, seconds, time.monotonic() - start
+
+
+def replace_sequencer(deck):
+    """The deck with the sequencer's transistor netlist swapped for sources that follow its timing."""
+    pattern = re.compile(r"^\.subckt rimdet_seq .*?^\.ends\b[^\n]*\n", re.MULTILINE | re.DOTALL)
+    text, count = pattern.subn(lambda match: SOURCES, deck)
+    if count != 1:
+        raise ValueError("the deck holds no single rimdet_seq subcircuit")
+    return text
+
+
+def logic_share(out):
+    """CPU of the tt detect deck as built, and with the sequencer replaced by sources."""
+    run = out / "detect-tt" / "spec" / "detect" / "tt"
+    deck = (run / "run.sp").read_text()
+    results = {}
+    for name, text in (("cells", deck), ("sources", replace_sequencer(deck))):
+        folder = out / f"share-{name}"
+        folder.mkdir(exist_ok=True)
+        (folder / "run.sp").write_text(text)
+        (folder / "cells.spice").write_text((run / "cells.spice").read_text())
+        spiceinit = out / "detect-tt" / "spice" / ".spiceinit"
+        (folder / ".spiceinit").write_text(spiceinit.read_text())
+        with open(folder / "run.log", "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=stream,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(process.pid, 0)
+        if os.waitstatus_to_exitcode(status) != 0:
+            raise RuntimeError(f"ngspice failed in {folder}")
+        results[name] = usage.ru_utime + usage.ru_stime
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--out", default="build/cputime")
+    arguments = parser.parse_args()
+    out = ROOT / arguments.out
+    out.mkdir(parents=True, exist_ok=True)
+
+    jobs = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        rows = list(pool.map(lambda job: bench_run(out, *job), jobs))
+    share = logic_share(out)
+
+    print("| Bench | " + " | ".join(CORNERS) + " |")
+    print("|---|" + "---|" * len(CORNERS))
+    for bench in BENCHES:
+        cells = [f"{seconds:.0f}" for name, corner, seconds, _ in rows if name == bench]
+        print(f"| {bench} | " + " | ".join(cells) + " |")
+    print()
+    print(f"detect at tt: {share['cells']:.0f} s with the sequencer as kit cells, "
+          f"{share['sources']:.0f} s with sources in its place, "
+          f"logic share {100 * (1 - share['sources'] / share['cells']):.0f} %")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
