@@ -25,7 +25,7 @@ cload los 0 20f
 
 .control
 set num_threads=1
-option noinit method=gear
+option noinit method=gear klu
 tran 1n 12u 0 1n
 
 * count the clearings on a 1 ns grid

@@ -49,7 +49,7 @@ rsn an inn 50
 .control
 set num_threads=1
 set wr_singlescale
-option noinit
+option noinit klu
 
 * sine sweep, tap at the clear level
 * The pin amplitude comes from the ac run below, not from the peaks of the transient: read on 1 ns

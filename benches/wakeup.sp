@@ -27,7 +27,7 @@ cload los 0 20f
 
 .control
 set num_threads=1
-option noinit method=gear
+option noinit method=gear klu
 tran 5n $&tran_stop 0 1n
 
 * clearings and the first one, on a 5 ns grid
