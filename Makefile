@@ -3,7 +3,11 @@
 PYTHON ?= python3
 CONFIG := signoff/rimdet.toml
 SEQ_NETLIST := build/seq/rimdet_seq.spice
-SWEEP_RUN := build/signoff/rimdet.sim.sweep/spec/sweep/tt
+SWEEP_RUN := build/signoff/sweep
+
+# sine amplitudes at the source (V peak differential), about 1 mV apart around each static level
+RISING := 0.044,0.0455,0.047,0.0485
+FALLING := 0.03,0.031,0.032,0.033
 
 .PHONY: all seq sweep test unit signoff cases prbs clean
 
@@ -19,10 +23,20 @@ build/seq/rimdet_seq.v build/seq/rimdet_seq.json &: rtl/rimdet_seq.sv scripts/sy
 $(SEQ_NETLIST): build/seq/rimdet_seq.json scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py build/seq/rimdet_seq.json $@
 
-# main run: whole circuit at tt, sine stepped up and down across the threshold
+# main run: whole circuit at tt, one amplitude a run from either side of the loop, and the static levels
 sweep: seq
-	signoff sim $(CONFIG) sweep --corner tt
-	$(PYTHON) scripts/plot_sweep.py $(SWEEP_RUN)/sweep_los.txt doc/los_sweep.png
+	mkdir -p $(SWEEP_RUN)
+	signoff sim $(CONFIG) threshold --corner tt --samples 0 -j 1 --out $(SWEEP_RUN)/threshold \
+		> $(SWEEP_RUN)/threshold.txt 2>&1 & levels=$$!; \
+	signoff sim $(CONFIG) sweep --corner tt --at branch=0 --at amplitude=$(RISING) -j 4 --out $(SWEEP_RUN)/rising \
+		> $(SWEEP_RUN)/rising.txt 2>&1 & rising=$$!; \
+	signoff sim $(CONFIG) sweep --corner tt --at branch=1 --at amplitude=$(FALLING) -j 4 --out $(SWEEP_RUN)/falling \
+		> $(SWEEP_RUN)/falling.txt 2>&1; falling=$$?; \
+	wait $$rising; rising=$$?; wait $$levels; levels=$$?; \
+	cat $(SWEEP_RUN)/threshold.txt $(SWEEP_RUN)/rising.txt $(SWEEP_RUN)/falling.txt; \
+	test $$levels$$rising$$falling = 000
+	$(PYTHON) scripts/plot_sweep.py doc/los_sweep.png $(SWEEP_RUN)/rising.txt $(SWEEP_RUN)/falling.txt \
+		--levels $(SWEEP_RUN)/threshold.txt --commit $$(git describe --always --dirty)
 
 test: unit signoff
 

@@ -1,8 +1,9 @@
-* RIMDET sweep: LOS of the whole circuit against a sine stepped up and down across the threshold
+* RIMDET sweep: LOS of the whole circuit after one sine amplitude held past the response, reached from either side
 .include ../spice/rimdet.spice
 .include chip_bias.inc
 
-.param cmdrive={vdd/2} frequency=62.5e6
+* amplitude is peak differential at the source; branch 0 comes from no input, 1 from a strong input
+.param amplitude=0.04 branch=0 strong=0.09 cmdrive={vdd/2} frequency=62.5e6
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -11,9 +12,8 @@ vrefp refpp refpm 0.0286
 ven en 0 pwl(0 0 0.2u 0 0.2002u {vddd})
 vclk clk 0 pulse(0 {vddd} 0 200p 200p 19.8n 40n)
 
-* peak differential amplitude at the source: from 24 mV up to 66 mV in 3 mV steps of 1.6 us, then back down
-.param first=0.024 step=0.003 steps=14 dwell=1.6u start=5u
-bstair sineamp 0 v = time < start ? 0 : first + step*min(floor((time - start)/dwell), 2*steps - floor((time - start)/dwell))
+* no input or 90 mV through wake-up (ready near 4.5 us), then the amplitude from 5 us
+vsine sineamp 0 pwl(0 {branch*strong} 5u {branch*strong} 5.002u {amplitude})
 vcm common 0 {cmdrive}
 bsp sourcep common v = 0.5*v(sineamp)*sin(2*pi*frequency*time)
 bsn sourcen common v = -0.5*v(sineamp)*sin(2*pi*frequency*time)
@@ -25,11 +25,35 @@ cload los 0 20f
 
 .control
 set num_threads=1
-set wr_singlescale
 option noinit method=gear
-tran 10n 53u 0 1n
-linearize v(sineamp) v(los) v(xdut.va) v(xdut.vr)
-wrdata sweep_los.txt v(sineamp) v(los) v(xdut.va) v(xdut.vr)
-meas tran los_final find v(los) at=52.9u
+save los inp inn vddd xdut.va xdut.vr
+tran 1n 9.5u 4u 1n
+let half = v(vddd)[0]/2
+
+* LOS before the step (the branch's starting state) and 4.5 us after it
+meas tran before find v(los) at=4.9u
+meas tran after find v(los) at=9.5u
+let los_before = before gt half
+let los = after gt half
+echo "los_before = $&los_before"
+echo "los = $&los"
+
+* amplitude at the pins over 32 periods, before the step and at the end
+let vdiff = v(inp) - v(inn)
+meas tran start_rms rms vdiff from=4.388u to=4.9u
+meas tran pin_rms rms vdiff from=8.988u to=9.5u
+let start = 1000*sqrt(2)*start_rms
+let pin = 1000*sqrt(2)*pin_rms
+echo "start_pin_mv = $&start"
+echo "pin_mv = $&pin"
+
+* V_a against V_r at the read, and how far V_a still moved over its last microsecond
+meas tran va_late avg v(xdut.va) from=9u to=9.5u
+meas tran va_early avg v(xdut.va) from=8u to=8.5u
+meas tran vr_late avg v(xdut.vr) from=9u to=9.5u
+let margin = 1000*(va_late - vr_late)
+let drift = 1000*(va_late - va_early)
+echo "va_less_vr_mv = $&margin"
+echo "va_drift_mv = $&drift"
 .endc
 .end

@@ -126,6 +126,7 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`, the
 | `prbs` | deck | Whole circuit with a 15 mV PRBS7, LOS clearings counted |
 | `bias` | deck | Operating point of the analog blocks: bias against threshold, replica gate levels and quiescent match |
 | `sweep` | deck | The main run behind `make` |
+| `load` | deck | Extractor, core, averager and comparator, active, with the pins held at the common mode. The AC admittance of each pin gives its capacitance at 62.5 MHz and 1 MHz, and a differential drive gives the differential resistance at 62.5 MHz. It has no row |
 
 Inputs come through 50 ohm per side from a 62.5 MHz sine or a 125 Mb/s PRBS7 with 200 ps edges
 (`benches/prbs7.inc`, written by `scripts/prbs7.py`). Amplitudes in the figures are peak differential at
