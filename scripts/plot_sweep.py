@@ -111,7 +111,7 @@ def plot(runs, static, commit, target):
     if static:
         for level, name in zip(static, ("clear", "set")):
             axes.axvline(level, color="0.4", linestyle="--", linewidth=1)
-            axes.text(level, 0.5, f" static {name}\n {level:.1f} mV", fontsize=8, color="0.3")
+            axes.text(level, 0.72, f" static {name}\n {level:.1f} mV", fontsize=8, color="0.3")
     axes.set_yticks([0, 1])
     axes.set_yticklabels(["0 (signal)", "1 (loss)"])
     axes.set_ylim(-0.2, 1.2)
@@ -119,7 +119,7 @@ def plot(runs, static, commit, target):
     axes.set_ylabel("LOS 4.5 us after the step")
     axes.set_title(f"RIMDET whole circuit, schematic, tt, {commit}", fontsize=10)
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="center", fontsize=8)
+    axes.legend(loc="center", bbox_to_anchor=(0.5, 0.38), fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
 

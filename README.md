@@ -94,9 +94,14 @@ fault's test and result, and `doc/failures.rst` the design failures met so far.
 
 ![LOS against amplitude](doc/los_sweep.png)
 
-The plot comes from `make` (bench `sweep` at tt, run on commit c209dff). The amplitude at the source
-steps every 1.6 us, which is shorter than the settling near the trip points, so
-LOS switches one step past the static levels above.
+The plot comes from `make` on commit 944cc07, with the whole circuit on the schematic at tt (bench
+`sweep`) and the static levels from a `threshold` run in the same target. Every sweep run wakes the
+macro with EN, holds one 62.5 MHz amplitude from 5 us and reads LOS 4.5 us later. Runs on the rising
+branch have no input through wake-up and start with LOS set, and runs on the falling branch start
+with LOS cleared by 90 mV. LOS clears between 44.1 and 45.6 mV and sets between 31.0 and 32.0 mV at
+the pins, which brackets the static levels of 44.7 and 31.4 mV. The eight runs and the threshold run
+go in parallel. Each sweep run takes about 5 minutes of CPU time, and the target took 17 minutes on 8
+cores shared with other jobs.
 
 ## Running it
 
