@@ -113,9 +113,14 @@ fault's test and result, and `doc/failures.rst` the design failures met so far.
 
 ![LOS against amplitude](doc/los_sweep.png)
 
-The plot comes from `make` (bench `sweep` at tt, run on commit c209dff). The amplitude at the source
-steps every 1.6 us, which is shorter than the settling near the trip points, so
-LOS switches one step past the static levels above.
+The plot comes from `make` on commit 944cc07, with the whole circuit on the schematic at tt (bench
+`sweep`) and the static levels from a `threshold` run in the same target. Every sweep run wakes the
+macro with EN, holds one 62.5 MHz amplitude from 5 us and reads LOS 4.5 us later. Runs on the rising
+branch have no input through wake-up and start with LOS set, and runs on the falling branch start
+with LOS cleared by 90 mV. LOS clears between 44.1 and 45.6 mV and sets between 31.0 and 32.0 mV at
+the pins, which brackets the static levels of 44.7 and 31.4 mV. The eight runs and the threshold run
+go in parallel. Each sweep run takes about 5 minutes of CPU time, and the target took 17 minutes on 8
+cores shared with other jobs.
 
 ## Running it
 
@@ -145,6 +150,7 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`, the
 | `prbs` | deck | Whole circuit with a 15 mV PRBS7, LOS clearings counted |
 | `bias` | deck | Operating point of the analog blocks: bias against threshold, replica gate levels and quiescent match |
 | `sweep` | deck | The main run behind `make` |
+| `load` | deck | Extractor, core, averager and comparator, active, with the pins held at the common mode. The AC admittance of each pin gives its capacitance at 62.5 MHz and 1 MHz, and a differential drive gives the differential resistance at 62.5 MHz. It has no row |
 
 Inputs come through 50 ohm per side from a 62.5 MHz sine or a 125 Mb/s PRBS7 with 200 ps edges
 (`benches/prbs7.inc`, written by `scripts/prbs7.py`). Amplitudes in the figures are peak differential at
