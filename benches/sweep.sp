@@ -25,7 +25,7 @@ cload los 0 20f
 
 .control
 set num_threads=1
-option noinit method=gear
+option noinit method=gear klu
 save los inp inn vddd xdut.va xdut.vr
 tran 1n 9.5u 4u 1n
 let half = v(vddd)[0]/2

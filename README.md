@@ -23,7 +23,7 @@ the replica's bias from the full REF level to a tap at 0.72 of it (2.85 dB).
  INP ──┬── Cc ── squarer ──┐
        │                   ├── mirror x2 ── R_a ∥ C_a ── V_a ─────┐
  INN ──┼── Cc ── squarer ──┘                                      ├── comparator ── signal ───┐
-       └── 1.5k/1.5k common mode ──┐                              │                           │
+       └── 1.8k/1.8k common mode ──┐                              │                           │
  REFN± ── ladder at VBN ──┐        ├── replica ── mirror ── V_r ──┘                           │
  REFP± ── ladder at VBP ──┴── tap 1.0 or 0.72, set by LOS (shifted to VDDA)                   │
  IBIAS ── threshold extractor ── VBN, VBP, precharge drivers                                  │
@@ -35,7 +35,7 @@ the replica's bias from the full REF level to a tap at 0.72 of it (2.85 dB).
 
 | Pin | Direction | Function |
 |---|---|---|
-| INP, INN | analog in | Limiting-amplifier output, AC-coupled inside; about 19 pF each, which a 50 ohm source sees as a 3 % loss at 62.5 MHz |
+| INP, INN | analog in | Limiting-amplifier output, AC-coupled inside. Each pin loads the amplifier with 1.9 pF at 62.5 MHz (2.6 pF at 1 MHz), and the common-mode divider puts 3.2 kOhm across the pair, which a 50 ohm source sees as a 3 % loss (bench `load` at tt, schematic) |
 | REFNP, REFNM | analog in | Floating DC level across the NMOS replica ladder (REFN+ and REFN-); its common mode is set inside |
 | REFPP, REFPM | analog in | The same level across the PMOS replica ladder (REFP+ and REFP-) |
 | IBIAS | analog in | 1 uA into the pin from the chip's bias; blocked in power-down |
@@ -131,7 +131,8 @@ row of the specification over the corners. Only its last line `SIGNOFF PASS` mea
 
 | Command | What it does |
 |---|---|
-| `make` | The main run: the whole circuit at tt with a 62.5 MHz sine stepped up and down across the threshold, plotted to `doc/los_sweep.png` |
+| `make` | The main run: the whole circuit at tt, LOS read after a long dwell at amplitudes either side of both levels, on the way up and on the way down, in parallel runs, plotted to `doc/los_sweep.png` |
+| `make cputime` | CPU time of every bench at every corner, and the sequencer's share of a whole-circuit run (not in CI) |
 | `make test` | The measurement tests, then `signoff run signoff/rimdet.toml` |
 | `make seq` | Synthesises the sequencer and writes its SPICE netlist |
 | `signoff sim signoff/rimdet.toml BENCH --corner tt` | One bench at one corner, while designing |
