@@ -139,7 +139,7 @@ xpsnk   psk sg vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.
 xpsksw  vbppre pre psk vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series switch, keeps the start peak under 0.5 mA
 xpshd   psh vbppre vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; shunt diode, 10 to 14 uA at vbp
 xpshsw  vbppre preb psh vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; series switch
-xprz    sg sgz vssa sky130_fd_pr__res_high_po_0p35 l=10 ; about 9 kohm, zero for phase margin
+xprz    sg sgz vssa sky130_fd_pr__res_high_po_0p35 l=5 ; about 4.6 kohm: the zero for phase margin, low enough that the loop gain above it stays 8 dB under unity at ss_cold
 xpcc1   sgz vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF unit
 xpcc2   sgz vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF unit
 xpcc3   sgz vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF unit
