@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice before any design work, from the specification and the plan alone, with
 concrete cases worked through it and no simulation. The first review found faults 1 to 9 and the second
-cases 10 to 12. Faults 13 and 14 were found while the first circuit was built. Each row gives the failing
+cases 10 to 12. Faults 13 and 14 were found while the first circuit was built. A review of the first
+circuit found faults 15 to 19, and a review of it at its limits and mode changes faults 20 to 24. Each row gives the failing
 case, its severity, the fix, and the test or run that covers it with its present result.
 
 .. list-table::
@@ -119,4 +120,62 @@ case, its severity, the fix, and the test or run that covers it with its present
      - minor
      - No change to the circuit. Every level is stated at the pins, and the benches measure the pin
        amplitude.
-     - ``threshold`` prints ``pin_ratio``. The pin amplitude is 0.967 of the source's at tt (-0.29 dB).
+     - ``threshold`` prints ``pin_ratio``, now from an ac run at 62.5 MHz: 0.9694 at tt (-0.27 dB). The
+       pins themselves are 1.9 pF each, not 20 pF (fault 15).
+   * - 15
+     - The README gave each input as about 19 pF, the sum of the coupling capacitors. A small-signal run
+       of one powered pin gives 2.6 pF at 1 MHz and 1.9 pF at 62.5 MHz, and the 3 % pin loss comes from
+       the common-mode divider across the pair.
+     - minor
+     - Bench ``load`` measures the load on the limiting amplifier, and the README states it.
+     - ``load`` (commit 944cc07, schematic): 1.88, 1.93 and 1.83 pF per pin at 62.5 MHz, 3.2, 3.5 and
+       2.9 kOhm across the pair (tt, ss_cold, ff_hot). A hand estimate gives 1.96 pF and 3.2 kOhm at tt.
+   * - 16
+     - CI in a clean clone ran ``wakeup`` at ss_cold past signoff's 30-minute time-out for one command:
+       a threshold run and six 8 us whole-circuit cases ran one after another. The met row
+       ``wakeup_time`` gave no value and the run failed after 56 minutes.
+     - serious
+     - The wake-up cases run side by side, and only those below the clear level wait for the threshold
+       run. The threshold bench takes the pin amplitude from an ac run and steps at 1 ns (about 40 %
+       less CPU), every transient deck uses KLU (the same time points, about a fifth less CPU), and the
+       90 mV case stops at 6 us.
+     - The CPU-time table (``make cputime``) and the time of the whole sign-off run are in
+       ``doc/cputime.rst``.
+   * - 17
+     - The main run stepped the amplitude every 1.6 us, less than LOS takes to respond, so its plot
+       showed a 5.5 dB loop where the static levels give 3.1 dB.
+     - minor
+     - Each amplitude is its own run, with LOS read after a dwell past the response, up from no input
+       and down from a 90 mV input. The runs go in parallel.
+     - ``make`` (commit 944cc07): LOS clears between 44.10 and 45.56 mV and sets between 31.02 and
+       31.99 mV at the pins, around the static 44.68 and 31.39 mV of the same run.
+   * - 18
+     - VDDA and VDDD are separate pins. The sequencer's controls reached the analog switches at VDDD
+       levels, so with VDDA at 1.98 V and VDDD at 1.62 V every PMOS switch stayed partly on: 31 uA in
+       power-down and 81 uA idle at ff_hot.
+     - serious
+     - A level shifter on VDDA for each of pd, pre and LOS (the tap select). Their outputs use L=0.5 to
+       keep the hot leakage down.
+     - ``supply`` at ff_hot with VDDD at 1.62 V (commit 99c5dae, schematic): 1.11 uA in power-down,
+       84.3 uA with the 400 mV input. Row ``powerdown_current`` met.
+   * - 19
+     - The specification asks for each feedback amplifier's stability, and no bench showed the
+       extractor's precharge drivers' loops.
+     - serious
+     - Bench ``stability`` breaks each driver's loop at its output device's gate with Tian's probe, loaded
+       by the core in precharge. The vbppre loop's gain margin was only 3.9 dB at ss_cold, so its zero
+       resistor was halved.
+     - ``stability`` (commit fa41cde, schematic): phase margin 64.0, 65.0 and 63.6 degrees, gain margin
+       of the vbppre loop 9.6, 8.4 and 11.4 dB (tt, ss_cold, ff_hot). Row ``feedback_stability`` met. A
+       closed-loop step of the vbnpre driver at ff_hot overshot 6.3 %, against 6.4 % predicted from its
+       loop gain (a check run once outside the bench).
+   * - 20
+     - Only EN low cleared ``ready``, and LOS took the comparator's output from VDDA. With VDDA absent
+       and EN high the output read 0 and LOS reported a signal from a dead detector. With EN high while
+       VDDD ramps, the registers could start with ``ready`` and pd both set.
+     - serious
+     - The comparator's output ``signal`` is high for a signal present, so a dead VDDA reads as a loss.
+       ``ready`` only counts with pd and pre clear, and the phase logic clears it whenever either is set.
+       EN must be low while the supplies ramp (README).
+     - Sequencer RTL bench: ready forced with pd set gives LOS high, then a full wake-up. The VDDA ramp
+       and short EN pulse benches are fault 24.
