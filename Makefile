@@ -40,7 +40,7 @@ sweep: seq
 
 test: unit signoff
 
-unit:
+unit: seq
 	$(PYTHON) -m pytest -q tests
 
 signoff: seq
