@@ -21,6 +21,7 @@ def main():
     print(f"up_us = {figures['up_us']:.4f}")
     print(f"down_us = {figures['down_us']:.4f}")
     print(f"time_us = {max(figures['up_us'], figures['down_us']):.4f}")
+    print(f"los_edges = {figures['los_edges']:.0f}")
 
 
 if __name__ == "__main__":

@@ -34,8 +34,17 @@ meas tran cleared when v(los)=half fall=1 from=8u
 meas tran reset when v(los)=half rise=1 from=16u
 let up = 1e6*(cleared - 8u)
 let down = 1e6*(reset - 16u)
+
+* LOS edges after wake-up, on the raw time points
+* The step is held at 1 ns, so a few-ns chatter burst at a trip shows in the count.
+let points = length(time)
+let above = v(los) gt half
+let change = abs(above[1,points-1] - above[0,points-2]) * (time[1,points-1] ge 5u)
+let edges = floor(mean(change)*length(change) + 0.5)
+
 echo "held_v = $&held"
 echo "up_us = $&up"
 echo "down_us = $&down"
+echo "los_edges = $&edges"
 .endc
 .end

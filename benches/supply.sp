@@ -9,8 +9,8 @@ vddd vddd 0 {vddd}
 vrefn refnp refnm 0.0286
 vrefp refpp refpm 0.0286
 
-* enable from 0.2 us to 11 us
-ven en 0 pwl(0 0 0.2u 0 0.2002u {vddd} 11u {vddd} 11.0002u 0)
+* enable from 0.2 us to 17 us
+ven en 0 pwl(0 0 0.2u 0 0.2002u {vddd} 17u {vddd} 17.0002u 0)
 vclk clk 0 pulse(0 {vddd} 0 200p 200p 19.8n 40n)
 
 * 400 mV peak differential sine from 7 us, the largest input the macro takes
@@ -27,14 +27,21 @@ cload los 0 20f
 .control
 set num_threads=1
 option noinit method=gear
-tran 1n 21u 0 1n
+tran 1n 27u 0 1n
 meas tran analog_idle avg i(vdda) from=5u to=7u
 meas tran digital_idle avg i(vddd) from=5u to=7u
 meas tran analog_full avg i(vdda) from=9.5u to=11u
 meas tran digital_full avg i(vddd) from=9.5u to=11u
 
+* loss from full swing
+* EN stays high for 6 us after the sine stops, so a crossing later than that is no crossing and
+* voids the run rather than reading the set that EN low forces.
+let half = v(vddd)[0]/2
+meas tran full_swing_set when v(los)=half rise=1 from=11u to=17u
+let loss = 1e6*(full_swing_set - 11u)
+
 * power-down after the gate and coupling nodes have discharged, 4 time constants of Rb Cc
-meas tran analog_off avg i(vdda) from=19u to=21u
+meas tran analog_off avg i(vdda) from=25u to=27u
 let idle = -1e6*(analog_idle + digital_idle)
 let full = -1e6*(analog_full + digital_full)
 let active = idle
@@ -43,11 +50,12 @@ if full > idle
 end
 let off = -1e6*analog_off
 meas tran full_swing_los max v(los) from=9.5u to=11u
-let full_swing_clear = full_swing_los lt 0.5*v(vddd)[0]
+let full_swing_clear = full_swing_los lt half
 echo "idle_ua = $&idle"
 echo "full_swing_ua = $&full"
 echo "active_ua = $&active"
 echo "powerdown_ua = $&off"
 echo "full_swing_clear = $&full_swing_clear"
+echo "full_swing_loss_us = $&loss"
 .endc
 .end
