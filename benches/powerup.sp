@@ -45,6 +45,13 @@ meas tran sequencer_pd find v(xdut.pd_seq) at=5.9u
 meas tran sequencer_pre find v(xdut.pre_seq) at=5.9u
 meas tran ramp_lowest min v(los) from=0 to=24u
 meas tran ramp_final find v(los) at=24u
+meas tran ramp_cleared_time integ cleared from=0 to=24u
+let ramp_clear_us = 1e6*ramp_cleared_time
+let first = vecmin(time + 1*(1 - cleared))
+let ramp_first_clear_us = -1
+if first lt 24u
+  let ramp_first_clear_us = 1e6*first
+end
 
 * EN pulses, pd read on the VDDA side 2.3 us after each
 let vdd_half = v(vdda)[points-1]/2
@@ -63,6 +70,8 @@ echo "sequencer_done_before_vdda = $&woke"
 echo "ramp_clears = $&ramp_count"
 echo "ramp_lowest_los_v = $&ramp_lowest"
 echo "ramp_final_los_v = $&ramp_final"
+echo "ramp_first_clear_us = $&ramp_first_clear_us"
+echo "ramp_clear_us = $&ramp_clear_us"
 echo "pulse_clears = $&pulse_count"
 echo "pulse_lowest_los_v = $&pulse_lowest"
 echo "ends_powered_down = $&down"
