@@ -24,7 +24,7 @@ cload los 0 20f
 
 .control
 set num_threads=1
-option noinit method=gear
+option noinit method=gear klu
 tran 1n $&tran_stop 0 1n
 let half = v(vddd)[0]/2
 meas tran held min v(los) from=5u to=6u

@@ -30,7 +30,7 @@ cload los 0 20f
 
 .control
 set num_threads=1
-option noinit method=gear
+option noinit method=gear klu
 tran 1n 38u 0 1n
 let half = v(vddd)[0]/2
 let points = length(time)

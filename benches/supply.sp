@@ -26,7 +26,7 @@ cload los 0 20f
 
 .control
 set num_threads=1
-option noinit method=gear
+option noinit method=gear klu
 tran 1n 27u 0 1n
 meas tran analog_idle avg i(vdda) from=5u to=7u
 meas tran digital_idle avg i(vddd) from=5u to=7u
