@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before any design work, from the specification and the plan alone, with
 concrete cases worked through it and no simulation. The first review found faults 1 to 9 and the second
 cases 10 to 12. Faults 13 and 14 were found while the first circuit was built. A review of the first
-circuit found faults 15 to 19, and a review of it at its limits and mode changes faults 20 to 24. Each row gives the failing
+circuit found faults 15 to 20, and a review of it at its limits and mode changes faults 21 to 25. Each row gives the failing
 case, its severity, the fix, and the test or run that covers it with its present result.
 
 .. list-table::
@@ -179,3 +179,46 @@ case, its severity, the fix, and the test or run that covers it with its present
        EN must be low while the supplies ramp (README).
      - Sequencer RTL bench: ready forced with pd set gives LOS high, then a full wake-up. The VDDA ramp
        and short EN pulse benches are fault 24.
+   * - 21
+     - Loss from the largest input. With a 400 mV sine V_a sits at 1.60 V against 0.53 V at rest, and the
+       set-tap trip lies only 10 mV above rest, so V_a needs about seven of its 0.49 us time constants
+       to come back after a real loss.
+     - serious
+     - Not made yet. A clamp on V_a some 0.15 to 0.2 V above V_r would cut the decay to about 2 us, but
+       its leakage at ff_hot must stay far below the excess E, which is about 0.1 uA there.
+     - ``supply`` row ``full_swing_loss_time`` (3 us, commit d2a9166, schematic): 3.49 us (tt), 3.40 us
+       (ss_cold), 3.64 us (ff_hot). Open and listed.
+   * - 22
+     - Chatter at the trip. Right after a trip only the comparator's own hysteresis holds LOS until the
+       tap has settled through Rb onto the replica gates, while the input pair's drains kick V_a and V_r.
+     - serious
+     - None needed.
+     - ``response`` row ``one_edge_per_crossing`` counts LOS edges on the raw time points from 5 us:
+       exactly 2 at tt, ss_cold and ff_hot (commit d2a9166). ``detect`` at tt shows one edge for each
+       of its four crossings. Passed.
+   * - 23
+     - Missing bias. With no current into IBIAS the comparator's second stage had no current and its
+       node x stayed where the power-down clamp had left it, so the output read a signal and LOS
+       cleared as soon as the sequencer was done, with any input.
+     - serious
+     - A bias watch in the comparator pulls x up when the bleed reference carries no current, and the
+       power-down clamp now holds x high, so the output reads no signal in both cases.
+     - ``nobias`` (90 mV sine, no IBIAS current): before the fix LOS cleared at tt and ss_cold and held
+       at ff_hot. With the watch (commit below) LOS stays set at tt and ss_cold, the output below 1 uV.
+   * - 24
+     - Supply and enable order. With VDDD and EN up and VDDA ramping after the sequencer is done, the
+       comparator's floating output followed VDDA and LOS cleared for 5.8 us with no input. An EN pulse
+       one CLK period long might start a partial wake-up.
+     - serious
+     - The bias watch holds the output at no signal until the comparator is biased. EN must still be low
+       while the supplies ramp (README), because the blocks then start without precharge.
+     - ``powerup`` at tt: the VDDA ramp cleared LOS before the watch and does not with it. Five 40 ns EN
+       pulses at 0 to 39.9 ns after a CLK edge leave LOS set and pd high at tt and ff_hot.
+   * - 25
+     - A differential DC step passes Cc and reads as signal until Rb Cc lets it decay.
+     - minor
+     - No change: a shorter Rb Cc would raise the 80 kHz high-pass corner. The README states how long LOS
+       may clear for a step of a given size.
+     - ``dcstep`` (commit d2a9166): a 100 mV step at the source clears LOS once for 3.88 us (tt), 4.66 us
+       (ss_cold) and 3.32 us (ff_hot). At tt a 30 mV step never clears and a 300 mV step clears for
+       6.71 us.

@@ -81,15 +81,26 @@ xs2b    x db t2 vssa sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1.2 ad=0.348 as=0.348 p
 xs2m    y y vsw vdda sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; mirror, small
 xs2o    x y vsw vdda sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; mirror, pulls x to the rail
 
+* bias watch
+* With no current into IBIAS every stage above is off and x would float wherever it was left, which
+* can read as a signal. The bleed units hold wd low while the bias is there; without it the weak xwp
+* pulls wd up, and xwu pulls x up so that the output reads no signal.
+xwn1    wd bnp vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bleed unit
+xwn2    wd bnp vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bleed unit, 2 uA against xwp's 0.3 to 0.8 uA
+xwp     wd vssa vsw vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up
+xwip    wb wd vsw vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwin    wb wd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwu     x wb vsw vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, off while wb is high
+
 * output inverter
-xon     out x vssa vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; drives 30 fF in a few ns
-xop     out x vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives 30 fF in a few ns; holds out high in power-down
+xon     out x vssa vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; drives 30 fF in a few ns; holds out low in power-down
+xop     out x vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives 30 fF in a few ns
 
 * power-down clamps
 xcda    da pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small
 xcdb    db pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small
 xcbn    bnp pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small
-xcx     x pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small; x low holds out high
+xcx     x pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; x high holds out low, no signal
 xcy     y pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small
 
 .ends rimdet_comparator

@@ -65,6 +65,22 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
 - The sequencer's clock is gated off once the wake-up is done and runs again after EN falls, so only
   the clock gate's input stage switches with CLK while the macro runs.
 
+## Reference, bias and input limits
+
+- REF: each pair of REF pins must carry a floating level. Each ladder ties its mid tap (VBN or VBP) to
+  the REF source's common mode through about 1.2 kOhm, and VBN and VBP come from 1 uA diodes, so the
+  REF source's common mode must not pull on them: a source whose common-mode impedance to either
+  supply is well above 10 MOhm moves VBN by well under 1 mV for 0.3 V of difference. An open REF
+  leaves Vr at zero, the clear level then falls to the mismatch between core and replica, and LOS can
+  clear with no input. REF must therefore be driven before EN rises.
+- IBIAS: with no current into IBIAS every stage of the comparator is off. A bias watch in the
+  comparator then pulls its output to "no signal", so LOS stays set.
+- A differential DC step at the inputs passes the coupling capacitors and reads as signal until Rb Cc
+  lets it decay. At the source a 30 mV step leaves LOS set, a 100 mV step clears it for 3.3 to 4.7 us
+  over the corners and a 300 mV step for 6.7 us at tt (bench `dcstep`, schematic, commit d2a9166).
+- After the largest input (400 mV) stops, V_a has to fall from about 1.6 V to within 10 mV of its
+  resting level, so LOS sets 3.4 to 3.6 us later (row `full_swing_loss_time`, 3 us, still open).
+
 ## Blocks
 
 | Block | File | Function |
