@@ -204,7 +204,8 @@ case, its severity, the fix, and the test or run that covers it with its present
      - A bias watch in the comparator pulls x up when the bleed reference carries no current, and the
        power-down clamp now holds x high, so the output reads no signal in both cases.
      - ``nobias`` (90 mV sine, no IBIAS current): before the fix LOS cleared at tt and ss_cold and held
-       at ff_hot. With the watch (commit below) LOS stays set at tt and ss_cold, the output below 1 uV.
+       at ff_hot (commit d2a9166). With the watch (commit ac50d18) LOS stays set at tt and ss_cold, the
+       output below 1 uV.
    * - 24
      - Supply and enable order. With VDDD and EN up and VDDA ramping after the sequencer is done, the
        comparator's floating output followed VDDA and LOS cleared for 5.8 us with no input. An EN pulse
@@ -212,7 +213,7 @@ case, its severity, the fix, and the test or run that covers it with its present
      - serious
      - The bias watch holds the output at no signal until the comparator is biased. EN must still be low
        while the supplies ramp (README), because the blocks then start without precharge.
-     - ``powerup`` at tt: the VDDA ramp cleared LOS before the watch and does not with it. Five 40 ns EN
+     - ``powerup`` at tt: the VDDA ramp cleared LOS at commit d2a9166 and does not at ac50d18. Five 40 ns EN
        pulses at 0 to 39.9 ns after a CLK edge leave LOS set and pd high at tt and ff_hot.
    * - 25
      - A differential DC step passes Cc and reads as signal until Rb Cc lets it decay.
