@@ -9,7 +9,7 @@ SWEEP_RUN := build/signoff/sweep
 RISING := 0.044,0.0455,0.047,0.0485
 FALLING := 0.03,0.031,0.032,0.033
 
-.PHONY: all seq sweep test unit signoff cases prbs cputime clean
+.PHONY: all seq sweep test unit signoff cases prbs cputime crossings clean
 
 all: sweep
 
@@ -49,6 +49,25 @@ signoff: seq
 # CPU time of every bench at every corner, and the logic's share of a whole-circuit run (not in CI)
 cputime: seq
 	$(PYTHON) scripts/cputime.py
+
+# each block's shortest bench once at the crossings of process, supply, temperature and passives (not in CI)
+CROSSINGS := crossings/rimdet_crossings.toml
+CROSSING_RUNS := build/crossings
+CROSSING_CORNERS := ss_cold_rc_typ ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := bias stability threshold supply
+
+# four single-threaded runs at a time, and a failed run leaves the others going
+crossings: seq
+	rm -rf $(CROSSING_RUNS)
+	mkdir -p $(CROSSING_RUNS)
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+		xargs -P 4 -n 2 sh -c 'signoff sim $(CROSSINGS) $$0 --corner $$1 --samples 0 -j 1 \
+			--out $(CROSSING_RUNS)/$$0-$$1 > $(CROSSING_RUNS)/$$0-$$1.txt 2>&1 || echo "$$0 $$1 failed"' \
+		> $(CROSSING_RUNS)/failed.txt
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		cat $(CROSSING_RUNS)/$$bench-$$corner.txt; done; done
+	cat $(CROSSING_RUNS)/failed.txt
+	test ! -s $(CROSSING_RUNS)/failed.txt
 
 # generated inputs, committed with their generators
 cases:
