@@ -5,7 +5,7 @@ CONFIG := signoff/rimdet.toml
 SEQ_NETLIST := build/seq/rimdet_seq.spice
 SWEEP_RUN := build/signoff/rimdet.sim.sweep/spec/sweep/tt
 
-.PHONY: all seq sweep test unit signoff cases prbs clean
+.PHONY: all seq sweep test unit signoff cases prbs mismatch clean
 
 all: sweep
 
@@ -31,6 +31,17 @@ unit:
 
 signoff: seq
 	signoff run $(CONFIG)
+
+# clear-level spread by device group, from the schematic; not part of CI
+MISMATCH := build/mismatch
+MISMATCH_CORNERS := ff_hot tt
+
+mismatch:
+	for corner in $(MISMATCH_CORNERS); do \
+		signoff sim $(CONFIG) threshold --corner $$corner -j 1 --samples 0 --out $(MISMATCH)/nominal-$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/mismatch.py -j 3 --out $(MISMATCH) \
+		$(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH)/nominal-$(corner)/spec/threshold/$(corner))
 
 # generated inputs, committed with their generators
 cases:
