@@ -35,12 +35,13 @@ signoff: seq
 # clear-level spread by device group, from the schematic; not part of CI
 MISMATCH := build/mismatch
 MISMATCH_CORNERS := ff_hot tt
+MISMATCH_JOBS ?= 3
 
 mismatch:
 	for corner in $(MISMATCH_CORNERS); do \
 		signoff sim $(CONFIG) threshold --corner $$corner -j 1 --samples 0 --out $(MISMATCH)/nominal-$$corner || exit 1; \
 	done
-	$(PYTHON) scripts/mismatch.py -j 3 --out $(MISMATCH) \
+	$(PYTHON) scripts/mismatch.py -j $(MISMATCH_JOBS) --out $(MISMATCH) \
 		$(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH)/nominal-$(corner)/spec/threshold/$(corner))
 
 # generated inputs, committed with their generators
