@@ -46,10 +46,10 @@ def in_group(group, subckt, instance):
     return pattern is not None and re.fullmatch(pattern, instance) is not None
 
 
-def isolate(netlist, group):
-    """The netlist with the mismatch of every kit device outside the group removed."""
-    lines, subckt, matched = [], None, 0
-    for line in netlist.splitlines():
+def kit_devices(netlist):
+    """(line number, subcircuit, instance) of every kit device inside a subcircuit."""
+    subckt = None
+    for number, line in enumerate(netlist.splitlines()):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             subckt = words[1]
@@ -59,13 +59,21 @@ def isolate(netlist, group):
         if device and subckt is not None:
             if re.search(r"\bmult\s*=", line):
                 raise levels.MeasurementError(f"{subckt}.{device.group(1)} already carries mult")
-            if in_group(group, subckt, device.group(1)):
-                matched += 1
-            else:
-                line = f"{line} mult={QUIET}"
-        lines.append(line)
-    if not matched:
+            yield number, subckt, device.group(1)
+
+
+def members(netlist, group):
+    return sum(1 for _, subckt, instance in kit_devices(netlist) if in_group(group, subckt, instance))
+
+
+def isolate(netlist, group):
+    """The netlist with the mismatch of every kit device outside the group removed."""
+    if not members(netlist, group):
         raise levels.MeasurementError(f"no device of the netlist is in group '{group}'")
+    lines = netlist.splitlines()
+    for number, subckt, instance in kit_devices(netlist):
+        if not in_group(group, subckt, instance):
+            lines[number] += f" mult={QUIET}"
     return "\n".join(lines) + "\n"
 
 
@@ -177,21 +185,25 @@ class Corner:
         return sample_levels(self.points, **trips)
 
 
-def table(results, samples):
+def table(results):
     """reStructuredText table of sigma and share of variance by group and corner."""
     corners = list(results)
     groups = list(GROUPS) + [REST]
     header = ["Device group"] + [f"{corner} {what}" for corner in corners for what in ("sigma (mV)", "share (%)")]
     rows = []
-    portions = {corner: shares({group: results[corner][group]["sigma"] for group in groups}) for corner in corners}
+    portions = {corner: shares({group: results[corner][group]["sigma"] for group in groups
+                                if group in results[corner]}) for corner in corners}
     for group in groups:
         row = [group]
         for corner in corners:
-            row += [f"{1000 * results[corner][group]['sigma']:.2f}", f"{100 * portions[corner][group]:.0f}"]
+            if group in results[corner]:
+                row += [f"{1000 * results[corner][group]['sigma']:.2f}", f"{100 * portions[corner][group]:.0f}"]
+            else:
+                row += ["none", ""]
         rows.append(row)
     row = ["root sum of squares"]
     for corner in corners:
-        rss = math.sqrt(sum(results[corner][group]["sigma"] ** 2 for group in groups))
+        rss = math.sqrt(sum(results[corner][group]["sigma"] ** 2 for group in groups if group in results[corner]))
         row += [f"{1000 * rss:.2f}", ""]
     rows.append(row)
     row = [ALL]
@@ -231,7 +243,8 @@ def main(arguments):
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
 
-    jobs = [(corner, group, seed) for corner in corners for group in groups for seed in range(options.samples + 1)]
+    jobs = [(corner, group, seed) for corner in corners for group in groups if members(corner.netlist, group)
+            for seed in range(options.samples + 1)]
 
     def attempt(job):
         corner, group, seed = job
@@ -248,6 +261,9 @@ def main(arguments):
         results[corner.name] = {}
         lines = ["group,seed,clear_mv,set_mv"]
         for group in groups:
+            if not members(corner.netlist, group):
+                print(f"{corner.name}, {group}: no devices")
+                continue
             clears = []
             for seed in range(options.samples + 1):
                 outcome = outcomes[(corner, group, seed)]
@@ -271,7 +287,7 @@ def main(arguments):
     if failed:
         return 1
     if set(list(GROUPS) + [REST, ALL]) <= set(groups):
-        text = table(results, options.samples)
+        text = table(results)
         (options.out / "table.rst").write_text(text)
         print(text)
     return 0

@@ -26,8 +26,8 @@ xsb3 refpm clear bpm vdda vssa rimdet_gate
 xsb4 tpm clearb bpm vdda vssa rimdet_gate
 
 * squarers at +Vr/2 and -Vr/2
-xqa cm out bnp bpp vbp pre preb pd pdb vdda vssa rimdet_squarer
-xqb cm out bnm bpm vbp pre preb pd pdb vdda vssa rimdet_squarer
+xqa cm out bnp bpp vssa pre preb pd pdb vdda vssa rimdet_squarer
+xqb cm out bnm bpm vssa pre preb pd pdb vdda vssa rimdet_squarer
 .ends rimdet_replica
 
 * transmission gate, on while en is high

@@ -22,8 +22,8 @@ xmp out gp sp vdda sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.
 xsp sp pd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; power-down
 
 * PMOS mirror of the NMOS half
-xm2 dn dn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt for headroom at ss_cold, long for matching
-xm3 out dn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2 dn dn vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; standard VT for matching, leaves dn near 0.27 V at ss_cold
+xm3 out dn vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsm dn pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the mirror off in power-down
 
 * precharge through Rb/10
@@ -33,7 +33,7 @@ xrqp biasp qp vssa sky130_fd_pr__res_high_po_0p35 l=52 ; 48k
 xtqp1 qp pre gp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtqp2 qp preb gp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrqm mbias qm vssa sky130_fd_pr__res_high_po_0p35 l=52 ; 48k limits the mirror's current while its gate is pulled down
-xtqm1 qm pre dn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror gate pulled toward vbp, below its final level, and the diode recovers fast from there
+xtqm1 qm pre dn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror gate pulled toward mbias, below its final level, and the diode recovers fast from there
 xtqm2 qm preb dn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads

@@ -69,6 +69,8 @@ def test_isolate_rest_and_all():
 
 
 def test_isolate_fails_without_a_match_or_with_mult():
+    assert mismatch.members(NETLIST, "comparator") == 0
+    assert mismatch.members(NETLIST, "squarer mirrors") == 1
     with pytest.raises(levels.MeasurementError):
         mismatch.isolate(NETLIST, "comparator")
     with pytest.raises(levels.MeasurementError):
@@ -174,3 +176,16 @@ def test_read_trips_fails_on_bad_input(tmp_path):
         mismatch.read_trips(tmp_path / "late", 1.8)
     with pytest.raises(levels.MeasurementError):
         mismatch.read_trips(tmp_path / "absent", 1.8)
+
+
+def test_table_marks_absent_groups():
+    groups = list(mismatch.GROUPS) + [mismatch.REST, mismatch.ALL]
+    results = {"ff_hot": {group: {"mean": 0.045, "sigma": 0.001} for group in groups}}
+    del results["ff_hot"]["averager mirror PMOS"]
+    results["ff_hot"]["comparator"]["sigma"] = 0.002
+    text = mismatch.table(results)
+    lines = {line.split("  ")[0]: line for line in text.splitlines()}
+    assert "none" in lines["averager mirror PMOS"]
+    assert lines["comparator"].split()[-2:] == ["2.00", "40"]
+    assert lines["squarer mirrors"].split()[-2:] == ["1.00", "10"]
+    assert "45.00" in lines["all devices, mean (mV)"]
