@@ -116,20 +116,25 @@ def read_trips(folder, vdd):
     coarse = levels.read_table(folder / "quiescent.txt", 2)
     if coarse[0][0] != 0:
         raise levels.MeasurementError(f"{folder}: the coarse sweep does not start at zero current")
+    set_rows = levels.read_table(folder / "trip_set.txt", 4)
+    try:
+        set_trip = levels.trip_voltage(set_rows, vdd, falling=False)
+    except levels.MeasurementError:
+        set_trip = None
     return {
         "quiescent": coarse[0][1],
         "clear_trip": levels.trip_voltage(levels.read_table(folder / "trip_clear.txt", 4), vdd, falling=True),
-        "set_trip": levels.trip_voltage(levels.read_table(folder / "trip_set.txt", 4), vdd, falling=False),
+        "set_trip": set_trip,
     }
 
 
 def sample_levels(points, quiescent, clear_trip, set_trip):
     """Clear and set level of one sample: its own quiescent V_a and trips on the nominal excess curve.
-    The set level is None when the set trip lies below the quiescent V_a (LOS never sets)."""
+    The set level is None when the set trip is missing or lies below the quiescent V_a (LOS never sets)."""
     base = min(points)[1]
     shifted = [(amplitude, voltage - base + quiescent) for amplitude, voltage in points]
     clear = levels.amplitude_at(shifted, clear_trip)
-    set_level = levels.amplitude_at(shifted, set_trip) if set_trip > quiescent else None
+    set_level = levels.amplitude_at(shifted, set_trip) if set_trip is not None and set_trip > quiescent else None
     return clear, set_level
 
 
@@ -149,16 +154,30 @@ def shares(sigmas):
 
 
 def simulate(folder, header, netlist, deck, spiceinit):
+    inputs = {"header.spice": header, "cells.spice": netlist, "dc.sp": deck, ".spiceinit": spiceinit}
+    if finished(folder, inputs):
+        return
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(netlist)
-    (folder / "dc.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / "dc.log").unlink(missing_ok=True)
+    for name, text in inputs.items():
+        (folder / name).write_text(text)
     with open(folder / "dc.log", "w") as stream:
         result = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL, env=dict(os.environ, HOME=str(folder.resolve())))
     if result.returncode != 0 or "Error" in (folder / "dc.log").read_text():
         raise levels.MeasurementError(f"ngspice failed in {folder}")
+
+
+def finished(folder, inputs):
+    """True when the folder holds a clean run of exactly these inputs, which is then reused."""
+    try:
+        if any((folder / name).read_text() != text for name, text in inputs.items()):
+            return False
+        log = (folder / "dc.log").read_text()
+    except OSError:
+        return False
+    outputs = ("quiescent.txt", "trip_clear.txt", "trip_set.txt")
+    return "ngspice-" in log and "Error" not in log and all((folder / name).exists() for name in outputs)
 
 
 class Corner:

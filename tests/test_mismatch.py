@@ -189,3 +189,28 @@ def test_table_marks_absent_groups():
     assert lines["comparator"].split()[-2:] == ["2.00", "40"]
     assert lines["squarer mirrors"].split()[-2:] == ["1.00", "10"]
     assert "45.00" in lines["all devices, mean (mV)"]
+
+
+def test_missing_set_trip_means_no_set(tmp_path):
+    write_run(tmp_path / "run")
+    (tmp_path / "run" / "trip_set.txt").write_text("0 0.540 0.0 0.51\n1e-9 0.538 0.0 0.51\n")
+    trips = mismatch.read_trips(tmp_path / "run", 1.8)
+    assert trips["set_trip"] is None
+    clear, set_level = mismatch.sample_levels(square_points(), QUIESCENT, QUIESCENT + GAIN * 0.045 ** 2,
+                                              trips["set_trip"])
+    assert set_level is None
+    assert clear == pytest.approx(0.045, rel=1e-3)
+
+
+def test_finished_run_is_reused_only_when_unchanged(tmp_path):
+    inputs = {"header.spice": HEADER, "cells.spice": NETLIST, "dc.sp": "deck\n", ".spiceinit": "set x\n"}
+    folder = tmp_path / "run"
+    write_run(folder)
+    for name, text in inputs.items():
+        (folder / name).write_text(text)
+    (folder / "dc.log").write_text("ngspice-45 done\n")
+    assert mismatch.finished(folder, inputs)
+    assert not mismatch.finished(folder, dict(inputs, **{"dc.sp": "other deck\n"}))
+    (folder / "dc.log").write_text("Error: no such vector\nngspice-45 done\n")
+    assert not mismatch.finished(folder, inputs)
+    assert not mismatch.finished(tmp_path / "absent", inputs)
