@@ -33,13 +33,15 @@ signoff: seq
 	signoff run $(CONFIG)
 
 # clear-level spread by device group, from the schematic; not part of CI
+# The nominal runs only supply the deck, netlist and sweep, which the script checks, so a failed trip
+# search there does not stop the target.
 MISMATCH := build/mismatch
 MISMATCH_CORNERS := ff_hot tt
 MISMATCH_JOBS ?= 3
 
 mismatch:
 	for corner in $(MISMATCH_CORNERS); do \
-		signoff sim $(CONFIG) threshold --corner $$corner -j 1 --samples 0 --out $(MISMATCH)/nominal-$$corner || exit 1; \
+		signoff sim $(CONFIG) threshold --corner $$corner -j 1 --samples 0 --out $(MISMATCH)/nominal-$$corner || true; \
 	done
 	$(PYTHON) scripts/mismatch.py -j $(MISMATCH_JOBS) --out $(MISMATCH) \
 		$(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH)/nominal-$(corner)/spec/threshold/$(corner))

@@ -89,6 +89,12 @@ def sample_header(header, seed):
 def dc_deck(bench):
     """The threshold deck with the sine sweep left out, and the coarse clear-tap sweep written out, whose
     first point is the quiescent V_a."""
+    # The fine sweeps start two coarse steps short of the coarse trip rather than one. One step can
+    # end inside the comparator's own hysteresis when the trip lies just past a coarse point, and the
+    # fine sweep then starts on the switched branch and never sees the trip.
+    bench, count = re.subn(r"^let start = first - 40n$", "let start = first - 80n", bench, flags=re.MULTILINE)
+    if count != 2:
+        raise levels.MeasurementError("threshold deck has no two fine-sweep starts")
     steps = [
         (r"^tran .*\n", ""),
         (r"^let vdiff .*\n", ""),
@@ -129,10 +135,13 @@ def read_trips(folder, vdd):
 
 
 def sample_levels(points, quiescent, clear_trip, set_trip):
-    """Clear and set level of one sample: its own quiescent V_a and trips on the nominal excess curve.
-    The set level is None when the set trip is missing or lies below the quiescent V_a (LOS never sets)."""
+    """Clear and set level of one sample: its own quiescent V_a and trips on the nominal V_a curve.
+    The curve's excess is scaled with the quiescent V_a, as a squarer's excess follows its current in
+    weak inversion. The set level is None when the set trip is missing or lies below the quiescent V_a
+    (LOS never sets)."""
     base = min(points)[1]
-    shifted = [(amplitude, voltage - base + quiescent) for amplitude, voltage in points]
+    scale = quiescent / base
+    shifted = [(amplitude, quiescent + scale * (voltage - base)) for amplitude, voltage in points]
     clear = levels.amplitude_at(shifted, clear_trip)
     set_level = levels.amplitude_at(shifted, set_trip) if set_trip is not None and set_trip > quiescent else None
     return clear, set_level

@@ -102,6 +102,7 @@ def test_dc_deck_drops_the_sweep():
     assert lines[first + 1] == "wrdata quiescent.txt v(va)"
     assert ".include header.spice" in lines and ".include cells.spice" in lines
     assert deck.count("wrdata trip_") == 2
+    assert deck.count("let start = first - 80n") == 2 and "first - 40n" not in deck
 
 
 def test_dc_deck_fails_on_another_deck():
@@ -129,8 +130,16 @@ def test_sample_levels_follow_the_quiescent_shift():
     shift = 0.004
     higher, _ = mismatch.sample_levels(square_points(), QUIESCENT - shift, clear_trip, QUIESCENT + 0.001)
     lower, _ = mismatch.sample_levels(square_points(), QUIESCENT + shift, clear_trip, QUIESCENT + 0.005)
-    assert higher == pytest.approx(math.sqrt(0.045 ** 2 + shift / GAIN), rel=1e-3)
-    assert lower == pytest.approx(math.sqrt(0.045 ** 2 - shift / GAIN), rel=1e-3)
+    below, above = QUIESCENT - shift, QUIESCENT + shift
+    assert higher == pytest.approx(math.sqrt((clear_trip - below) / (GAIN * below / QUIESCENT)), rel=1e-3)
+    assert lower == pytest.approx(math.sqrt((clear_trip - above) / (GAIN * above / QUIESCENT)), rel=1e-3)
+
+
+def test_sample_levels_scale_the_excess():
+    scale = 1.1
+    clear_trip = scale * (QUIESCENT + GAIN * 0.045 ** 2)
+    clear, _ = mismatch.sample_levels(square_points(), scale * QUIESCENT, clear_trip, scale * QUIESCENT + 0.001)
+    assert clear == pytest.approx(0.045, rel=1e-3)
 
 
 def test_sample_levels_without_set():
