@@ -1,0 +1,250 @@
+Clear-level mismatch
+====================
+
+LOS clears where the core pair's averaged current exceeds its quiescent value by as much as the replica
+pair's does at the clear tap. That excess, E, is a small share of the quiescent current, about 4.6 % at tt,
+7.0 % at ss_cold and 2.8 % at ff_hot. Any additive current error between core and replica, as a share of
+the quiescent current, moves the clear level by about half of that error divided by E. At ff_hot a 0.1 %
+error therefore moves the clear level by about 1.8 %, or 0.8 mV, and the set level, whose excess is
+about half as large, by twice as much. Mismatch between the two sides is the largest such error, and we
+size the core against it.
+
+The figure judged is the clear level over 20 fixed-seed mismatch samples: mean less 3 sigma and mean
+plus 3 sigma must lie inside 31.82 to 63.63 mV at tt, ss_cold and ff_hot. We aim for 1 dB inside that
+window (35.70 to 56.71 mV).
+
+Contributions by device group
+-----------------------------
+
+``make mismatch`` gives the clear level's sigma from each device group's mismatch alone, at ff_hot and
+tt. It runs the threshold bench once without mismatch at each corner, then reruns the DC part of the same
+deck for every group and every seed that signoff uses for its samples. The kit applies mismatch as
+``AGAUSS(0,1,1)/sqrt(l*w*mult)`` inside its device wrappers, and ``mult`` appears nowhere else in the
+wrappers of ``nfet_01v8``, ``pfet_01v8``, their low-VT versions, ``res_high_po`` and ``cap_mim_m3_1``. The
+script therefore gives every kit device outside the group ``mult=1e12``, which removes its mismatch and
+leaves it nominal. Each device keeps its own random draw, because the netlist order does not change.
+
+Each DC run gives the quiescent V_a and both comparator trips, and the clear level is read off the
+nominal V_a-against-amplitude curve of the same corner, moved to the sample's quiescent V_a with its
+excess scaled by the same ratio. A sample's bias moves core and replica together, and in weak inversion
+the excess of each follows its quiescent current, so a plain shift would count that common change as an
+error (1.0 mV rms against the bench, instead of 0.18 mV). The script writes ``build/mismatch/table.rst`` and the per-sample levels in
+``build/mismatch/samples_CORNER.csv``.
+
+We checked the method three ways:
+
+- The threshold bench at tt without mismatch gives identical ``sweep.txt`` and trip files, to the
+  last byte, with and without ``mult=1e12`` on all 233 kit devices.
+- With all devices mismatched, the DC run of seed 1 reproduces the trip files of the bench's sample 1
+  to the last byte.
+- With all devices mismatched at tt, the clear levels agree with the threshold bench's 20 samples of
+  the first cut (``signoff sim signoff/rimdet.toml threshold --corner tt -j 3``) to 0.18 mV rms and
+  0.54 mV at worst, over the 19 samples the bench could measure. The sigma over those samples is
+  4.05 mV here and 3.99 mV from the bench. The bench's sample 3 never sets LOS and gives no clear
+  level, whereas the script still reads its clear level, so the all-devices sigma of the script is
+  larger (4.92 mV).
+
+The "rest of the bench" group holds every device that no named group holds: the extractor, the
+ladders and tap switches, the coupling capacitors, the bias resistors, the power-down and precharge
+switches, and the averager clamps. Shares are of the summed group variance. Because 20 samples are few,
+the sum of the group variances and the all-devices variance agree only to about 30 %.
+
+The first cut, before sizing, is shown below. The simulations are those of ``make mismatch
+MISMATCH_JOBS=2`` at commit cd27c76, and the levels were read from them with the scaled curve of commit
+77dec75. All figures come from the schematic with estimated wire loads.
+
+======================  =================  ================  =============  ============
+Device group            ff_hot sigma (mV)  ff_hot share (%)  tt sigma (mV)  tt share (%)
+======================  =================  ================  =============  ============
+squarer NMOS inputs     2.52               11                2.12           12
+squarer PMOS inputs     1.97               6                 1.53           6
+squarer mirrors         3.02               15                2.49           17
+averager mirror NMOS    3.00               15                2.37           15
+averager mirror PMOS    5.26               46                4.05           45
+R_a against R_r         1.36               3                 0.66           1
+comparator              1.09               2                 0.73           1
+rest of the bench       0.85               1                 0.61           1
+root sum of squares     7.73                                 6.03
+all devices             6.28                                 4.92
+all devices, mean (mV)  43.80                                43.68
+======================  =================  ================  =============  ============
+
+The averager mirrors held 60 % of the variance, and their low-VT PMOS side alone 45 %. The squarers' own
+low-VT mirrors came next, as large as the squarer NMOS inputs.
+
+After sizing (next section), ff_hot gives the table below. It comes from ``make mismatch
+MISMATCH=build/mismatch-after MISMATCH_JOBS=2`` at commit 77dec75, whose design is that of commit
+860de42, finished with ``python3 scripts/mismatch.py -j 3 --out build/mismatch-after`` on the ff_hot
+nominal run. The tt half of that run was stopped for time. The all-devices figures agree with the
+threshold bench's 20 samples at ff_hot (sigma 2.86 mV, mean 44.83 mV, see Results).
+
+======================  =================  ================
+Device group            ff_hot sigma (mV)  ff_hot share (%)
+======================  =================  ================
+squarer NMOS inputs     1.88               27
+squarer PMOS inputs     1.84               26
+squarer mirrors         2.05               32
+averager mirror NMOS    none
+averager mirror PMOS    none
+R_a against R_r         0.24               0
+comparator              0.80               5
+rest of the bench       1.09               9
+root sum of squares     3.61
+all devices             2.85
+all devices, mean (mV)  44.84
+======================  =================  ================
+
+The squarers now hold 85 % of the variance, in about equal parts between the NMOS inputs, the PMOS
+inputs and the mirrors.
+
+Sizing
+------
+
+We changed the mirrors and the loads and left the squarer inputs alone, because those set the load on
+the limiting amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - Averager mirrors removed, the squarer pair drives ``ia`` and the replica pair ``ir`` directly
+     - The ratio-2 mirrors gave 6.0 mV of sigma at ff_hot on their own. Their PMOS side has to be low-VT
+       for headroom at ss_cold (a standard-VT diode leaves its NMOS at 0.24 V, in triode), and growing it
+       enough would have put a pole near 0.5 us on each side. The squarer output is already a current
+       into a grounded load, so the loads can take it directly.
+   * - R_a and R_r 200 kohm, ``res_high_po_2p85`` with l = 1740, and no C_a or C_r
+     - 200 kohm keeps V_a near 0.5 V at half the current. The 2.85 um width gives 4960 um² a side
+       against 606 um² before. The comparator's 2.5 pF input now sets the time constant alone.
+   * - Squarer mirror ``pfet_01v8`` 10/20 instead of ``pfet_01v8_lvt`` 10/20
+     - A_VT is 5.86 against 10.89 mV·um and gm/I is only 10 to 25 % higher, so the current error drops by
+       about a third. The diode drops 1.35 V at ss_cold, which leaves the mirror gate (``dn``) at 0.27 V
+       and the NMOS input, in weak inversion, 6 % short of its current with ``dn`` high. Longer devices
+       fall outside the model's length range.
+   * - Squarer mirror gates precharged toward ``vssa`` (``mbias`` in the core and the replica)
+     - The standard-VT diode settles 0.2 to 0.35 V below VBP, so precharging it toward VBP left it nearly
+       off and ``dn`` slewed down on the input current. From below, the diode recovers on its own
+       current. In a transient of the threshold deck with precharge, ``dn`` is within 20 mV of its final
+       level 0.65 us after precharge ends, at ss_cold and at ff_hot, as in the first cut.
+
+The squarer inputs, the replica ladders and the comparator are unchanged.
+
+Results
+-------
+
+The threshold bench over its 20 samples at each corner, on commit 860de42, with ``signoff sim
+signoff/rimdet.toml threshold --corner CORNER -j 1 --out build/match-v4-CORNER``, gives the figures
+below. The first cut's figures come from the README's sign-off run of commit 75fce0c, in which one
+sample never set LOS and was left out of the sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Clear level sigma, first cut (mV)
+     - 4.0
+     - 4.3
+     - 5.2
+   * - Clear level sigma (mV)
+     - 2.06
+     - 1.74
+     - 2.86
+   * - Clear level, mean less and plus 3 sigma (mV)
+     - 38.52 to 50.88
+     - 39.20 to 49.63
+     - 36.25 to 53.40
+   * - Margin inside 31.82 to 63.63 mV, lower and upper (dB)
+     - 1.66, 1.94
+     - 1.81, 2.16
+     - 1.13, 1.52
+   * - Set level, mean less 3 sigma (mV, at least 15.95)
+     - 21.05
+     - 23.28
+     - 18.50
+   * - Samples in which LOS sets with no input
+     - 20 of 20
+     - 20 of 20
+     - 20 of 20
+   * - Smallest set margin over the samples (mV of V_a)
+     - 5.95
+     - 9.90
+     - 2.91
+   * - Hysteresis, nominal (dB)
+     - 3.38
+     - 3.32
+     - 3.08
+   * - Hysteresis over the samples (dB)
+     - 2.72 to 4.56
+     - 2.73 to 4.14
+     - 2.49 to 4.94
+   * - Clear level, nominal (mV)
+     - 44.79
+     - 44.55
+     - 45.33
+
+``clear_threshold``, ``set_level_mismatch`` and ``set_with_no_input`` are met at every corner, with at
+least 1.13 dB to spare at ff_hot, the worst corner. The nominal run at tt stops in the bench's trip
+search (see below), so its figures in the table come from the same deck with the fine sweep started
+two coarse steps short of the trip.
+
+Each fine trip sweep in the threshold deck starts one coarse step (40 nA) short of the first coarse
+point past the trip. When the trip lies just past a coarse point, that start falls inside the
+comparator's own hysteresis, the sweep starts on the switched branch and never sees the trip. With
+200 kohm loads one coarse step is 8 mV of V_a, and the nominal tt run of this design lands there.
+Starting two coarse steps short avoids it.
+
+Mirror pole and response
+------------------------
+
+The squarer mirror's pole is the gate capacitance of its two devices over the diode's gm, from the
+operating point of the ``bias`` deck. The averager mirror poles are gone, and the averaging time
+constant grows because R_a doubles while the comparator's input stays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time constant (us)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Squarer mirror, first cut
+     - 0.30
+     - 0.24
+     - 0.36
+   * - Squarer mirror
+     - 0.26
+     - 0.25
+     - 0.28
+   * - Averager mirrors, NMOS and PMOS nodes, first cut
+     - 0.07, 0.10
+     - 0.06, 0.08
+     - 0.08, 0.12
+   * - Averager, first cut (100 kohm, 1.8 pF and 2.5 pF)
+     - 0.43
+     - 0.49
+     - 0.37
+   * - Averager (200 kohm, 2.5 pF)
+     - 0.50
+     - 0.57
+     - 0.43
+
+The averager figures are R times the nominal capacitance at the corner's resistor sheet value. The
+sum of the time constants in the signal path falls from 0.90 to 0.76 us at tt, from 0.87 to 0.82 us at
+ss_cold and from 0.93 to 0.71 us at ff_hot, where the response was slowest.
+
+``signoff sim signoff/rimdet.toml response --corner ff_hot -j 1 --samples 0 --out build/match-resp``
+on the design of commit 860de42 gives 1.10 us up and 2.49 us down (limit 3 us), against
+2.44 us for the first cut.
+
+Further margin
+--------------
+
+The squarer inputs now hold half of the variance at ff_hot and the squarer mirrors a third. Halving
+the inputs' share would take twice the gate area on each input device, and twice the coupling
+capacitance to keep beta, which is about 18 pF more on each input pin. We left that to be weighed
+against the load on the limiting amplifier. The squarer mirror is at the model's longest channel, and a
+larger one would slow its pole in proportion to its area.
