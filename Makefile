@@ -9,7 +9,7 @@ SWEEP_RUN := build/signoff/sweep
 RISING := 0.044,0.0455,0.047,0.0485
 FALLING := 0.03,0.031,0.032,0.033
 
-.PHONY: all seq sweep test unit signoff cases prbs cputime crossings clean
+.PHONY: all seq sweep test unit signoff cases prbs cputime crossings mismatch clean
 
 all: sweep
 
@@ -68,6 +68,20 @@ crossings: seq
 		cat $(CROSSING_RUNS)/$$bench-$$corner.txt; done; done
 	cat $(CROSSING_RUNS)/failed.txt
 	test ! -s $(CROSSING_RUNS)/failed.txt
+
+# clear-level spread by device group, from the schematic; not part of CI
+# The nominal runs only supply the deck, netlist and sweep, which the script checks, so a failed trip
+# search there does not stop the target.
+MISMATCH := build/mismatch
+MISMATCH_CORNERS := ff_hot tt
+MISMATCH_JOBS ?= 3
+
+mismatch:
+	for corner in $(MISMATCH_CORNERS); do \
+		signoff sim $(CONFIG) threshold --corner $$corner -j 1 --samples 0 --out $(MISMATCH)/nominal-$$corner || true; \
+	done
+	$(PYTHON) scripts/mismatch.py -j $(MISMATCH_JOBS) --out $(MISMATCH) \
+		$(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH)/nominal-$(corner)/spec/threshold/$(corner))
 
 # generated inputs, committed with their generators
 cases:

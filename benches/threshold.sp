@@ -57,14 +57,16 @@ option noinit klu
 tran 0.5n 18u 0 1n
 wrdata sweep.txt v(va) v(envelope)
 
-* comparator trips in DC with no signal. A coarse sweep finds the trip, then a fine one starts 4 mV
-* short of it, outside the comparator's own hysteresis, and follows its branch to the switch.
+* comparator trips in DC with no signal. A coarse sweep finds the trip, then a fine one starts two
+* coarse steps short of it, outside the comparator's own hysteresis, and follows its branch to the
+* switch. One step is not enough: a trip just past a coarse point leaves the start inside the
+* hysteresis, on the switched branch.
 * Clear tap, current into V_a rising
 dc iup 0 1.2u 40n
 let current = 40n*vector(length(v(va)))
 let high = v(signal) gt v(half)
 let first = vecmin(current + 2u*(1 - high))
-let start = first - 40n
+let start = first - 80n
 let stop = first + 10n
 dc iup $&start $&stop 0.5n
 wrdata trip_clear.txt v(va) v(signal) v(vr)
@@ -76,7 +78,7 @@ dc idown 0 1.2u 40n
 let current = 40n*vector(length(v(va)))
 let low = v(signal) lt v(half)
 let first = vecmin(current + 2u*(1 - low))
-let start = first - 40n
+let start = first - 80n
 let stop = first + 10n
 dc idown $&start $&stop 0.5n
 wrdata trip_set.txt v(va) v(signal) v(vr)
