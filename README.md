@@ -10,8 +10,9 @@ The detector is built from class-B MOS squarers whose gates sit a fixed step bel
 is AC-coupled onto a four-transistor squarer (the CMOS squarer of Minaei and Yuce, "New Squarer Circuits
 and a Current-Mode Full-Wave Rectifier Topology Suitable for Integration", section 2), so the averaged
 output current grows with the square of the input amplitude. A replica squarer pair sees a DC level of
-plus and minus Vr/2 from the REF pins instead of the signal. Both currents are mirrored into matched RC
-averagers, and a comparator decides which is larger. The device prefactor and the threshold voltage then
+plus and minus Vr/2 from the REF pins instead of the signal. Each pair's current flows straight into a
+matched 200 kohm load, which the comparator's input capacitance makes an averager, and the comparator
+decides which is larger. The device prefactor and the threshold voltage then
 cancel, and the clear level depends only on the REF level, the coupling ratio and a resistor tap:
 
     vd_clear = sqrt(2) * Vr / beta
@@ -21,10 +22,10 @@ the replica's bias from the full REF level to a tap at 0.72 of it (2.85 dB).
 
 ```
  INP ──┬── Cc ── squarer ──┐
-       │                   ├── mirror x2 ── R_a ∥ C_a ── V_a ─────┐
+       │                   ├── summed ── R_a (200k) ──── V_a ─────┐
  INN ──┼── Cc ── squarer ──┘                                      ├── comparator ── signal ───┐
        └── 1.8k/1.8k common mode ──┐                              │                           │
- REFN± ── ladder at VBN ──┐        ├── replica ── mirror ── V_r ──┘                           │
+ REFN± ── ladder at VBN ──┐        ├── replica ── R_r ───── V_r ──┘                           │
  REFP± ── ladder at VBP ──┴── tap 1.0 or 0.72, set by LOS (shifted to VDDA)                   │
  IBIAS ── threshold extractor ── VBN, VBP, precharge drivers                                  │
  EN, CLK ── sequencer (VDDD) ── LOS = !done | !signal ────────────────────────────────────────┘
@@ -88,9 +89,8 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
 | Threshold extractor | `spice/rimdet_vtx.spice` | Ratioed pairs give VBN and VBP at the squarer devices' own current density in weak inversion, so the gates sit a fixed step below threshold at every corner. Precharge drivers for wake-up, and the comparator's bias current |
 | Squarer | `spice/rimdet_squarer.spice` | Four transistors: NMOS and PMOS inputs, PMOS mirror. MIM coupling capacitors with the bottom plate on the input, high-po bias resistors, Rb/10 precharge paths |
 | Replica | `spice/rimdet_replica.spice` | Two squarers identical to the core's, biased from two ladders and coupled to the input common mode. LOS selects the tap |
-| Mirror | `spice/rimdet_mirror.spice` | Ratio-2 mirror from the squarer output into the averaging load |
-| Core | `spice/rimdet_core.spice` | Squarer pair, replica pair and both mirrors, the block that matching sizes and that will be drawn in common centroid |
-| Averager | `spice/rimdet_averager.spice` | Matched R_a parallel C_a and R_r parallel C_r to VSSA, held at zero in power-down and precharge |
+| Core | `spice/rimdet_core.spice` | Squarer pair and replica pair, each pair's outputs summed straight into its averaging load. The block that matching sizes and that will be drawn in common centroid |
+| Averager | `spice/rimdet_averager.spice` | Matched 200 kohm loads R_a and R_r to VSSA, 2.85 um wide for matching. The comparator's 2.5 pF inputs set the time constant, about 0.5 us. Held at zero in power-down and precharge |
 | Comparator | `spice/rimdet_comparator.spice` | PMOS-input two-stage comparator with a sub-millivolt cross-coupled hysteresis, V_a on + and V_r on -, so its output `signal` is high for a signal present |
 | Sequencer | `rtl/rimdet_seq.sv` | EN synchroniser, precharge for 44 clocks, settle for 62, then done about 4.3 us after EN, and the clock gated off. `LOS = !done \| !signal` |
 | Level shifter | `spice/rimdet_shift.spice` | Cross-coupled latch from VDDD to VDDA with rail-to-rail drivers, one for each of pd, pre and LOS |
