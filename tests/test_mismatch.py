@@ -223,3 +223,14 @@ def test_finished_run_is_reused_only_when_unchanged(tmp_path):
     (folder / "dc.log").write_text("Error: no such vector\nngspice-45 done\n")
     assert not mismatch.finished(folder, inputs)
     assert not mismatch.finished(tmp_path / "absent", inputs)
+
+
+def test_pin_ratio_is_read_once(tmp_path):
+    log = tmp_path / "threshold.log"
+    log.write_text("Doing analysis\npin_ratio = 9.694e-01\nngspice-45 done\n")
+    assert mismatch.pin_ratio(log) == pytest.approx(0.9694)
+    log.write_text("pin_ratio = 0.96\npin_ratio = 0.97\n")
+    with pytest.raises(levels.MeasurementError):
+        mismatch.pin_ratio(log)
+    with pytest.raises(levels.MeasurementError):
+        mismatch.pin_ratio(tmp_path / "absent.log")
