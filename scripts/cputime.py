@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -31,19 +30,21 @@ def cpu_seconds(command, log):
     with open(log, "w") as stream:
         process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise RuntimeError(f"{' '.join(command)} failed, see {log}")
+        _, _, usage = os.wait4(process.pid, 0)
     return usage.ru_utime + usage.ru_stime
 
 
 def bench_run(out, bench, corner):
+    """CPU seconds of one bench at one corner. signoff sim also exits 1 for a missed row, so a run only
+    counts as failed when it printed no figures."""
     folder = out / f"{bench}-{corner}"
+    log = out / f"{bench}-{corner}.log"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(folder)]
-    start = time.monotonic()
-    seconds = cpu_seconds(command, out / f"{bench}-{corner}.log")
-    return bench, corner, seconds, time.monotonic() - start
+    seconds = cpu_seconds(command, log)
+    if not re.search(rf"^{bench} {corner}: \w+=", log.read_text(), flags=re.MULTILINE):
+        raise RuntimeError(f"{bench} at {corner} printed no figures, see {log}")
+    return bench, corner, seconds
 
 
 def replace_sequencer(deck):
@@ -93,7 +94,7 @@ def main():
     print("| Bench | " + " | ".join(CORNERS) + " |")
     print("|---|" + "---|" * len(CORNERS))
     for bench in BENCHES:
-        cells = [f"{seconds:.0f}" for name, corner, seconds, _ in rows if name == bench]
+        cells = [f"{seconds:.0f}" for name, corner, seconds in rows if name == bench]
         print(f"| {bench} | " + " | ".join(cells) + " |")
     print()
     print(f"detect at tt: {share['cells']:.0f} s with the sequencer as kit cells, "
