@@ -10,31 +10,52 @@ failed on it.
 Bench by bench
 --------------
 
-``make cputime`` runs every bench that a row uses once at each corner (no mismatch samples) and prints
-the CPU seconds of each run, user plus system, ngspice and the bench's own scripts together. The table
-below is from one such run of commit COMMIT on this 8-core machine with seven runs at a time and other
-work beside them, so the figures carry the slowdown of a full machine, much as CI does. The schematic
-was simulated, with estimated wire loads.
+The table gives the wall minutes of each job in one ``signoff run`` of commit d309378 in a clean clone
+with an empty HOME, on this 8-core machine, which the last runs of another measurement shared for the
+first minutes. Each figure is the time between the first and the last file that the job wrote in its
+run folder. The schematic was simulated, with estimated wire loads. A job's wall time depends on how many others run beside it: the jobs that started while all
+eight cores were busy took up to three times as long as the same bench alone, so the figures show where
+the time went in this run rather than a fixed cost.
 
-TABLE
+============================================  ======  =======  ======
+Job                                           tt      ss_cold  ff_hot
+============================================  ======  =======  ======
+``threshold``, nominal                        1.6     3.0      0.9
+``threshold``, 20 samples, summed             30.3    29.5     19.9
+``threshold``, longest sample                 2.0     2.0      1.5
+``detect`` (27.5 us)                          8.3     8.7      8.5
+``response`` (threshold, then 22 us)          15.0    15.6     15.1
+``wakeup`` (threshold and 46 us in 7 runs)    13.5    14.1     12.9
+``supply`` (27 us)                            14.6    4.9      13.7
+``prbs`` (12 us)                              3.9     3.9      3.1
+``bias``, ``stability``                       0.1     0.1      0.1
+============================================  ======  =======  ======
 
-The threshold bench runs 21 times at each corner, once without mismatch and once for each of the 20
-samples, so it accounts for SHARE_THRESHOLD of the whole run's CPU. The five whole-circuit benches
-(``detect``, ``response``, ``wakeup``, ``supply``, ``prbs``) account for most of the rest.
+The whole run took 33 minutes and 237 CPU minutes (user time of ``.ci/run``), so the eight cores were
+kept busy for all but about 3 minutes of it. The longest job, ``response`` at ss_cold, took 16 minutes,
+about half of signoff's time-out. The threshold samples, 63 short jobs, take about a third of the CPU,
+and the five whole-circuit benches about two thirds.
+
+In that run signoff started the jobs in the order of the benches in the configuration, so the 63
+threshold jobs ran first and the whole-circuit jobs, three times longer, came last and shared the
+machine with each other. The benches are now listed longest first. That order has not been timed in a
+whole run yet.
+
+``make cputime`` runs every bench that a row uses once at each corner and prints the CPU seconds of each
+run. It was run once, on commit a28a317, and all its runs finished, but the script then stopped on a
+run that had missed a row, before it printed the table. That is fixed, and the target has not been run
+again since.
 
 Inside a whole-circuit run
 --------------------------
 
 A whole-circuit transient takes about 2000 time points a microsecond, set by the 1 ns cap on the step
-(which keeps the transistor-level counter honest) and by the breakpoints at the 200 ps edges of the
+(which the transistor-level counter needs) and by the breakpoints at the 200 ps edges of the
 25 MHz clock. At each point every device is evaluated, and the sequencer's 583 kit-cell transistors
-outnumber the analog blocks' 270 two to one. The sequencer's share was measured on the tt ``detect``
-deck:
+outnumber the analog blocks' 270 two to one.
 
-LOGIC
-
-We also ran, once each, shortened copies of that deck to see what the clock costs (tt, on the same
-machine, run outside the project):
+We ran, once each, shortened copies of the tt ``detect`` deck to see what the logic and its clock cost
+(on the same machine, outside the project's targets):
 
 - 6 us of the first circuit's deck (commit 8922abe): 94 CPU s as built, 44 s with the clock source
   stopped after twelve cycles, and 12 s with the sequencer replaced by sources. The logic costs about
@@ -55,10 +76,6 @@ No bench was shortened and no row was weakened.
   run gives the level. The 90 mV case stops at 6 us, since it only needs the first clearing (4.3 us).
 - The threshold bench takes the pin amplitude from an ac run instead of the transient's peaks and runs
   its sweep on 1 ns steps. The averaged V_a was already exact there, so one tt run went from 97 to 57
-  CPU seconds with the clear level unchanged in the source amplitude.
+  CPU seconds. Referred to the source, the clear level changed by 0.02 %.
 - Every transient deck uses KLU, about a fifth less CPU for the same time points.
 
-The whole run
--------------
-
-WHOLE

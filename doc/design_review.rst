@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before any design work, from the specification and the plan alone, with
 concrete cases worked through it and no simulation. The first review found faults 1 to 9 and the second
 cases 10 to 12. Faults 13 and 14 were found while the first circuit was built. A review of the first
-circuit found faults 15 to 20, and a review of it at its limits and mode changes faults 21 to 25. Each row gives the failing
-case, its severity, the fix, and the test or run that covers it with its present result.
+circuit found faults 15 to 20 and 26, and a review of it at its limits and mode changes faults 21 to
+25. Each row gives the failing case, its severity, the fix, and the test or run that covers it with its
+present result.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,7 @@ case, its severity, the fix, and the test or run that covers it with its present
      - Squarer gates a fixed step below the extracted threshold in weak inversion, beta at least 0.9,
        E taken from simulation at each corner, additive errors held to E/10 (sigma).
      - ``bias`` at every corner prints the step below VTN (58 mV tt, 67 mV ss_cold, 43 mV ff_hot).
-       ``threshold`` prints E as ``excess_pct``. The clear-level excess E from ``threshold`` is 4.5 % (tt), 7.0 % (ss_cold) and 2.8 % (ff_hot). Over 20 mismatch samples the clear level spreads with a sigma of 4.0, 4.3 and 5.2 mV, about twice what the E/10 budget allows, so ``clear_threshold`` is still open (see the pending list). The core is not yet sized for matching.
+       ``threshold`` prints E as ``excess_pct``. The clear-level excess E from ``threshold`` is 4.5 % (tt), 7.0 % (ss_cold) and 2.8 % (ff_hot). The first cut spread the clear level with a sigma of 4.0, 4.3 and 5.2 mV over 20 samples, about twice what the E/10 budget allows. After the sizing of fault 26 the clean-clone run of commit d309378 gives E of 4.6, 7.1 and 2.7 % and a sigma of 2.21, 1.81 and 3.23 mV, and ``clear_threshold`` is met.
    * - 2
      - One floating ladder centred on VBN cannot bias the PMOS replica gates, which need VBP plus or minus
        Vr/2. The PMOS replica is then fully on or off and LOS never clears.
@@ -56,7 +57,7 @@ case, its severity, the fix, and the test or run that covers it with its present
      - Tap ratio 0.72, comparator hysteresis under 5 % of E, additive errors budgeted against the set
        excess.
      - ``threshold`` at ff_hot prints ``set_mv`` for every sample, and rows ``set_level_mismatch`` and
-       ``set_with_no_input`` judge them (case 10). Nominal hysteresis 3.09 dB (tt), 3.16 dB (ss_cold), 3.16 dB (ff_hot), row ``hysteresis`` met. Across samples it ranges from 2.0 to 5.9 dB, and sample 3 never sets at tt and ff_hot. Open.
+       ``set_with_no_input`` judge them (case 10). Nominal hysteresis 3.29 dB (tt), 3.33 dB (ss_cold), 3.02 dB (ff_hot) in the clean-clone run of commit d309378, row ``hysteresis`` met, and every sample sets LOS. Passed.
    * - 6
      - A precharge short stores the instantaneous input on Cc at release, so inputs from about 30 mV could
        wake cleared and the hysteresis then keeps LOS cleared.
@@ -90,7 +91,7 @@ case, its severity, the fix, and the test or run that covers it with its present
      - ``threshold`` solves the set level in every sample and says whether LOS sets with no input. Rows
        ``set_level_mismatch`` (mean less 3 sigma at least 15.95 mV, the lowest clear level allowed less
        6 dB) and ``set_with_no_input`` (every sample).
-     - Still open and listed. Sample 3 never sets at tt and ff_hot, and the set level's mean less 3 sigma is 12.5 mV at tt against 15.95 mV.
+     - In the first cut sample 3 never set at tt and ff_hot. After fault 26 every sample sets, and the set level's mean less 3 sigma is 21.30, 22.98 and 17.22 mV (clean-clone run of commit d309378). Passed.
    * - 11
      - A class-B squarer draws more current with a larger input, and no bench ran above 90 mV. At a normal
        300 mV swing the core and its mirrors could take the total past 200 uA.
@@ -139,8 +140,9 @@ case, its severity, the fix, and the test or run that covers it with its present
        run. The threshold bench takes the pin amplitude from an ac run and steps at 1 ns (about 40 %
        less CPU), every transient deck uses KLU (the same time points, about a fifth less CPU), and the
        90 mV case stops at 6 us.
-     - The CPU-time table (``make cputime``) and the time of the whole sign-off run are in
-       ``doc/cputime.rst``.
+     - The clean-clone ``.ci/run`` of commit d309378 took 33 minutes (237 CPU minutes), and its longest
+       job, ``response`` at ss_cold, 16 minutes. Each job's time is in ``doc/cputime.rst``. The 30-minute
+       aim is not met yet and is listed.
    * - 17
      - The main run stepped the amplitude every 1.6 us, less than LOS takes to respond, so its plot
        showed a 5.5 dB loop where the static levels give 3.1 dB.
@@ -157,7 +159,8 @@ case, its severity, the fix, and the test or run that covers it with its present
      - A level shifter on VDDA for each of pd, pre and LOS (the tap select). Their outputs use L=0.5 to
        keep the hot leakage down.
      - ``supply`` at ff_hot with VDDD at 1.62 V (commit 99c5dae, schematic): 1.11 uA in power-down,
-       84.3 uA with the 400 mV input. Row ``powerdown_current`` met.
+       84.3 uA with the 400 mV input. After the matching changes and the bias watch, 1.48 uA (commit
+       f975e47, see the design failure log). Row ``powerdown_current`` met.
    * - 19
      - The specification asks for each feedback amplifier's stability, and no bench showed the
        extractor's precharge drivers' loops.
@@ -223,3 +226,16 @@ case, its severity, the fix, and the test or run that covers it with its present
      - ``dcstep`` (commit d2a9166): a 100 mV step at the source clears LOS once for 3.88 us (tt), 4.66 us
        (ss_cold) and 3.32 us (ff_hot). At tt a 30 mV step never clears and a 300 mV step clears for
        6.71 us.
+   * - 26
+     - The clear level's mismatch sigma was 4.0 to 5.2 mV, about twice the budget, so the clear
+       threshold's 3-sigma window left 31.82 mV at two corners and one sample never set LOS. A
+       contribution table put 60 % of the variance in the ratio-2 averager mirrors, 45 % in their
+       low-VT PMOS side alone.
+     - serious
+     - The averager mirrors are removed, so the squarer pair and the replica pair drive 200 kohm loads
+       directly and the comparator's input capacitance sets the time constant. The squarers' own
+       mirrors are standard VT and the load resistors 2.85 um wide. The squarer inputs are unchanged.
+     - ``make mismatch`` (``doc/mismatch.rst``), and the clean-clone sign-off run of commit d309378
+       over 20 samples: clear level sigma 2.21, 1.81 and 3.23 mV (tt, ss_cold, ff_hot), mean less and
+       plus 3 sigma 35.53 to 54.88 mV at ff_hot, 0.96 dB inside the limits. Set level's mean less
+       3 sigma 17.22 mV at ff_hot (at least 15.95), and every sample sets LOS. Rows met.

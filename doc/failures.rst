@@ -86,6 +86,14 @@ Precharge start drew 1.7 mA peaks
    The first output switches were wide enough to draw 1.7 mA from VDDA at the start of precharge.
    Narrower switches keep the peak under 0.5 mA with no loss of settling time.
 
+Power-down current after the matching changes
+   The first clean-clone run with the squarers driving the averaging loads directly read 3.01 uA in
+   power-down at ff_hot. Two sneak paths caused it. The squarers' mirror gates now precharge toward VSSA,
+   so in power-down the full supply lay across their L=0.15 precharge switches, which leaked about 0.2 uA
+   each. The switches now have L=0.5. The comparator's new bias watch pulled x up from the switched
+   supply ``vsw``, so in power-down x, held at VDDA by its clamp, fed ``vsw`` backwards through it
+   (0.15 uA). Its source is now VDDA.
+
 Level shifters
 --------------
 

@@ -103,23 +103,31 @@ logic on transistors.
 
 ## Results
 
-All figures below come from one `signoff run signoff/rimdet.toml` of commit 75fce0c in a clean clone
-(the run that `.ci/run` makes), on the schematic with estimated wire loads. Levels are peak differential at
-the pins. The mismatch figures are over 20 fixed-seed samples.
+All figures below come from one `signoff run signoff/rimdet.toml` of commit d309378 in a clean clone
+with an empty HOME (the run that `.ci/run` makes), on the schematic with estimated wire loads, except the
+power-down current at ff_hot, which comes from `signoff sim signoff/rimdet.toml supply --corner ff_hot`
+of commit f975e47, where two power-down sneak paths were closed (see the design failure log). Levels are peak
+differential at the pins. The mismatch figures are over 20 fixed-seed samples. The fast, hot corner runs
+VDDA at 1.98 V with VDDD at 1.62 V.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Clear level, nominal (mV) | 44.73 | 44.53 | 46.04 | 31.82 to 63.63 |
-| Clear level over mismatch, mean and sigma (mV) | 44.3, 4.0 | 43.6, 4.3 | 44.7, 5.2 | mean less 3 sigma at least 31.82 (open) |
-| Set level, nominal (mV) | 31.33 | 30.93 | 31.99 | |
-| Hysteresis, nominal (dB) | 3.09 | 3.16 | 3.16 | 2 to 6 |
-| Excess current at the clear level, share of quiescent (%) | 4.5 | 7.0 | 2.8 | |
+| Clear level, nominal (mV) | 45.09 | 44.73 | 45.15 | 31.82 to 63.63 |
+| Clear level over mismatch, mean and sigma (mV) | 44.76, 2.21 | 44.60, 1.81 | 45.20, 3.23 | mean and 3 sigma in 31.82 to 63.63 |
+| Clear level over mismatch, mean less and plus 3 sigma (mV) | 38.13, 51.38 | 39.17, 50.03 | 35.53, 54.88 | 0.96 dB to spare at ff_hot |
+| Set level, nominal (mV) | 30.86 | 30.48 | 31.89 | |
+| Set level over mismatch, mean less 3 sigma (mV) | 21.30 | 22.98 | 17.22 | at least 15.95 |
+| Hysteresis, nominal (dB) | 3.29 | 3.33 | 3.02 | 2 to 6 |
+| Excess current at the clear level, share of quiescent (%) | 4.6 | 7.1 | 2.7 | |
 | Detect decisions right (1 = all) | 1 | 1 | 1 | 1 |
-| Response, worse of up and down (us) | 2.16 | 2.01 | 2.44 | 3 |
+| Response, up / down (us) | 0.93 / 2.37 | 0.78 / 2.27 | 1.05 / 2.56 | 3 |
+| LOS edges in the response run | 2 | 2 | 2 | exactly 2 |
 | Wake-up to a valid output (us) | 4.33 | 4.33 | 4.33 | 5 |
 | LOS clearings in wake-up, 2 dB below clear | 0 | 4 (open) | 0 | 0 |
-| Active current, idle / 400 mV input (uA) | 49.0 / 96.8 | | 54.8 / 88.9 | 200 at tt |
-| Power-down current, VDDA (uA) | 0.12 | | 1.11 | 2 at ff_hot |
+| LOS setting after a 400 mV sine stops (us) | 4.14 | 4.81 | 4.19 | 3 (open) |
+| Active current, idle / 400 mV input (uA) | 32.1 / 47.8 | 28.9 / 40.4 | 36.3 / 47.3 | 200 at tt |
+| Power-down current, VDDA (uA) | 0.12 | 0.24 | 1.48 | 2 at ff_hot |
+| Phase margin of the precharge drivers (degrees) | 66.7 | 68.8 | 65.5 | at least 45 |
 | LOS clearings with a 15 mV PRBS7 | 0 | 0 | 0 | 0 (stretch) |
 
 Rows that are not met yet, and the parts not built yet (the real-number model, the sequencer's own bench,
