@@ -10,7 +10,8 @@ class MeasurementError(ValueError):
 
 
 def read_table(path, columns):
-    """Rows of an ngspice wrdata file as lists of floats, each with exactly `columns` values."""
+    """Rows of an ngspice wrdata file as lists of floats, each with exactly `columns` values and the first
+    column (time or frequency) rising."""
     rows = []
     try:
         with open(path) as stream:
@@ -30,10 +31,10 @@ def read_table(path, columns):
         if not all(math.isfinite(value) for value in values):
             raise MeasurementError(f"{path}:{number}: value is not finite")
         if rows and values[0] <= rows[-1][0]:
-            raise MeasurementError(f"{path}:{number}: time does not increase")
+            raise MeasurementError(f"{path}:{number}: the first column does not increase")
         rows.append(values)
     if len(rows) < 2:
-        raise MeasurementError(f"{path}: no waveform")
+        raise MeasurementError(f"{path}: fewer than two rows")
     return rows
 
 

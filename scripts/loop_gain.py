@@ -6,7 +6,7 @@ import math
 import sys
 from pathlib import Path
 
-from levels import MeasurementError
+from levels import MeasurementError, read_table
 
 
 def read_probe(path):
@@ -14,33 +14,13 @@ def read_probe(path):
 
     Each row holds frequency, real and imaginary node voltage, frequency again, real and imaginary
     current through the probe's voltage source (ngspice's sign, from the gate side to the node)."""
-    try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror}") from None
-    frequency, node, probe = [], [], []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if len(words) != 6:
-            raise MeasurementError(f"{path}:{number}: {len(words)} values, expected 6")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: value is not finite")
-        if values[3] != values[0]:
-            raise MeasurementError(f"{path}:{number}: the two runs have different frequencies")
-        if frequency and values[0] <= frequency[-1]:
-            raise MeasurementError(f"{path}:{number}: frequency does not increase")
-        frequency.append(values[0])
-        node.append(complex(values[1], values[2]))
-        probe.append(complex(values[4], values[5]))
-    if len(frequency) < 2:
-        raise MeasurementError(f"{path}: no sweep")
+    rows = read_table(path, 6)
+    for number, row in enumerate(rows, 1):
+        if row[3] != row[0]:
+            raise MeasurementError(f"{path}: row {number}: the two runs have different frequencies")
+    frequency = [row[0] for row in rows]
+    node = [complex(row[1], row[2]) for row in rows]
+    probe = [complex(row[4], row[5]) for row in rows]
     return frequency, node, probe
 
 
