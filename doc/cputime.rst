@@ -36,10 +36,10 @@ kept busy for all but about 3 minutes of it. The longest job, ``response`` at ss
 about half of signoff's time-out. The threshold samples, 63 short jobs, take about a third of the CPU,
 and the five whole-circuit benches about two thirds.
 
-In that run signoff started the jobs in the order of the benches in the configuration, so the 63
-threshold jobs ran first and the whole-circuit jobs, three times longer, came last and shared the
-machine with each other. The benches are now listed longest first. That order has not been timed in a
-whole run yet.
+Signoff starts the jobs in the order of the rows, which the locked limits fix: ``detect`` first, then
+the 63 threshold jobs, and the other whole-circuit benches after them. Those then share the machine with
+each other at the end, which is where most of the time above 30 minutes goes. Listing the benches in
+another order in the configuration does not change this (tried once, in a second clean-clone run).
 
 ``make cputime`` runs every bench that a row uses once at each corner and prints the CPU seconds of each
 run. It was run once, on commit a28a317, and all its runs finished, but the script then stopped on a
