@@ -167,15 +167,19 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`, the
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| `threshold` | command | Extractor, core, averager and comparator. A sine stepped through nine amplitudes gives V_a against amplitude; a current ramp into V_a with the averager connected gives the comparator's trips at both taps. `scripts/levels.py` solves for the clear and set levels |
+| `threshold` | command | Extractor, core, averager and comparator. A sine stepped through nine amplitudes gives V_a against the source amplitude, and an ac run the ratio of pin to source amplitude; a current ramp into V_a with the averager connected gives the comparator's trips at both taps. `scripts/levels.py` solves for the clear and set levels |
 | `detect` | deck | Whole circuit after wake-up: no input and 11 mV keep LOS set, 90 mV sine and PRBS7 clear it, a 10 mV VDDA step and a 25 mV common-mode step leave it set |
-| `response` | command | This corner's levels from a threshold run, then the whole circuit stepped from 3 dB below set to 3 dB above clear and back |
-| `wakeup` | command | Whole circuit from EN low with a 90 mV sine (time to a valid output), with no input, and with a sine and a PRBS7 2 dB below this corner's clear level at several phases |
-| `supply` | deck | Whole circuit idle and with a 400 mV sine (active current, both supplies), then EN low (VDDA current) |
+| `response` | command | This corner's levels from a threshold run, then the whole circuit stepped from 3 dB below set to 3 dB above clear and back, with the LOS edges counted |
+| `wakeup` | command | Whole circuit from EN low with a 90 mV sine (time to a valid output), with no input, and with a sine and a PRBS7 2 dB below this corner's clear level at several phases, the cases side by side |
+| `supply` | deck | Whole circuit idle and with a 400 mV sine (active current, both supplies), the time LOS takes to set after that sine stops, then EN low (VDDA current) |
 | `prbs` | deck | Whole circuit with a 15 mV PRBS7, LOS clearings counted |
 | `bias` | deck | Operating point of the analog blocks: bias against threshold, replica gate levels and quiescent match |
+| `stability` | command | Extractor and core in precharge, each precharge driver's loop broken at its output device's gate with Tian's probe; phase and gain margins |
 | `sweep` | deck | The main run behind `make` |
 | `load` | deck | Extractor, core, averager and comparator, active, with the pins held at the common mode. The AC admittance of each pin gives its capacitance at 62.5 MHz and 1 MHz, and a differential drive gives the differential resistance at 62.5 MHz. It has no row |
+| `nobias` | deck | Whole circuit with no current into IBIAS and a 90 mV sine: LOS must stay set. No row |
+| `dcstep` | deck | Whole circuit after wake-up with a differential DC step at the source: how long LOS clears. No row |
+| `powerup` | deck | Whole circuit with VDDA ramping after VDDD and EN are up, then one-period EN pulses at several phases. No row |
 
 Inputs come through 50 ohm per side from a 62.5 MHz sine or a 125 Mb/s PRBS7 with 200 ps edges
 (`benches/prbs7.inc`, written by `scripts/prbs7.py`). Amplitudes in the figures are peak differential at
