@@ -191,11 +191,18 @@ least 1.13 dB to spare at ff_hot, the worst corner. The nominal run at tt stops 
 search (see below), so its figures in the table come from the same deck with the fine sweep started
 two coarse steps short of the trip.
 
-Each fine trip sweep in the threshold deck starts one coarse step (40 nA) short of the first coarse
+Each fine trip sweep in the threshold deck started one coarse step (40 nA) short of the first coarse
 point past the trip. When the trip lies just past a coarse point, that start falls inside the
 comparator's own hysteresis, the sweep starts on the switched branch and never sees the trip. With
-200 kohm loads one coarse step is 8 mV of V_a, and the nominal tt run of this design lands there.
-Starting two coarse steps short avoids it.
+200 kohm loads one coarse step is 8 mV of V_a, and the nominal tt run of this design landed there. The
+bench now starts two coarse steps short.
+
+The same design, with the comparator's output inverted so that it reads high for a signal, the pin
+amplitude taken from an ac run and the comparator's bias watch added, gives in the clean-clone sign-off
+run of commit d309378: clear-level sigma 2.21, 1.81 and 3.23 mV (tt, ss_cold, ff_hot), mean less and
+plus 3 sigma 38.13 to 51.38, 39.17 to 50.03 and 35.53 to 54.88 mV, and set level's mean less 3 sigma
+21.30, 22.98 and 17.22 mV. The worst margin is now 0.96 dB, at ff_hot on the low side, just short of
+the 1 dB aim. That run is on the schematic.
 
 Mirror pole and response
 ------------------------
