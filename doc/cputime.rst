@@ -39,7 +39,9 @@ and the five whole-circuit benches about two thirds.
 Signoff starts the jobs in the order of the rows, which the locked limits fix: ``detect`` first, then
 the 63 threshold jobs, and the other whole-circuit benches after them. Those then share the machine with
 each other at the end, which is where most of the time above 30 minutes goes. Listing the benches in
-another order in the configuration does not change this (tried once, in a second clean-clone run).
+another order in the configuration does not change this. A second clean-clone run, of commit c645b74
+with the benches listed in another order, took 34 minutes and 234 CPU minutes, with each job within a
+minute of the table above (``supply`` at ss_cold 6.2 minutes).
 
 ``make cputime`` runs every bench that a row uses once at each corner and prints the CPU seconds of each
 run. It was run once, on commit a28a317, and all its runs finished, but the script then stopped on a

@@ -103,24 +103,22 @@ logic on transistors.
 
 ## Results
 
-All figures below come from one `signoff run signoff/rimdet.toml` of commit d309378 in a clean clone
-with an empty HOME (the run that `.ci/run` makes), on the schematic with estimated wire loads, except the
-power-down current at ff_hot, which comes from `signoff sim signoff/rimdet.toml supply --corner ff_hot`
-of commit f975e47, where two power-down sneak paths were closed (see the design failure log). Levels are peak
-differential at the pins. The mismatch figures are over 20 fixed-seed samples. The fast, hot corner runs
-VDDA at 1.98 V with VDDD at 1.62 V.
+All figures below come from one `signoff run signoff/rimdet.toml` of commit c645b74 in a clean clone
+with an empty HOME (the run that `.ci/run` makes, 34 minutes on 8 cores), on the schematic with estimated
+wire loads. Levels are peak differential at the pins. The mismatch figures are over 20 fixed-seed
+samples. The fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Clear level, nominal (mV) | 45.09 | 44.73 | 45.15 | 31.82 to 63.63 |
-| Clear level over mismatch, mean and sigma (mV) | 44.76, 2.21 | 44.60, 1.81 | 45.20, 3.23 | mean and 3 sigma in 31.82 to 63.63 |
-| Clear level over mismatch, mean less and plus 3 sigma (mV) | 38.13, 51.38 | 39.17, 50.03 | 35.53, 54.88 | 0.96 dB to spare at ff_hot |
-| Set level, nominal (mV) | 30.86 | 30.48 | 31.89 | |
-| Set level over mismatch, mean less 3 sigma (mV) | 21.30 | 22.98 | 17.22 | at least 15.95 |
-| Hysteresis, nominal (dB) | 3.29 | 3.33 | 3.02 | 2 to 6 |
-| Excess current at the clear level, share of quiescent (%) | 4.6 | 7.1 | 2.7 | |
+| Clear level, nominal (mV) | 44.90 | 44.66 | 45.15 | 31.82 to 63.63 |
+| Clear level over mismatch, mean and sigma (mV) | 44.72, 2.27 | 44.59, 1.81 | 45.26, 3.24 | mean and 3 sigma in 31.82 to 63.63 |
+| Clear level over mismatch, mean less and plus 3 sigma (mV) | 37.90, 51.54 | 39.17, 50.01 | 35.54, 54.97 | 0.96 dB to spare at ff_hot |
+| Set level, nominal (mV) | 30.45 | 30.48 | 31.89 | |
+| Set level over mismatch, mean less 3 sigma (mV) | 21.34 | 22.90 | 17.71 | at least 15.95 |
+| Hysteresis, nominal (dB) | 3.37 | 3.32 | 3.02 | 2 to 6 |
+| Excess current at the clear level, share of quiescent (%) | 4.6 | 7.0 | 2.7 | |
 | Detect decisions right (1 = all) | 1 | 1 | 1 | 1 |
-| Response, up / down (us) | 0.93 / 2.37 | 0.78 / 2.27 | 1.05 / 2.56 | 3 |
+| Response, up / down (us) | 0.94 / 2.34 | 0.79 / 2.27 | 1.05 / 2.56 | 3 |
 | LOS edges in the response run | 2 | 2 | 2 | exactly 2 |
 | Wake-up to a valid output (us) | 4.33 | 4.33 | 4.33 | 5 |
 | LOS clearings in wake-up, 2 dB below clear | 0 | 4 (open) | 0 | 0 |
