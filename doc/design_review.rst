@@ -37,8 +37,11 @@ present result.
      - With V_a on the comparator's + input, los_raw is low with no signal, so LOS reports a signal that
        is absent.
      - serious
-     - V_r on +, V_a on -. los_raw high selects the clear tap and is the power-down level.
-     - ``detect`` at tt (row ``detect_typical``). ``detect`` at tt gives correct = 1. Passed.
+     - V_r on +, V_a on -. los_raw high selects the clear tap and is the power-down level. Since fault
+       20 the comparator takes V_a on + instead and reports ``signal``, LOS is its complement once the
+       wake-up is done, and LOS high still selects the clear tap.
+     - ``detect`` (rows ``detect_typical`` and ``detect_every_corner``): correct = 1 at every corner in the
+       clean-clone run of commit c645b74. Passed.
    * - 4
      - Extractors of two stacked diodes need two thresholds of headroom (1.78 V at ss_cold against 1.62 V),
        and their current spread five to seven times over corners.
