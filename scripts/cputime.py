@@ -25,13 +25,13 @@ blos LOS VSSD v = (v(ready, VSSD) < {0.5*vddd} || v(signal, VSSD) < {0.5*vddd}) 
 """
 
 
-def cpu_seconds(command, log):
-    """Runs a command and returns its children's user plus system CPU time."""
+def cpu_seconds(command, log, folder=ROOT):
+    """Runs a command and returns its exit code and its children's user plus system CPU time."""
     with open(log, "w") as stream:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
+        process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL)
-        _, _, usage = os.wait4(process.pid, 0)
-    return usage.ru_utime + usage.ru_stime
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
 def bench_run(out, bench, corner):
@@ -41,7 +41,7 @@ def bench_run(out, bench, corner):
     log = out / f"{bench}-{corner}.log"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(folder)]
-    seconds = cpu_seconds(command, log)
+    _, seconds = cpu_seconds(command, log)
     if not re.search(rf"^{bench} {corner}: \w+=", log.read_text(), flags=re.MULTILINE):
         raise RuntimeError(f"{bench} at {corner} printed no figures, see {log}")
     return bench, corner, seconds
@@ -60,21 +60,18 @@ def logic_share(out):
     """CPU of the tt detect deck as built, and with the sequencer replaced by sources."""
     run = out / "detect-tt" / "spec" / "detect" / "tt"
     deck = (run / "run.sp").read_text()
+    cells = (run / "cells.spice").read_text()
+    spiceinit = (out / "detect-tt" / "spice" / ".spiceinit").read_text()
     results = {}
     for name, text in (("cells", deck), ("sources", replace_sequencer(deck))):
         folder = out / f"share-{name}"
         folder.mkdir(exist_ok=True)
         (folder / "run.sp").write_text(text)
-        (folder / "cells.spice").write_text((run / "cells.spice").read_text())
-        spiceinit = out / "detect-tt" / "spice" / ".spiceinit"
-        (folder / ".spiceinit").write_text(spiceinit.read_text())
-        with open(folder / "run.log", "w") as stream:
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=stream,
-                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-            _, status, usage = os.wait4(process.pid, 0)
-        if os.waitstatus_to_exitcode(status) != 0:
+        (folder / "cells.spice").write_text(cells)
+        (folder / ".spiceinit").write_text(spiceinit)
+        code, results[name] = cpu_seconds(["ngspice", "-b", "run.sp"], folder / "run.log", folder)
+        if code != 0:
             raise RuntimeError(f"ngspice failed in {folder}")
-        results[name] = usage.ru_utime + usage.ru_stime
     return results
 
 
