@@ -12,7 +12,7 @@ xsqp inp ia vbn vbp vssa pre preb pd pdb vdda vssa rimdet_squarer
 xsqn inn ia vbn vbp vssa pre preb pd pdb vdda vssa rimdet_squarer
 
 * input common mode for the replica
-xcm1 inp cm vssa sky130_fd_pr__res_high_po_1p41 l=6.5 ; 1.5k, low enough that the replica gates precharge as fast as the core's
+xcm1 inp cm vssa sky130_fd_pr__res_high_po_1p41 l=6.5 ; about 1.8k with its contacts, low enough that the replica gates precharge as fast as the core's
 xcm2 cm inn vssa sky130_fd_pr__res_high_po_1p41 l=6.5
 
 * replica pair
