@@ -9,7 +9,8 @@ rsp common inp 50
 rsn common inn 50
 
 xvtx ibias vbn vbp vbnpre vbppre icmp pd pdb pre preb vdda 0 rimdet_vtx
-xcore inp inn refnp refnm refpp refpm vbn vbp vbnpre vbppre clear va vr pre preb pd pdb vdda 0 rimdet_core
+xlad inp inn cm refnp refnm refpp refpm vbn vbp vbnpre vbppre clear bnp bnm bpp bpm pre preb vdda 0 rimdet_ladder
+xcore inp inn cm bnp bnm bpp bpm vbn vbp va vr pre preb pd pdb vdda 0 rimdet_core
 xavg va vr pd pre vdda 0 rimdet_averager
 xcmp va vr signal icmp pd pdb vdda 0 rimdet_comparator
 
@@ -47,10 +48,10 @@ echo "comparator_minus_headroom_mv = $&headroom_n"
 
 * replica gates against their ladder levels, clear tap
 let half = 0.5*(v(refnp) - v(refnm))
-let error_a = abs((v(xcore.xrep.xqa.gn) - v(vbn))/half - 1)
-let error_b = abs((v(vbn) - v(xcore.xrep.xqb.gn))/half - 1)
-let error_c = abs((v(xcore.xrep.xqa.gp) - v(vbp))/half - 1)
-let error_d = abs((v(vbp) - v(xcore.xrep.xqb.gp))/half - 1)
+let error_a = abs((v(xcore.xqa.gn) - v(vbn))/half - 1)
+let error_b = abs((v(vbn) - v(xcore.xqb.gn))/half - 1)
+let error_c = abs((v(xcore.xqa.gp) - v(vbp))/half - 1)
+let error_d = abs((v(vbp) - v(xcore.xqb.gp))/half - 1)
 compose errors values error_a error_b error_c error_d
 let worst = 100*vecmax(errors)
 echo "replica_gate_error_pct = $&worst"

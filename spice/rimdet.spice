@@ -6,8 +6,9 @@
 * bias
 xvtx IBIAS vbn vbp vbnpre vbppre icmp pd pdb pre preb VDDA VSSA rimdet_vtx
 
-* squarers, replica and mirrors
-xcore INP INN REFNP REFNM REFPP REFPM vbn vbp vbnpre vbppre clear va vr pre preb pd pdb VDDA VSSA rimdet_core
+* replica levels, then the squarers and replica (the drawn core)
+xlad INP INN cm REFNP REFNM REFPP REFPM vbn vbp vbnpre vbppre clear bnp bnm bpp bpm pre preb VDDA VSSA rimdet_ladder
+xcore INP INN cm bnp bnm bpp bpm vbn vbp va vr pre preb pd pdb VDDA VSSA rimdet_core
 
 * averaging loads
 xavg va vr pd pre VDDA VSSA rimdet_averager

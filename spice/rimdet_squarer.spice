@@ -1,5 +1,5 @@
 * RIMDET class-B squarer, four transistors, AC-coupled
-.subckt rimdet_squarer in out biasn biasp mbias pre preb pd pdb vdda vssa
+.subckt rimdet_squarer in out biasn biasp pre preb pd pdb vdda vssa
 
 * NMOS input
 xcn1 gn in sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; Cc for beta >= 0.9 against 1.45 pF gate, bottom plate on the input
@@ -32,8 +32,8 @@ xtqn qn pre gn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xrqp biasp qp vssa sky130_fd_pr__res_high_po_0p35 l=52 ; 48k
 xtqp1 qp pre gp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtqp2 qp preb gp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrqm mbias qm vssa sky130_fd_pr__res_high_po_0p35 l=52 ; 48k limits the mirror's current while its gate is pulled down
-xtqm1 qm pre dn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror gate pulled toward mbias, below its final level, and the diode recovers fast from there. L=0.5: in power-down the full supply lies across these two
+xrqm vssa qm vssa sky130_fd_pr__res_high_po_0p35 l=52 ; 48k limits the mirror's current while its gate is pulled down
+xtqm1 qm pre dn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror gate pulled toward vssa, below its final level, and the diode recovers fast from there. L=0.5: in power-down the full supply lies across these two
 xtqm2 qm preb dn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads

@@ -1,5 +1,10 @@
-* RIMDET replica squarer pair on two floating ladders
-.subckt rimdet_replica cm out refnp refnm refpp refpm vbn vbp clear pre preb pd pdb vdda vssa
+* RIMDET replica levels: the two floating ladders, their tap select, the input common-mode divider
+* and the precharge switches of the bias nets. Kept as a schematic leaf beside the drawn core.
+.subckt rimdet_ladder inp inn cm refnp refnm refpp refpm vbn vbp vbnpre vbppre clear bnp bnm bpp bpm pre preb vdda vssa
+
+* input common mode for the replica
+xcm1 inp cm vssa sky130_fd_pr__res_high_po_1p41 l=6.5 ; about 1.8k with its contacts, low enough that the replica gates precharge as fast as the core's
+xcm2 cm inn vssa sky130_fd_pr__res_high_po_1p41 l=6.5
 
 * NMOS ladder, mid tap at vbn; taps at 0.72 for the set level
 xln1 refnp tnp vssa sky130_fd_pr__res_high_po_1p41 l=3 ; 0.7k outer
@@ -25,10 +30,18 @@ xsb2 tnm clearb bnm vdda vssa rimdet_gate
 xsb3 refpm clear bpm vdda vssa rimdet_gate
 xsb4 tpm clearb bpm vdda vssa rimdet_gate
 
-* squarers at +Vr/2 and -Vr/2
-xqa cm out bnp bpp vssa pre preb pd pdb vdda vssa rimdet_squarer
-xqb cm out bnm bpm vssa pre preb pd pdb vdda vssa rimdet_squarer
-.ends rimdet_replica
+* bias nets driven hard while precharging
+xpn1 vbnpre pre vbn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpp1 vbppre pre vbp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpp2 vbppre preb vbp vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wire loads
+cw_cm cm vssa 40f
+cw_b1 bnp vssa 20f
+cw_b2 bnm vssa 20f
+cw_b3 bpp vssa 20f
+cw_b4 bpm vssa 20f
+.ends rimdet_ladder
 
 * transmission gate, on while en is high
 .subckt rimdet_gate a en b vdda vssa
