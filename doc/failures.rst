@@ -162,3 +162,12 @@ A parameter named ``ln``
 Comparisons in ngspice control lines
    ``let sets = (a > b) & (c > d)`` read ``>`` and ``&`` as redirections. Control lines use ``gt``,
    ``lt`` and ``and``.
+
+A mismatch row met on one draw
+   After the sizing of the core, ``set_level_mismatch`` was met at ff_hot with a set level, mean less
+   3 sigma, of 17.71 mV. Moving the ladders out of the core (commit ec504f7) changed no device or
+   connection but listed the devices in another order, and each sample then drew other values. The same
+   bench gave a clear-level sigma of 4.65 mV instead of 3.24 and a set level of 10.89 mV, missed. Twenty
+   samples give a sigma to about 16 %, so a margin read from one draw is not a margin. We now size from
+   the contribution table's root sum of squares as well as from the bench's samples, and note the draw
+   that a figure came from.
