@@ -1,6 +1,6 @@
-* RIMDET replica levels: the two floating ladders, their tap select, the input common-mode divider
-* and the precharge switches of the bias nets. Kept as a schematic leaf beside the drawn core.
-.subckt rimdet_ladder inp inn cm refnp refnm refpp refpm vbn vbp vbnpre vbppre clear bnp bnm bpp bpm pre preb vdda vssa
+* RIMDET replica levels: the two floating ladders, their tap select, the input common-mode divider,
+* the core's bias feeds and the precharge switches of the bias nets. Kept as a schematic leaf beside the drawn core.
+.subckt rimdet_ladder inp inn cm refnp refnm refpp refpm vbn vbp vbnpre vbppre clear bnp bnm bpp bpm vbn_core vbp_core pre preb vdda vssa
 
 * input common mode for the replica
 xcm1 inp cm vssa sky130_fd_pr__res_high_po_1p41 l=6.5 ; about 1.8k with its contacts, low enough that the replica gates precharge as fast as the core's
@@ -17,6 +17,16 @@ xlp1 refpp tpp vssa sky130_fd_pr__res_high_po_1p41 l=3
 xlp2 tpp vbp vssa sky130_fd_pr__res_high_po_1p41 l=7.8
 xlp3 vbp tpm vssa sky130_fd_pr__res_high_po_1p41 l=7.8
 xlp4 tpm refpm vssa sky130_fd_pr__res_high_po_1p41 l=3
+
+* core bias feeds
+* The core pair takes its bias through a copy of one ladder half. The replica gates precharge through
+* the ladder, the tap select and the common-mode divider, and would otherwise end precharge behind the
+* core gates, so V_a would lead V_r until Rb Cc let them catch up. Both core gates share this copy,
+* which makes the core the slower side at every corner. No DC current flows here.
+xfn1 vbn vbn_feed vssa sky130_fd_pr__res_high_po_1p41 l=7.8
+xfn2 vbn_feed vbn_core vssa sky130_fd_pr__res_high_po_1p41 l=3
+xfp1 vbp vbp_feed vssa sky130_fd_pr__res_high_po_1p41 l=7.8
+xfp2 vbp_feed vbp_core vssa sky130_fd_pr__res_high_po_1p41 l=3
 
 * tap select, clear level while clear is high
 xinv_p clearb clear vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,6 +51,8 @@ cw_b1 bnp vssa 20f
 cw_b2 bnm vssa 20f
 cw_b3 bpp vssa 20f
 cw_b4 bpm vssa 20f
+cw_fn vbn_core vssa 20f
+cw_fp vbp_core vssa 20f
 .ends rimdet_ladder
 
 * transmission gate, on while en is high
