@@ -67,7 +67,7 @@ present result.
      - serious
      - Precharge through Rb/10, ladder tap and LOS held at the set state until ready.
      - ``wakeup`` with a sine and a PRBS7 2 dB below the corner's clear level at two phases each.
-       No clearing at tt and ff_hot in five cases each. At ss_cold the sine and the PRBS7 2 dB below the clear level clear LOS during wake-up in all four cases, so row ``wakeup_no_false_clear`` is open and listed.
+       No clearing at tt and ff_hot in five cases each. At ss_cold the sine and the PRBS7 2 dB below the clear level cleared LOS during wake-up in all four cases, because the replica gates ended precharge behind the core gates. Since the core's bias feeds went in (commit 17da80a), ``signoff sim`` of ``wakeup`` gives no clearing in five cases at each of tt, ss_cold and ff_hot. Passed on the schematic.
    * - 7
      - Replica gates sat on VBN and VBP while core gates hang on Cc, so a 7 mV VDDA step or a 25 mV
        common-mode step cleared LOS at ff_hot.

@@ -32,8 +32,18 @@ LOS still cleared at wake-up at ss_cold
    With those fixes tt woke correctly, but ``detect`` at ss_cold cleared LOS after wake-up, because the
    extractor and its precharge drivers settle more slowly there. Precharge now lasts 44 clock cycles
    instead of 36 and settle 62 instead of 50, which brings ready to about 4.3 us after EN. ``detect`` now
-   passes at every corner, but ``wakeup`` at ss_cold still clears LOS during wake-up with a sine or a PRBS7
-   2 dB below the clear level, because V_a still leads V_r when ready rises. That row stays open.
+   passes at every corner, but ``wakeup`` at ss_cold still cleared LOS during wake-up with a sine or a
+   PRBS7 2 dB below the clear level, because V_a still led V_r when ready rose.
+
+The replica gates still finished precharge behind the core gates
+   A probe of the wake-up at ss_cold showed the replica NMOS gates 3.2 mV behind the core gates in common
+   mode at the end of precharge. The replica still has its ladder half, the tap select and the divider in
+   its precharge path, and precharge lasts fewer than five of its time constants there. The gap then
+   closed only with Rb Cc. Rather than chase an exact match, we now feed the core's VBN and VBP through a
+   copy of one ladder half. Both core gates share it, so the core is the slower side at every corner and
+   V_r leads V_a whenever precharge ends short. The cost is a core that sits a little below its final
+   level for a few microseconds after ready. At ss_cold the ``response`` step up, 3.5 us after ready,
+   now takes 0.96 us instead of 0.79 us.
 
 The comparator's input capacitance slowed the averager
    Each comparator input adds about 2.5 pF to its averaging node, which pushed the time constant to about
