@@ -1,5 +1,6 @@
 * RIMDET replica levels: the two floating ladders, their tap select, the input common-mode divider,
-* the core's bias feeds and the precharge switches of the bias nets. Kept as a schematic leaf beside the drawn core.
+* the core's bias feeds and the precharge switches of the bias nets. Kept as a schematic leaf beside
+* the drawn core.
 .subckt rimdet_ladder inp inn cm refnp refnm refpp refpm vbn vbp vbnpre vbppre clear bnp bnm bpp bpm vbn_core vbp_core pre preb vdda vssa
 
 * input common mode for the replica
@@ -22,7 +23,7 @@ xlp4 tpm refpm vssa sky130_fd_pr__res_high_po_1p41 l=3
 * The core pair takes its bias through a copy of one ladder half. The replica gates precharge through
 * the ladder, the tap select and the common-mode divider, and would otherwise end precharge behind the
 * core gates, so V_a would lead V_r until Rb Cc let them catch up. Both core gates share this copy,
-* which makes the core the slower side at every corner. No DC current flows here.
+* which makes the core the slower side at every corner. Only precharge current flows here.
 xfn1 vbn vbn_feed vssa sky130_fd_pr__res_high_po_1p41 l=7.8
 xfn2 vbn_feed vbn_core vssa sky130_fd_pr__res_high_po_1p41 l=3
 xfp1 vbp vbp_feed vssa sky130_fd_pr__res_high_po_1p41 l=7.8
