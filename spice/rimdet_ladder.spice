@@ -8,8 +8,8 @@ xcm1 inp cm vssa sky130_fd_pr__res_high_po_1p41 l=6.5 ; about 1.8k with its cont
 xcm2 cm inn vssa sky130_fd_pr__res_high_po_1p41 l=6.5
 
 * NMOS ladder, mid tap at vbn; taps at 0.72 for the set level
-xln1 refnp tnp vssa sky130_fd_pr__res_high_po_1p41 l=3 ; 0.7k outer
-xln2 tnp vbn vssa sky130_fd_pr__res_high_po_1p41 l=7.8 ; 1.8k inner, tap ratio 0.72, low so precharge reaches the taps
+xln1 refnp tnp vssa sky130_fd_pr__res_high_po_1p41 l=3 ; about 0.97k outer with its contacts
+xln2 tnp vbn vssa sky130_fd_pr__res_high_po_1p41 l=7.8 ; about 2.07k inner, set tap at 0.68, low so precharge reaches the taps
 xln3 vbn tnm vssa sky130_fd_pr__res_high_po_1p41 l=7.8
 xln4 tnm refnm vssa sky130_fd_pr__res_high_po_1p41 l=3
 
