@@ -15,7 +15,4 @@ xsqn inn ia vbn vbp pre preb pd pdb vdda vssa rimdet_squarer
 xqa cm ir bnp bpp pre preb pd pdb vdda vssa rimdet_squarer
 xqb cm ir bnm bpm pre preb pd pdb vdda vssa rimdet_squarer
 
-* estimated wire loads
-cw_ia ia vssa 30f
-cw_ir ir vssa 30f
 .ends rimdet_core

@@ -36,9 +36,4 @@ xrqm vssa qm vssa sky130_fd_pr__res_high_po_0p35 l=52 ; 48k limits the mirror's 
 xtqm1 qm pre dn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror gate pulled toward vssa, below its final level, and the diode recovers fast from there. L=0.5: in power-down the full supply lies across these two
 xtqm2 qm preb dn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads
-cw_gn gn vssa 30f
-cw_gp gp vssa 20f
-cw_dn dn vssa 10f
-cw_out out vssa 10f
 .ends rimdet_squarer

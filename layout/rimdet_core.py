@@ -1,0 +1,343 @@
+"""RIMDET core layout: four squarers with their matched devices in common centroid, drawn on SKY130 layers."""
+import os
+import sys
+
+import klayout.db as db
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/rimdet_core.gds"
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "met1.label": (68, 5), "met2.label": (69, 5), "boundary": (235, 4),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("rimdet_core")
+index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def cuts(layer, x1, y1, x2, y2, size, pitch):
+    """Centred array of square cuts inside a box."""
+    nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    x0 = round((x1 + x2 - (nx - 1) * pitch) / 0.01) * 0.005  # on the 5 nm grid
+    y0 = round((y1 + y2 - (ny - 1) * pitch) / 0.01) * 0.005
+    for i in range(nx):
+        for j in range(ny):
+            square(layer, x0 + i * pitch, y0 + j * pitch, size)
+
+
+# Every terminal is a via to a vertical met2 wire that runs down to its net's track in the
+# channel under its row. Nets used in more than one channel are joined by a met2 spine on the left.
+channels = []
+
+
+class Row:
+    def __init__(self):
+        self.terminals = []  # (x, y, net, layer at the start)
+
+    def add(self, x, y, net, start="met1"):
+        self.terminals.append((x, y, net, start))
+
+
+def ring(row, x1, y1, x2, y2, kind, net):
+    """Tap ring 0.3 um wide inside (x1, y1, x2, y2), tied to net at its lower left."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    for a, b, c, d in ((x1, y1, x2, y1 + 0.3), (x1, y2 - 0.3, x2, y2), (x1, y1, x1 + 0.3, y2), (x2 - 0.3, y1, x2, y2)):
+        box("tap", a, b, c, d)
+        box("li", a, b, c, d)
+        box(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+    for a, b, c, d in ((x1 + 0.5, y1, x2 - 0.5, y1 + 0.3), (x1 + 0.5, y2 - 0.3, x2 - 0.5, y2)):
+        cuts("licon", a + 0.065, b + 0.065, c - 0.065, d - 0.065, 0.17, 0.5)
+    for a, b, c, d in ((x1, y1 + 0.5, x1 + 0.3, y2 - 0.5), (x2 - 0.3, y1 + 0.5, x2, y2 - 0.5)):
+        cuts("licon", a + 0.065, b + 0.065, c - 0.065, d - 0.065, 0.17, 0.5)
+    if kind == "n":
+        box("nwell", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    square("mcon", x1 + 0.5, y1 + 0.15, 0.17)
+    row.add(x1 + 0.5, y1 + 0.15, net)
+
+
+# transistor finger
+def finger(row, x, y, w, l, nets, rotated=False):
+    """One gate with its own diffusion. u runs along the channel, v across it; rotated puts the gate horizontal.
+    Returns the box taken, including the gate contact below (or left of) the diffusion."""
+    ext = 0.29 if l >= 1 else 0.6  # short gates get room for three met2 wires
+    length = 2 * ext + l
+
+    def put(layer, u1, v1, u2, v2):
+        if rotated:
+            box(layer, x + v1, y + u1, x + v2, y + u2)
+        else:
+            box(layer, x + u1, y + v1, x + u2, y + v2)
+
+    def point(u, v):
+        return (x + v, y + u) if rotated else (x + u, y + v)
+
+    put("diff", 0, 0, length, w)
+    centre = ext + l / 2
+    # gate contact 0.235 from the diffusion, the P+ case
+    put("poly", ext, -0.485, ext + l, w + 0.13)
+    put("poly", centre - 0.165, -0.485, centre + 0.165, -0.155)
+    put("licon", centre - 0.085, -0.405, centre + 0.085, -0.235)
+    put("npc", centre - 0.185, -0.505, centre + 0.185, -0.135)
+    put("li", centre - 0.165, -0.405, centre + 0.165, -0.235)
+    put("mcon", centre - 0.085, -0.405, centre + 0.085, -0.235)
+    count = int((w - 0.37) / 0.34) + 1
+    start = (w - (count - 1) * 0.34 - 0.17) / 2
+    mcount = int((w - 0.37) / 0.36) + 1
+    mstart = (w - (mcount - 1) * 0.36 - 0.17) / 2
+    for u in (0.06, length - 0.23):
+        put("li", u, 0, u + 0.17, w)
+        put("met1", u - 0.075, 0, u + 0.245, w)
+        for i in range(count):
+            put("licon", u, start + i * 0.34, u + 0.17, start + i * 0.34 + 0.17)
+        for i in range(mcount):
+            put("mcon", u, mstart + i * 0.36, u + 0.17, mstart + i * 0.36 + 0.17)
+    drain, gate, source = nets
+    along = (1.0, w - 1.0) if rotated else (0.2, 0.2)
+    row.add(*point(0.145, along[0]), source)
+    row.add(*point(length - 0.145, along[1]), drain)
+    row.add(*point(centre, -0.32), gate)
+    if rotated:
+        return (x - 0.485, y, x + w + 0.13, y + length)
+    return (x, y - 0.485, x + length, y + w + 0.13)
+
+
+def device_row(ytop, fingers, kind, tie, x0):
+    """A row of fingers in a tap ring. kind is the transistor type; fingers hold (w, l, nets, rotated)."""
+    row = Row()
+    height = max((2 * (0.29 if l >= 1 else 0.6) + l) if rot else w + 0.615 for w, l, _, rot in fingers)
+    ybase = ytop - 0.9 - height + (0 if fingers[0][3] else 0.485)
+    x = x0 + 1.2
+    boxes = []
+    for w, l, nets, rot in fingers:
+        if rot:
+            boxes.append(finger(row, x + 0.485, ybase, w, l, nets, rotated=True))
+            x += w + 1.0
+        else:
+            boxes.append(finger(row, x, ybase, w, l, nets))
+            x += 2 * (0.29 if l >= 1 else 0.6) + l + 0.45
+    left = min(b[0] for b in boxes)
+    right = max(b[2] for b in boxes)
+    bottom = min(b[1] for b in boxes)
+    ceiling = max(b[3] for b in boxes)
+    diffs = db.Region(top.shapes(index["diff"])) & db.Region(db.Box(db.DBox(left, bottom, right, ceiling).to_itype(0.001)))
+    implant = diffs.bbox().to_dtype(0.001).enlarged(0.125, 0.125)
+    box("nsdm" if kind == "n" else "psdm", implant.left, implant.bottom, implant.right, implant.top)
+    ring(row, left - 0.9, bottom - 0.9, right + 0.9, ceiling + 0.9, "p" if kind == "n" else "n", tie)
+    return row, bottom - 0.9
+
+
+# res_high_po_0p35 bars
+def resistor_row(ytop, chains, x0):
+    """Chains of vertical 0.35 um bars joined head to head in li; both ends of a chain sit at the bottom."""
+    row = Row()
+    pitch = 0.83
+    tallest = max(max(bars) for bars, _, _ in chains) + 4.16
+    ybase = ytop - 1.5 - tallest
+    x = x0 + 1.6
+    first = x
+    for bars, net_a, net_b in chains:
+        for i, l in enumerate(bars):
+            bx = x + i * pitch
+            head = ybase + 2.08 + l
+            box("poly", bx, ybase, bx + 0.35, head + 2.08)
+            box("polyres", bx, ybase + 2.08, bx + 0.35, head)
+            box("licon", bx + 0.08, ybase + 0.08, bx + 0.27, ybase + 2.08)
+            box("licon", bx + 0.08, head, bx + 0.27, head + 2.0)
+            box("li", bx, ybase, bx + 0.35, ybase + 2.16)
+            box("li", bx, head - 0.08, bx + 0.35, head + 2.08)
+            if i + 1 < len(bars) and i % 2 == 0:
+                box("li", bx, head - 0.08, bx + pitch + 0.35, head + 2.08)
+            elif i + 1 < len(bars):
+                box("li", bx, ybase, bx + pitch + 0.35, ybase + 2.16)
+        for bx, net in ((x, net_a), (x + (len(bars) - 1) * pitch, net_b)):
+            square("mcon", bx + 0.175, ybase + 1.0, 0.17)
+            row.add(bx + 0.175, ybase + 1.0, net)
+        x += (len(bars) + 1) * pitch
+    last = x - 2 * pitch + 0.35
+    box("npc", first - 0.095, ybase - 0.095, last + 0.095, ybase + tallest + 0.095)
+    box("psdm", first - 0.11, ybase - 0.11, last + 0.11, ybase + tallest + 0.11)
+    box("rpm", first - 0.46, ybase - 0.2, last + 0.46, ybase + tallest + 0.2)
+    ring(row, first - 1.2, ybase - 1.0, last + 1.2, ybase + tallest + 1.0, "p", "vssa")
+    return row, ybase - 1.0
+
+
+# MIM units 30 x 30 um in columns: the bottom row on the PMOS gate, four rows above on the NMOS gate
+def capacitor_array(ytop, columns, x0):
+    """columns hold (bottom plate net, NMOS gate net, PMOS gate net)."""
+    row = Row()
+    pitch_x, pitch_y = 33.6, 31.0  # a capm edge keeps 1.34 um from the next column's met3
+    ybase = ytop - 1.5 - 5 * pitch_y
+    for c, (plate, upper, lower) in enumerate(columns):
+        x = x0 + 1.5 + c * pitch_x
+        box("met3", x, ybase - 2.0, x + 32.4, ybase + 5 * pitch_y - 0.6)
+        for r in range(5):
+            y = ybase + r * pitch_y
+            box("capm", x + 0.2, y + 0.2, x + 30.2, y + 30.2)
+            cuts("via3", x + 10.2, y + 10.2, x + 20.2, y + 20.2, 0.2, 0.4)
+        box("met4", x + 0.395, ybase + pitch_y + 0.395, x + 30.005, ybase + 4 * pitch_y + 30.005)
+        box("met4", x + 0.395, ybase + 0.395, x + 30.005, ybase + 30.005)
+        if upper == lower:
+            box("met4", x + 0.395, ybase + 29.0, x + 30.005, ybase + pitch_y + 1.0)
+        # the NMOS gate leaves past the PMOS unit on a met4 strip beside it
+        box("met4", x + 28.0, ybase + pitch_y + 5.0, x + 32.2, ybase + pitch_y + 25.0)
+        box("met4", x + 30.8, ybase - 5.4, x + 32.2, ybase + pitch_y + 25.0)
+        box("met4", x + 10.0, ybase - 5.4, x + 12.0, ybase + 1.0)
+        row.add(x + 5.0, ybase - 1.2, plate, "met3")
+        row.add(x + 11.0, ybase - 4.7, lower, "met4")
+        row.add(x + 31.5, ybase - 4.7, upper, "met4")
+    right = x0 + 1.5 + len(columns) * pitch_x
+    ring(row, x0, ybase - 7.0, right + 1.2, ytop, "p", "vssa")
+    return row, ybase - 7.0
+
+
+def via_up(x, y, start):
+    """From a terminal at (x, y) on start down to met2."""
+    square("met2", x, y, 0.32)
+    if start == "met1":
+        square("via1", x, y, 0.15)
+        square("met1", x, y, 0.32)
+    else:
+        square("via2", x, y, 0.2)
+        square("met3", x, y, 0.6)
+        square("met2", x, y, 0.4)
+        if start == "met4":
+            square("via3", x, y, 0.2)
+            square("met4", x, y, 0.6)
+
+
+def channel(row, ytop):
+    """Tracks for the row's nets below it, and the row's vertical wires down to them."""
+    nets = []
+    for _, _, net, _ in row.terminals:
+        if net not in nets:
+            nets.append(net)
+    tracks = {net: ytop - 0.8 - i * 0.5 for i, net in enumerate(nets)}
+    xs = sorted(t[0] for t in row.terminals)
+    for a, b in zip(xs, xs[1:]):
+        assert b - a >= 0.46, f"wires too close at x = {a:.3f}"
+    for x, y, net, start in row.terminals:
+        via_up(x, y, start)
+        box("met2", x - 0.13, tracks[net] - 0.16, x + 0.13, y)
+        square("via1", x, tracks[net], 0.15)
+        square("met1", x, tracks[net], 0.32)
+        square("met2", x, tracks[net], 0.32)
+    reach = {net: max(x for x, _, n, _ in row.terminals if n == net) for net in nets}
+    channels.append((tracks, reach))
+    return ytop - 1.6 - (len(nets) - 1) * 0.5
+
+
+# netlist
+SQUARERS = ("xsqp", "xsqn", "xqa", "xqb")
+INPUT = {"xsqp": "inp", "xsqn": "inn", "xqa": "cm", "xqb": "cm"}
+OUTPUT = {"xsqp": "ia", "xsqn": "ia", "xqa": "ir", "xqb": "ir"}
+BIAS = {"xsqp": ("vbn", "vbp"), "xsqn": ("vbn", "vbp"), "xqa": ("bnp", "bpp"), "xqb": ("bnm", "bpm")}
+PORTS = "inp inn cm bnp bnm bpp bpm vbn vbp ia ir pre preb pd pdb vdda vssa".split()
+# A and B the signal pair, C and D the replica pair: ACBD DBCA keeps every centroid in the middle
+ORDER = "xsqp xqa xsqn xqb xqb xsqn xqa xsqp".split()
+
+
+def n(squarer, net):
+    return f"{squarer}_{net}"
+
+
+SPINE_WIDTH = 30.0
+X0 = SPINE_WIDTH + 2.0
+y = 0.0
+rows = []
+
+columns = [("vssa", "vssa", "vssa")]
+columns += [(INPUT[s], n(s, "gn"), n(s, "gp")) for s in ORDER]
+columns += [("vssa", "vssa", "vssa")]
+row, y = capacitor_array(y, columns, X0)
+y = channel(row, y)
+
+# NMOS inputs, 80/4 as four fingers of 20/4 each
+dummy_n = (20, 4, ("vssa",) * 3, False)
+fingers = [dummy_n] + [(20, 4, (n(s, "dn"), n(s, "gn"), n(s, "sn")), False) for s in ORDER + ORDER] + [dummy_n]
+row, y = device_row(y - 2.0, fingers, "n", "vssa", X0)
+y = channel(row, y)
+
+# PMOS inputs, 20/4 as two fingers of 10/4
+dummy_p = (10, 4, ("vdda",) * 3, False)
+fingers = [dummy_p] + [(10, 4, (OUTPUT[s], n(s, "gp"), n(s, "sp")), False) for s in ORDER] + [dummy_p]
+row, y = device_row(y - 2.0, fingers, "p", "vdda", X0)
+y = channel(row, y)
+
+# PMOS mirrors, 10/20 as two horizontal-gate fingers of 5/20; each squarer's pair shares its centroid
+mirror = []
+for s in ORDER:
+    pair = [(5, 20, (n(s, "dn"), n(s, "dn"), "vdda"), True), (5, 20, (OUTPUT[s], n(s, "dn"), "vdda"), True)]
+    mirror += pair if len(mirror) < 8 else pair[::-1]
+dummy_m = (5, 20, ("vdda",) * 3, True)
+row, y = device_row(y - 2.0, [dummy_m] + mirror + [dummy_m], "p", "vdda", X0)
+y = channel(row, y)
+
+# power-down and precharge switches
+fingers = []
+for s in SQUARERS:
+    fingers += [(4, 0.5, (n(s, "sn"), "pdb", "vssa"), False), (2, 0.15, (n(s, "qn"), "pre", n(s, "gn")), False),
+                (2, 0.15, (n(s, "qp"), "pre", n(s, "gp")), False), (2, 0.5, (n(s, "qm"), "pre", n(s, "dn")), False)]
+row, y = device_row(y - 2.0, fingers, "n", "vssa", X0)
+y = channel(row, y)
+fingers = []
+for s in SQUARERS:
+    fingers += [(4, 0.5, (n(s, "sp"), "pd", "vdda"), False), (1, 0.5, (n(s, "dn"), "pdb", "vdda"), False),
+                (2, 0.15, (n(s, "qp"), "preb", n(s, "gp")), False), (2, 0.5, (n(s, "qm"), "preb", n(s, "dn")), False)]
+row, y = device_row(y - 2.0, fingers, "p", "vdda", X0)
+y = channel(row, y)
+
+# bias and precharge resistors; the bar lengths of a chain add up to the schematic's l
+chains = []
+for s in SQUARERS:
+    biasn, biasp = BIAS[s]
+    chains += [([65] * 2, biasn, n(s, "gn")), ([65] * 8, biasp, n(s, "gp")), ([6.5] * 2, biasn, n(s, "qn")),
+               ([26] * 2, biasp, n(s, "qp")), ([26] * 2, "vssa", n(s, "qm"))]
+row, y = resistor_row(y - 2.0, chains, X0)
+y = channel(row, y)
+
+# spines for nets in more than one channel, ports labelled on their spine or track
+used = {}
+for tracks, _ in channels:
+    for net in tracks:
+        used[net] = used.get(net, 0) + 1
+spines = [net for net in used if used[net] > 1]
+spine_x = {net: 1.0 + i * 0.5 for i, net in enumerate(spines)}
+assert 1.0 + len(spines) * 0.5 < SPINE_WIDTH
+for net, x in spine_x.items():
+    levels = [tracks[net] for tracks, _ in channels if net in tracks]
+    box("met2", x - 0.13, min(levels) - 0.16, x + 0.13, max(levels) + 0.16)
+    for level in levels:
+        square("via1", x, level, 0.15)
+        square("met1", x, level, 0.32)
+        square("met2", x, level, 0.32)
+for tracks, reach in channels:
+    for net, level in tracks.items():
+        start = spine_x.get(net, X0)
+        box("met1", start - 0.13, level - 0.13, reach[net] + 0.16, level + 0.13)
+for net in PORTS:
+    if net in spine_x:
+        levels = [tracks[net] for tracks, _ in channels if net in tracks]
+        top.shapes(index["met2.label"]).insert(db.DText(net, db.DTrans(spine_x[net], max(levels))))
+    else:
+        level = next(tracks[net] for tracks, _ in channels if net in tracks)
+        top.shapes(index["met1.label"]).insert(db.DText(net, db.DTrans(X0, level)))
+
+bbox = top.dbbox()
+box("boundary", bbox.left, bbox.bottom, bbox.right, bbox.top)
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+layout.write(OUT)
+print(f"{OUT}: {bbox.width():.1f} x {bbox.height():.1f} um")
