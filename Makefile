@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 CONFIG := signoff/rimdet.toml
+CORE_CONFIG := signoff/rimdet_core.toml
+CORE_GDS := build/layout/rimdet_core.gds
 SEQ_NETLIST := build/seq/rimdet_seq.spice
 SWEEP_RUN := build/signoff/sweep
 
@@ -9,7 +11,7 @@ SWEEP_RUN := build/signoff/sweep
 RISING := 0.044,0.0455,0.047,0.0485
 FALLING := 0.03,0.031,0.032,0.033
 
-.PHONY: all seq sweep test unit signoff cases prbs cputime crossings mismatch clean
+.PHONY: all seq layout layout-image sweep test unit signoff cases prbs cputime crossings mismatch clean
 
 all: sweep
 
@@ -22,6 +24,14 @@ build/seq/rimdet_seq.v build/seq/rimdet_seq.json &: rtl/rimdet_seq.sv scripts/sy
 
 $(SEQ_NETLIST): build/seq/rimdet_seq.json scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py build/seq/rimdet_seq.json $@
+
+# core layout, redrawn every time because it takes a second
+layout:
+	$(PYTHON_EXE) layout/rimdet_core.py $(CORE_GDS)
+
+# picture of the core for the documents (not in CI)
+layout-image: layout
+	$(PYTHON_EXE) layout/core_image.py $(CORE_GDS) doc/rimdet_core_layout.png
 
 # main run: whole circuit at tt, one amplitude a run from either side of the loop, and the static levels
 sweep: seq
@@ -43,8 +53,9 @@ test: unit signoff
 unit: seq
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
-	signoff run $(CONFIG)
+# the core's own run first, and both runs always
+signoff: seq layout
+	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG); main=$$?; test $$core$$main = 00
 
 # CPU time of every bench at every corner, and the logic's share of a whole-circuit run (not in CI)
 cputime: seq
