@@ -142,7 +142,8 @@ def device_row(ytop, fingers, kind, tie, x0):
 
 # res_high_po_0p35 bars
 def resistor_row(ytop, chains, x0):
-    """Chains of vertical 0.35 um bars joined head to head in li; both ends of a chain sit at the bottom."""
+    """Chains of vertical 0.35 um bars joined head to head in li. An even chain has both ends at the bottom,
+    a single bar takes its top end down through the empty place beside it."""
     row = Row()
     pitch = 0.83
     tallest = max(max(bars) for bars, _, _ in chains) + 4.16
@@ -163,11 +164,16 @@ def resistor_row(ytop, chains, x0):
                 box("li", bx, head - 0.08, bx + pitch + 0.35, head + 2.08)
             elif i + 1 < len(bars):
                 box("li", bx, ybase, bx + pitch + 0.35, ybase + 2.16)
-        for bx, net in ((x, net_a), (x + (len(bars) - 1) * pitch, net_b)):
-            square("mcon", bx + 0.175, ybase + 1.0, 0.17)
-            row.add(bx + 0.175, ybase + 1.0, net)
+        ends = [(x, ybase, net_a), (x + (len(bars) - 1) * pitch, ybase, net_b)]
+        if len(bars) == 1:
+            head = ybase + 2.08 + bars[0]
+            box("li", x, head - 0.08, x + pitch + 0.35, head + 2.08)
+            ends[1] = (x + pitch, head, net_b)
+        for bx, y, net in ends:
+            square("mcon", bx + 0.175, y + 1.0, 0.17)
+            row.add(bx + 0.175, y + 1.0, net)
         x += (len(bars) + 1) * pitch
-    last = x - 2 * pitch + 0.35
+    last = x - pitch + 0.35
     box("npc", first - 0.095, ybase - 0.095, last + 0.095, ybase + tallest + 0.095)
     box("psdm", first - 0.11, ybase - 0.11, last + 0.11, ybase + tallest + 0.11)
     box("rpm", first - 0.46, ybase - 0.2, last + 0.46, ybase + tallest + 0.2)
@@ -301,11 +307,12 @@ row, y = device_row(y - 2.0, fingers, "p", "vdda", X0)
 y = channel(row, y)
 
 # bias and precharge resistors; the bar lengths of a chain add up to the schematic's l
+# Every bar adds the model's head resistance (about 0.9 kOhm), so the short ones stay single bars.
 chains = []
 for s in SQUARERS:
     biasn, biasp = BIAS[s]
-    chains += [([65] * 2, biasn, n(s, "gn")), ([65] * 8, biasp, n(s, "gp")), ([6.5] * 2, biasn, n(s, "qn")),
-               ([26] * 2, biasp, n(s, "qp")), ([26] * 2, "vssa", n(s, "qm"))]
+    chains += [([65] * 2, biasn, n(s, "gn")), ([65] * 8, biasp, n(s, "gp")), ([13], biasn, n(s, "qn")),
+               ([52], biasp, n(s, "qp")), ([52], "vssa", n(s, "qm"))]
 row, y = resistor_row(y - 2.0, chains, X0)
 y = channel(row, y)
 
