@@ -40,13 +40,15 @@ def cuts(layer, x1, y1, x2, y2, size, pitch):
 
 
 # Every terminal is a via to a vertical met2 wire that runs down to its net's track in the
-# channel under its row. Nets used in more than one channel are joined by a met2 spine on the left.
+# channel under its row. The rows stand in stacks under the capacitor array, and a net that uses
+# more than one channel of a stack, or the channel under the array, gets a met2 spine left of the stack.
 channels = []
 
 
 class Row:
     def __init__(self):
         self.terminals = []  # (x, y, net, layer at the start)
+        self.right = 0.0
 
     def add(self, x, y, net, start="met1"):
         self.terminals.append((x, y, net, start))
@@ -67,6 +69,7 @@ def ring(row, x1, y1, x2, y2, kind, net):
         box("nwell", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
     square("mcon", x1 + 0.5, y1 + 0.15, 0.17)
     row.add(x1 + 0.5, y1 + 0.15, net)
+    row.right = max(row.right, x2)
 
 
 # transistor finger
@@ -225,10 +228,10 @@ def via_up(x, y, start):
             square("met4", x, y, 0.6)
 
 
-def channel(row, ytop):
-    """Tracks for the row's nets below it, and the row's vertical wires down to them."""
+def channel(row, ytop, stack, extra=()):
+    """Tracks for the row's nets below it (and extra ones), and the row's vertical wires down to them."""
     nets = []
-    for _, _, net, _ in row.terminals:
+    for net in [t[2] for t in row.terminals] + list(extra):
         if net not in nets:
             nets.append(net)
     tracks = {net: ytop - 0.8 - i * 0.5 for i, net in enumerate(nets)}
@@ -241,8 +244,8 @@ def channel(row, ytop):
         square("via1", x, tracks[net], 0.15)
         square("met1", x, tracks[net], 0.32)
         square("met2", x, tracks[net], 0.32)
-    reach = {net: max(x for x, _, n, _ in row.terminals if n == net) for net in nets}
-    channels.append((tracks, reach))
+    reach = {net: [x for x, _, name, _ in row.terminals if name == net] for net in nets}
+    channels.append((stack, tracks, reach))
     return ytop - 1.6 - (len(nets) - 1) * 0.5
 
 
@@ -260,51 +263,31 @@ def n(squarer, net):
     return f"{squarer}_{net}"
 
 
-SPINE_WIDTH = 30.0
-X0 = SPINE_WIDTH + 2.0
-y = 0.0
-rows = []
-
-columns = [("vssa", "vssa", "vssa")]
-columns += [(INPUT[s], n(s, "gn"), n(s, "gp")) for s in ORDER]
-columns += [("vssa", "vssa", "vssa")]
-row, y = capacitor_array(y, columns, X0)
-y = channel(row, y)
+# rows, stack by stack: (kind, transistor type or None, fingers or chains, tie)
+dummy_n = (20, 4, ("vssa",) * 3, False)
+dummy_p = (10, 4, ("vdda",) * 3, False)
+dummy_m = (5, 20, ("vdda",) * 3, True)
 
 # NMOS inputs, 80/4 as four fingers of 20/4 each
-dummy_n = (20, 4, ("vssa",) * 3, False)
-fingers = [dummy_n] + [(20, 4, (n(s, "dn"), n(s, "gn"), n(s, "sn")), False) for s in ORDER + ORDER] + [dummy_n]
-row, y = device_row(y - 2.0, fingers, "n", "vssa", X0)
-y = channel(row, y)
+inputs_n = [dummy_n] + [(20, 4, (n(s, "dn"), n(s, "gn"), n(s, "sn")), False) for s in ORDER + ORDER] + [dummy_n]
 
 # PMOS inputs, 20/4 as two fingers of 10/4
-dummy_p = (10, 4, ("vdda",) * 3, False)
-fingers = [dummy_p] + [(10, 4, (OUTPUT[s], n(s, "gp"), n(s, "sp")), False) for s in ORDER] + [dummy_p]
-row, y = device_row(y - 2.0, fingers, "p", "vdda", X0)
-y = channel(row, y)
+inputs_p = [dummy_p] + [(10, 4, (OUTPUT[s], n(s, "gp"), n(s, "sp")), False) for s in ORDER] + [dummy_p]
 
 # PMOS mirrors, 10/20 as two horizontal-gate fingers of 5/20; each squarer's pair shares its centroid
 mirror = []
 for s in ORDER:
     pair = [(5, 20, (n(s, "dn"), n(s, "dn"), "vdda"), True), (5, 20, (OUTPUT[s], n(s, "dn"), "vdda"), True)]
     mirror += pair if len(mirror) < 8 else pair[::-1]
-dummy_m = (5, 20, ("vdda",) * 3, True)
-row, y = device_row(y - 2.0, [dummy_m] + mirror + [dummy_m], "p", "vdda", X0)
-y = channel(row, y)
+mirror = [dummy_m] + mirror + [dummy_m]
 
 # power-down and precharge switches
-fingers = []
+switches_n, switches_p = [], []
 for s in SQUARERS:
-    fingers += [(4, 0.5, (n(s, "sn"), "pdb", "vssa"), False), (2, 0.15, (n(s, "qn"), "pre", n(s, "gn")), False),
-                (2, 0.15, (n(s, "qp"), "pre", n(s, "gp")), False), (2, 0.5, (n(s, "qm"), "pre", n(s, "dn")), False)]
-row, y = device_row(y - 2.0, fingers, "n", "vssa", X0)
-y = channel(row, y)
-fingers = []
-for s in SQUARERS:
-    fingers += [(4, 0.5, (n(s, "sp"), "pd", "vdda"), False), (1, 0.5, (n(s, "dn"), "pdb", "vdda"), False),
-                (2, 0.15, (n(s, "qp"), "preb", n(s, "gp")), False), (2, 0.5, (n(s, "qm"), "preb", n(s, "dn")), False)]
-row, y = device_row(y - 2.0, fingers, "p", "vdda", X0)
-y = channel(row, y)
+    switches_n += [(4, 0.5, (n(s, "sn"), "pdb", "vssa"), False), (2, 0.15, (n(s, "qn"), "pre", n(s, "gn")), False),
+                   (2, 0.15, (n(s, "qp"), "pre", n(s, "gp")), False), (2, 0.5, (n(s, "qm"), "pre", n(s, "dn")), False)]
+    switches_p += [(4, 0.5, (n(s, "sp"), "pd", "vdda"), False), (1, 0.5, (n(s, "dn"), "pdb", "vdda"), False),
+                   (2, 0.15, (n(s, "qp"), "preb", n(s, "gp")), False), (2, 0.5, (n(s, "qm"), "preb", n(s, "dn")), False)]
 
 # bias and precharge resistors; the bar lengths of a chain add up to the schematic's l
 # Every bar adds the model's head resistance (about 0.9 kOhm), so the short ones stay single bars.
@@ -313,35 +296,77 @@ for s in SQUARERS:
     biasn, biasp = BIAS[s]
     chains += [([65] * 2, biasn, n(s, "gn")), ([65] * 8, biasp, n(s, "gp")), ([13], biasn, n(s, "qn")),
                ([52], biasp, n(s, "qp")), ([52], "vssa", n(s, "qm"))]
-row, y = resistor_row(y - 2.0, chains, X0)
-y = channel(row, y)
 
-# spines for nets in more than one channel, ports labelled on their spine or track
-used = {}
-for tracks, _ in channels:
-    for net in tracks:
-        used[net] = used.get(net, 0) + 1
-spines = [net for net in used if used[net] > 1]
-spine_x = {net: 1.0 + i * 0.5 for i, net in enumerate(spines)}
-assert 1.0 + len(spines) * 0.5 < SPINE_WIDTH
-for net, x in spine_x.items():
-    levels = [tracks[net] for tracks, _ in channels if net in tracks]
+STACKS = [
+    [("fet", "n", inputs_n, "vssa"), ("fet", "p", inputs_p, "vdda"), ("fet", "p", mirror, "vdda")],
+    [("fet", "n", switches_n, "vssa"), ("fet", "p", switches_p, "vdda")],
+    [("res", None, chains, "vssa")],
+]
+
+
+def nets_of(spec):
+    kind, _, items, tie = spec
+    if kind == "res":
+        return {tie} | {net for _, a, b in items for net in (a, b)}
+    return {tie} | {net for _, _, nets, _ in items for net in nets}
+
+
+# capacitor array, with the nets that pass between stacks on tracks under it
+columns = [("vssa", "vssa", "vssa")]
+columns += [(INPUT[s], n(s, "gn"), n(s, "gp")) for s in ORDER]
+columns += [("vssa", "vssa", "vssa")]
+stack_nets = [set().union(*(nets_of(spec) for spec in stack)) for stack in STACKS]
+shared = sorted(net for net in set().union(*stack_nets) if sum(net in nets for nets in stack_nets) > 1)
+array, y = capacitor_array(0.0, columns, 0.0)
+y = channel(array, y, None, shared)
+blocked = [x for x, _, _, _ in array.terminals]
+
+x, stack_top = 0.0, y - 2.0
+spine_x = {}  # (stack, net) -> x
+for number, stack in enumerate(STACKS):
+    upper = channels[0][1]
+    counts = {}
+    for spec in stack:
+        for net in nets_of(spec):
+            counts[net] = counts.get(net, 0) + 1
+    needed = [net for net in sorted(counts) if counts[net] + (net in upper) > 1]
+    for net in needed:
+        x += 0.5
+        while any(abs(x - other) < 0.5 for other in blocked):  # clear of the array's wires into its channel
+            x += 0.5
+        spine_x[(number, net)] = x
+    x += 1.5
+    y = stack_top
+    right = x
+    for kind, fet, items, tie in stack:
+        if kind == "res":
+            row, y = resistor_row(y, items, x)
+        else:
+            row, y = device_row(y, items, fet, tie, x)
+        y = channel(row, y, number) - 2.0
+        right = max(right, row.right)
+    x = right + 1.0
+
+# spines, with their ends on the tracks they join
+for (number, net), x in spine_x.items():
+    levels = []
+    for stack, tracks, reach in channels:
+        if net in tracks and stack in (None, number):
+            levels.append(tracks[net])
+            reach[net].append(x)
     box("met2", x - 0.13, min(levels) - 0.16, x + 0.13, max(levels) + 0.16)
     for level in levels:
         square("via1", x, level, 0.15)
         square("met1", x, level, 0.32)
         square("met2", x, level, 0.32)
-for tracks, reach in channels:
+for _, tracks, reach in channels:
     for net, level in tracks.items():
-        start = spine_x.get(net, X0)
-        box("met1", start - 0.13, level - 0.13, reach[net] + 0.16, level + 0.13)
+        box("met1", min(reach[net]) - 0.16, level - 0.13, max(reach[net]) + 0.16, level + 0.13)
+
+# ports, labelled on their first track
 for net in PORTS:
-    if net in spine_x:
-        levels = [tracks[net] for tracks, _ in channels if net in tracks]
-        top.shapes(index["met2.label"]).insert(db.DText(net, db.DTrans(spine_x[net], max(levels))))
-    else:
-        level = next(tracks[net] for tracks, _ in channels if net in tracks)
-        top.shapes(index["met1.label"]).insert(db.DText(net, db.DTrans(X0, level)))
+    _, tracks, reach = next(channel for channel in channels if net in channel[1])
+    top.shapes(index["met1.label"]).insert(db.DText(net, db.DTrans(min(reach[net]), tracks[net])))
 
 bbox = top.dbbox()
 box("boundary", bbox.left, bbox.bottom, bbox.right, bbox.top)
