@@ -11,7 +11,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "met1.label": (68, 5), "met2.label": (69, 5), "boundary": (235, 4),
+    "met1.label": (68, 5), "boundary": (235, 4),
 }
 
 layout = db.Layout()
@@ -73,10 +73,15 @@ def ring(row, x1, y1, x2, y2, kind, net):
 
 
 # transistor finger
+def extension(l):
+    """Diffusion beyond the gate on each side. Short gates get room for three met2 wires."""
+    return 0.29 if l >= 1 else 0.6
+
+
 def finger(row, x, y, w, l, nets, rotated=False):
     """One gate with its own diffusion. u runs along the channel, v across it; rotated puts the gate horizontal.
     Returns the box taken, including the gate contact below (or left of) the diffusion."""
-    ext = 0.29 if l >= 1 else 0.6  # short gates get room for three met2 wires
+    ext = extension(l)
     length = 2 * ext + l
 
     def put(layer, u1, v1, u2, v2):
@@ -121,7 +126,7 @@ def finger(row, x, y, w, l, nets, rotated=False):
 def device_row(ytop, fingers, kind, tie, x0):
     """A row of fingers in a tap ring. kind is the transistor type; fingers hold (w, l, nets, rotated)."""
     row = Row()
-    height = max((2 * (0.29 if l >= 1 else 0.6) + l) if rot else w + 0.615 for w, l, _, rot in fingers)
+    height = max(2 * extension(l) + l if rot else w + 0.615 for w, l, _, rot in fingers)
     ybase = ytop - 0.9 - height + (0 if fingers[0][3] else 0.485)
     x = x0 + 1.2
     boxes = []
@@ -131,7 +136,7 @@ def device_row(ytop, fingers, kind, tie, x0):
             x += w + 1.0
         else:
             boxes.append(finger(row, x, ybase, w, l, nets))
-            x += 2 * (0.29 if l >= 1 else 0.6) + l + 0.45
+            x += 2 * extension(l) + l + 0.45
     left = min(b[0] for b in boxes)
     right = max(b[2] for b in boxes)
     bottom = min(b[1] for b in boxes)
@@ -199,7 +204,7 @@ def capacitor_array(ytop, columns, x0):
             cuts("via3", x + 10.2, y + 10.2, x + 20.2, y + 20.2, 0.2, 0.4)
         box("met4", x + 0.395, ybase + pitch_y + 0.395, x + 30.005, ybase + 4 * pitch_y + 30.005)
         box("met4", x + 0.395, ybase + 0.395, x + 30.005, ybase + 30.005)
-        if upper == lower:
+        if upper == lower:  # dummy column, one top plate
             box("met4", x + 0.395, ybase + 29.0, x + 30.005, ybase + pitch_y + 1.0)
         # the NMOS gate leaves past the PMOS unit on a met4 strip beside it
         box("met4", x + 28.0, ybase + pitch_y + 5.0, x + 32.2, ybase + pitch_y + 25.0)
