@@ -1,6 +1,7 @@
 # RIMDET build, main run and tests
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/rimdet.toml
 CORE_CONFIG := signoff/rimdet_core.toml
 CORE_GDS := build/layout/rimdet_core.gds
