@@ -101,6 +101,50 @@ The sequencer is synthesised with Yosys to sky130_fd_sc_hd (`scripts/synth_seq.t
 (`build/seq/rimdet_seq.spice`, built and never committed). Every whole-circuit deck therefore runs the
 logic on transistors.
 
+## Layout
+
+The core is drawn by `layout/rimdet_core.py`, a klayout.db script that writes
+`build/layout/rimdet_core.gds` (`make layout`). The forty MIM units of 30 x 30 um stand in ten columns,
+one squarer to a column in the order ACBD DBCA with a dummy column at each end, where A and B are the
+signal squarers `xsqp` and `xsqn` and C and D the replica squarers `xqa` and `xqb`. Each column holds
+four units on the NMOS gate above one on the PMOS gate, with every bottom plate (met3) on the input.
+
+Under the array the devices stand in rows, in three stacks side by side (inputs and mirrors, switches,
+resistors). Every row has a tap ring, and each matched row a dummy at either end:
+
+| Row | Fingers | Order |
+|---|---|---|
+| NMOS inputs | four of 20/4 for each squarer | ACBD DBCA ACBD DBCA |
+| PMOS inputs | two of 10/4 for each squarer | ACBD DBCA |
+| PMOS mirrors | two of 5/20 for each of M2 and M3 | A2 A3 C2 C3 B2 B3 D2 D3, then mirrored |
+| Switches | one per device, an NMOS and a PMOS row | by squarer, no dummies |
+
+The bias and precharge resistors are straight res_high_po_0p35 bars. Rb of the NMOS side is two bars of
+65 um and Rb of the PMOS side eight, joined head to head in li, and the short ones are single bars.
+Every bar adds the model's head resistance (about 0.9 kohm), so the two long resistors simulate 0.8% and
+1.3% above the schematic. Each row's terminals drop on met2 to met1 tracks in a channel under the row,
+and met2 spines left of each stack of rows join a net's tracks.
+
+The `threshold` bench at tt with `--samples 0` on commit d21b53b gives these figures for the extracted
+core and for the schematic without wire loads:
+
+| Figure | Extracted | Schematic |
+|---|---|---|
+| Quiescent V_a (mV) | 502.85 | 500.77 |
+| Clear level (mV) | 45.25 | 44.80 |
+| Set level (mV) | 31.31 | 30.91 |
+| Hysteresis (dB) | 3.20 | 3.22 |
+
+V_a rises by 0.4% because the drawn fingers carry a little more current than the schematic's single
+devices, and a squarer simulated with the schematic's devices split into those fingers shows the same
+0.4%.
+
+`signoff run signoff/rimdet_core.toml` runs DRC (the kit's KLayout deck and Magic), LVS and extraction
+of the core, and its own row, the replica pair's quiescent current against the signal pair's on the
+extracted core. The core takes 338.9 x 270.8 um (91 803 um2). `make layout-image` draws the picture below.
+
+![Core layout](doc/rimdet_core_layout.png)
+
 ## Results
 
 All figures below come from one `signoff run signoff/rimdet.toml` of commit c645b74 in a clean clone
@@ -129,7 +173,7 @@ samples. The fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V.
 | LOS clearings with a 15 mV PRBS7 | 0 | 0 | 0 | 0 (stretch) |
 
 Rows that are not met yet, and the parts not built yet (the real-number model, the sequencer's own bench,
-reset test and flow, the drawn core, the planted faults and the datasheet), are listed in
+reset test and flow, three of the planted faults and the datasheet), are listed in
 `signoff/pending` with their reasons. `doc/design_review.rst` holds the review of the plan with each
 fault's test and result, and `doc/failures.rst` the design failures met so far.
 
@@ -155,7 +199,8 @@ row of the specification over the corners. Only its last line `SIGNOFF PASS` mea
 |---|---|
 | `make` | The main run: the whole circuit at tt, LOS read after a long dwell at amplitudes either side of both levels, on the way up and on the way down, in parallel runs, plotted to `doc/los_sweep.png` |
 | `make cputime` | CPU time of every bench at every corner, and the sequencer's share of a whole-circuit run (not in CI) |
-| `make test` | The measurement tests, then `signoff run signoff/rimdet.toml` |
+| `make test` | The measurement tests, then `signoff run` of `signoff/rimdet_core.toml` and `signoff/rimdet.toml` |
+| `make layout` | Draws the core to `build/layout/rimdet_core.gds` |
 | `make seq` | Synthesises the sequencer and writes its SPICE netlist |
 | `signoff sim signoff/rimdet.toml BENCH --corner tt` | One bench at one corner, while designing |
 
