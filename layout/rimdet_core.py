@@ -268,7 +268,7 @@ def n(squarer, net):
     return f"{squarer}_{net}"
 
 
-# rows, stack by stack: (kind, transistor type or None, fingers or chains, tie)
+# dummies, every terminal on the ring's net
 dummy_n = (20, 4, ("vssa",) * 3, False)
 dummy_p = (10, 4, ("vdda",) * 3, False)
 dummy_m = (5, 20, ("vdda",) * 3, True)
@@ -302,6 +302,7 @@ for s in SQUARERS:
     chains += [([65] * 2, biasn, n(s, "gn")), ([65] * 8, biasp, n(s, "gp")), ([13], biasn, n(s, "qn")),
                ([52], biasp, n(s, "qp")), ([52], "vssa", n(s, "qm"))]
 
+# rows, stack by stack: (kind, transistor type or None, fingers or chains, tie)
 STACKS = [
     [("fet", "n", inputs_n, "vssa"), ("fet", "p", inputs_p, "vdda"), ("fet", "p", mirror, "vdda")],
     [("fet", "n", switches_n, "vssa"), ("fet", "p", switches_p, "vdda")],
