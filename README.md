@@ -125,19 +125,19 @@ Every bar adds the model's head resistance (about 0.9 kohm), so the two long res
 1.3% above the schematic. Each row's terminals drop on met2 to met1 tracks in a channel under the row,
 and met2 spines left of each stack of rows join a net's tracks.
 
-The `threshold` bench at tt with `--samples 0` on commit d21b53b gives these figures for the extracted
-core and for the schematic without wire loads:
+The `threshold` bench with `--samples 0` gives these levels for the extracted core (the layout of commit d21b53b) and for
+the schematic without wire loads:
 
-| Figure | Extracted | Schematic |
-|---|---|---|
-| Quiescent V_a (mV) | 502.85 | 500.77 |
-| Clear level (mV) | 45.25 | 44.80 |
-| Set level (mV) | 31.31 | 30.91 |
-| Hysteresis (dB) | 3.20 | 3.22 |
+| Corner | Clear (mV), extracted / schematic | Set (mV) | Hysteresis (dB) |
+|---|---|---|---|
+| tt | 45.25 / 44.80 | 31.31 / 30.91 | 3.20 / 3.22 |
+| ss_cold | 45.04 / 44.53 | 30.69 / 30.39 | 3.33 / 3.32 |
+| ff_hot | 46.35 / 45.16 | 32.25 / 31.79 | 3.15 / 3.05 |
 
-V_a rises by 0.4% because the drawn fingers carry a little more current than the schematic's single
-devices, and a squarer simulated with the schematic's devices split into those fingers shows the same
-0.4%.
+The quiescent V_a rises by 0.4% (502.85 against 500.77 mV at tt) because the drawn fingers carry a
+little more current than the schematic's single devices. A schematic with its devices split into those
+fingers gives the same V_a but moves the clear level by only 0.05 mV, so the rest of the rise comes with
+the extracted wiring. At ff_hot about 0.45 mV of it shows as a shift of the comparator's trip against V_r.
 
 `signoff run signoff/rimdet_core.toml` runs DRC (the kit's KLayout deck and Magic), LVS and extraction
 of the core, and its own row, the replica pair's quiescent current against the signal pair's on the
