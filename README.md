@@ -125,8 +125,8 @@ Every bar adds the model's head resistance (about 0.9 kohm), so the two long res
 1.3% above the schematic. Each row's terminals drop on met2 to met1 tracks in a channel under the row,
 and met2 spines left of each stack of rows join a net's tracks.
 
-The `threshold` bench with `--samples 0` gives these levels for the extracted core (the layout of commit d21b53b) and for
-the schematic without wire loads:
+The `threshold` bench with `--samples 0` gives these levels for the extracted core (the layout of commit
+d21b53b) and for the schematic without wire loads:
 
 | Corner | Clear (mV), extracted / schematic | Set (mV) | Hysteresis (dB) |
 |---|---|---|---|
