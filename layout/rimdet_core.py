@@ -144,6 +144,7 @@ def device_row(ytop, fingers, kind, tie, x0):
     diffs = db.Region(top.shapes(index["diff"])) & db.Region(db.Box(db.DBox(left, bottom, right, ceiling).to_itype(0.001)))
     implant = diffs.bbox().to_dtype(0.001).enlarged(0.125, 0.125)
     box("nsdm" if kind == "n" else "psdm", implant.left, implant.bottom, implant.right, implant.top)
+    # ring 0.6 um clear of the fingers, so its implant stays apart from theirs
     ring(row, left - 0.9, bottom - 0.9, right + 0.9, ceiling + 0.9, "p" if kind == "n" else "n", tie)
     return row, bottom - 0.9
 
@@ -153,7 +154,7 @@ def resistor_row(ytop, chains, x0):
     """Chains of vertical 0.35 um bars joined head to head in li. An even chain has both ends at the bottom,
     a single bar takes its top end down through the empty place beside it."""
     row = Row()
-    pitch = 0.83
+    pitch = 0.83  # the kit's bar spacing, 0.48 um
     tallest = max(max(bars) for bars, _, _ in chains) + 4.16
     ybase = ytop - 1.5 - tallest
     x = x0 + 1.6
@@ -239,7 +240,7 @@ def channel(row, ytop, stack, extra=()):
     for net in [t[2] for t in row.terminals] + list(extra):
         if net not in nets:
             nets.append(net)
-    tracks = {net: ytop - 0.8 - i * 0.5 for i, net in enumerate(nets)}
+    tracks = {net: ytop - 0.8 - i * 0.5 for i, net in enumerate(nets)}  # 0.26 um met1, 0.32 um via pads
     xs = sorted(t[0] for t in row.terminals)
     for a, b in zip(xs, xs[1:]):
         assert b - a >= 0.46, f"wires too close at x = {a:.3f}"
