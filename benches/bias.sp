@@ -24,17 +24,14 @@ vclear clear 0 {vdd}
 set num_threads=1
 op
 
-* squarer bias against the extracted thresholds
-let vtn = @m.xcore.xsqp.xmn.msky130_fd_pr__nfet_01v8[vth]
-let vtp = @m.xcore.xsqp.xmp.msky130_fd_pr__pfet_01v8[vth]
+* squarer bias against the thresholds of the extractor's diodes, which have the squarer inputs' sizes.
+* The core's own devices have no names to probe once it is extracted.
+let vtn = @m.xvtx.xvnd.msky130_fd_pr__nfet_01v8[vth]
+let vtp = @m.xvtx.xvpd1.msky130_fd_pr__pfet_01v8[vth]
 let vbn_below_vtn = 1000*(vtn - v(vbn))
 let vbp_above = 1000*(v(vbp) - (v(vdda) - abs(vtp)))
-let squarer_n = 1e9*@m.xcore.xsqp.xmn.msky130_fd_pr__nfet_01v8[id]
-let squarer_p = 1e9*abs(@m.xcore.xsqp.xmp.msky130_fd_pr__pfet_01v8[id])
 echo "vbn_below_vtn_mv = $&vbn_below_vtn"
 echo "vbp_above_vdd_less_vtp_mv = $&vbp_above"
-echo "squarer_nmos_na = $&squarer_n"
-echo "squarer_pmos_na = $&squarer_p"
 
 * averaged voltages and comparator input headroom
 let va_mv = 1000*v(va)
