@@ -69,7 +69,7 @@ CROSSING_CORNERS := ss_cold_rc_typ ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES := bias stability threshold supply
 
 # four single-threaded runs at a time, and a failed run leaves the others going
-crossings: seq
+crossings: seq layout
 	rm -rf $(CROSSING_RUNS)
 	mkdir -p $(CROSSING_RUNS)
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
