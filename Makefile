@@ -35,7 +35,7 @@ layout-image: layout
 	$(PYTHON_EXE) layout/core_image.py $(CORE_GDS) doc/rimdet_core_layout.png
 
 # main run: whole circuit at tt, one amplitude a run from either side of the loop, and the static levels
-sweep: seq
+sweep: seq layout
 	mkdir -p $(SWEEP_RUN)
 	signoff sim $(CONFIG) threshold --corner tt --samples 0 -j 1 --out $(SWEEP_RUN)/threshold \
 		> $(SWEEP_RUN)/threshold.txt 2>&1 & levels=$$!; \
@@ -59,7 +59,7 @@ signoff: seq layout
 	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG); main=$$?; test $$core$$main = 00
 
 # CPU time of every bench at every corner, and the logic's share of a whole-circuit run (not in CI)
-cputime: seq
+cputime: seq layout
 	$(PYTHON) scripts/cputime.py
 
 # each block's shortest bench once at the crossings of process, supply, temperature and passives (not in CI)
@@ -88,7 +88,7 @@ MISMATCH := build/mismatch
 MISMATCH_CORNERS := ff_hot tt
 MISMATCH_JOBS ?= 3
 
-mismatch:
+mismatch: seq layout
 	for corner in $(MISMATCH_CORNERS); do \
 		signoff sim $(CONFIG) threshold --corner $$corner -j 1 --samples 0 --out $(MISMATCH)/nominal-$$corner || true; \
 	done
