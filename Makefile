@@ -88,9 +88,10 @@ MISMATCH := build/mismatch
 MISMATCH_CORNERS := ff_hot tt
 MISMATCH_JOBS ?= 3
 
-mismatch: seq layout
+# on the schematic, whose squarer subcircuits name the device groups; the extracted core is flat
+mismatch: seq
 	for corner in $(MISMATCH_CORNERS); do \
-		signoff sim $(CONFIG) threshold --corner $$corner -j 1 --samples 0 --out $(MISMATCH)/nominal-$$corner || true; \
+		signoff sim $(CONFIG) threshold --corner $$corner --schematic -j 1 --samples 0 --out $(MISMATCH)/nominal-$$corner || true; \
 	done
 	$(PYTHON) scripts/mismatch.py -j $(MISMATCH_JOBS) --out $(MISMATCH) \
 		$(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH)/nominal-$(corner)/spec/threshold/$(corner))
