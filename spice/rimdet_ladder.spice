@@ -8,16 +8,16 @@ xcm1 inp cm vssa sky130_fd_pr__res_high_po_1p41 l=6.5 ; about 1.8k with its cont
 xcm2 cm inn vssa sky130_fd_pr__res_high_po_1p41 l=6.5
 
 * NMOS ladder, mid tap at vbn; taps at 0.72 for the set level
-xln1 refnp tnp vssa sky130_fd_pr__res_high_po_1p41 l=3 ; about 0.97k outer with its contacts
-xln2 tnp vbn vssa sky130_fd_pr__res_high_po_1p41 l=7.8 ; about 2.07k inner, set tap at 0.68, low so precharge reaches the taps
+xln1 refnp tnp vssa sky130_fd_pr__res_high_po_1p41 l=2.3 ; about 0.81k outer with its contacts, set tap at 0.72 (2.85 dB) to keep the set level clear of mismatch
+xln2 tnp vbn vssa sky130_fd_pr__res_high_po_1p41 l=7.8 ; about 2.07k inner, low so precharge reaches the taps
 xln3 vbn tnm vssa sky130_fd_pr__res_high_po_1p41 l=7.8
-xln4 tnm refnm vssa sky130_fd_pr__res_high_po_1p41 l=3
+xln4 tnm refnm vssa sky130_fd_pr__res_high_po_1p41 l=2.3
 
 * PMOS ladder, mid tap at vbp
-xlp1 refpp tpp vssa sky130_fd_pr__res_high_po_1p41 l=3
+xlp1 refpp tpp vssa sky130_fd_pr__res_high_po_1p41 l=2.3
 xlp2 tpp vbp vssa sky130_fd_pr__res_high_po_1p41 l=7.8
 xlp3 vbp tpm vssa sky130_fd_pr__res_high_po_1p41 l=7.8
-xlp4 tpm refpm vssa sky130_fd_pr__res_high_po_1p41 l=3
+xlp4 tpm refpm vssa sky130_fd_pr__res_high_po_1p41 l=2.3
 
 * core bias feeds
 * The core pair takes its bias through a copy of one ladder half. The replica gates precharge through
