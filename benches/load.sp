@@ -15,7 +15,7 @@ vinn inn 0 dc {vdd/2} ac 0
 xvtx ibias vbn vbp vbnpre vbppre icmp pd pdb pre preb vdda 0 rimdet_vtx
 xlad inp inn cm refnp refnm refpp refpm vbn vbp vbnpre vbppre clear bnp bnm bpp bpm pre preb vdda 0 rimdet_ladder
 xcore inp inn cm bnp bnm bpp bpm vbn vbp va vr pre preb pd pdb vdda 0 rimdet_core
-xavg va vr vbn pd pre vdda 0 rimdet_averager
+xavg va vr pd pre vdda 0 rimdet_averager
 xcmp va vr signal icmp pd pdb vdda 0 rimdet_comparator
 cload signal 0 30f
 

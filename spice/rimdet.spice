@@ -11,7 +11,7 @@ xlad INP INN cm REFNP REFNM REFPP REFPM vbn vbp vbnpre vbppre clear bnp bnm bpp 
 xcore INP INN cm bnp bnm bpp bpm vbn vbp va vr pre preb pd pdb VDDA VSSA rimdet_core
 
 * averaging loads
-xavg va vr vbn pd pre VDDA VSSA rimdet_averager
+xavg va vr pd pre VDDA VSSA rimdet_averager
 
 * decision
 xcmp va vr signal icmp pd pdb VDDA VSSA rimdet_comparator
