@@ -190,10 +190,16 @@ present result.
        set-tap trip lies only 10 mV above rest, so V_a needs about seven of its 0.49 us time constants
        to come back after a real loss.
      - serious
-     - Not made yet. A clamp on V_a some 0.15 to 0.2 V above V_r would cut the decay to about 2 us, but
-       its leakage at ff_hot must stay far below the excess E, which is about 0.1 uA there.
-     - ``supply`` row ``full_swing_loss_time`` (3 us, commit d2a9166, schematic): 3.49 us (tt), 3.40 us
-       (ss_cold), 3.64 us (ff_hot). Open and listed.
+     - Not made yet. A clamp on V_a was built and taken out again, because its reference device ran
+       backwards at ff_hot and moved the trips (see the design failure log). It brought the loss to
+       3.32 us (tt) and 4.40 us (ss_cold). Most of what is left lies in the core. After a full-swing
+       input the squarer gates sit 1 to 2 mV off their bias and return with Rb Cc in about 3 us, and
+       the squarers' extra current meanwhile holds V_a near the set trip. With a behavioural clamp in a
+       test deck ss_cold still takes 4.37 us, and 2.58 us once Rb is cut to a quarter, so both a clamp
+       and a faster recovery of the squarer gates are needed.
+     - ``supply`` row ``full_swing_loss_time`` (3 us, schematic): 4.14 us at tt (commit ec504f7), and
+       4.81 us (ss_cold) and 4.19 us (ff_hot) in the clean-clone runs of commits d309378 and c645b74.
+       Open and listed.
    * - 22
      - Chatter at the trip. Right after a trip only the comparator's own hysteresis holds LOS until the
        tap has settled through Rb onto the replica gates, while the input pair's drains kick V_a and V_r.

@@ -39,6 +39,31 @@ The comparator's input capacitance slowed the averager
    Each comparator input adds about 2.5 pF to its averaging node, which pushed the time constant to about
    0.6 us. C_a and C_r were cut from 3.6 pF to 1.8 pF.
 
+A clamp on V_a ran backwards at ff_hot
+   The averager had a clamp on V_a for one commit (9e1518a). Two matched low-VT PMOS shared a gate.
+   xcr, diode-connected on V_r, carried a 7 to 10 nA sink biased from VBN, and xca took the same
+   current from V_a whenever V_a equalled V_r, so the trips should not have moved. A 1 pF capacitor
+   held the shared gate, because without it the rise of V_a at a large input lifted the gate by 0.2 V
+   at ss_cold, and the clamp with it. The clamp held V_a 0.3 to 0.4 V above V_r, and LOS set 3.32 us
+   (tt) and 4.40 us (ss_cold) after a 400 mV input, against 4.14 and 4.81 us without it. At ff_hot,
+   however, a W=40 L=0.5 low-VT PMOS with its well on its source carries about 1 uA at zero
+   gate-source voltage, a hundred times the sink. xcr never reached forward bias, the gate sat on V_r,
+   and xca drew about 1 uA from V_a, so the comparator of the ``threshold`` bench never switched, at
+   nominal or in any of the 20 samples. With the wells on VDDA the same device carries 3 nA at ff_hot,
+   but xcr then needs 0.55 V at ss_cold and leaves the sink no headroom. The clamp was taken out. A
+   version that works at every corner needs a small loop that holds the reference device in
+   saturation instead of the diode connection.
+
+A clamp alone does not meet the full-swing loss time
+   After a 400 mV input the squarer gates sit off their bias, the NMOS gates about 1 mV above VBN and
+   the PMOS gates about 1 mV below VBP at tt (2 mV on the NMOS side at ss_cold). This is most likely
+   because the gate capacitance changes over the cycle while Cc does not. They return with Rb Cc in
+   about 3 us, and meanwhile the squarers give a few percent more current, which holds V_a within the
+   set-tap margin. A behavioural clamp about 0.1 V above V_r, in a test deck only, left 3.42 us at tt
+   and 4.37 us at ss_cold. With Rb cut to a quarter in the same deck, ss_cold took 2.58 us, and with
+   Rb cut alone 3.49 us (ss_cold) and 3.58 us (tt). The
+   comparator adds about 0.6 us, because it sees only a few millivolts of overdrive when V_a crosses.
+
 Extractor
 ---------
 
