@@ -61,8 +61,8 @@ A clamp alone does not meet the full-swing loss time
    about 3 us, and meanwhile the squarers give a few percent more current, which holds V_a within the
    set-tap margin. A behavioural clamp about 0.1 V above V_r, in a test deck only, left 3.42 us at tt
    and 4.37 us at ss_cold. With Rb cut to a quarter in the same deck, ss_cold took 2.58 us, and with
-   Rb cut alone 3.49 us (ss_cold) and 3.58 us (tt). The
-   comparator adds about 0.6 us, because it sees only a few millivolts of overdrive when V_a crosses.
+   Rb cut alone 3.49 us (ss_cold) and 3.58 us (tt). The comparator adds about 0.6 us, because it sees
+   only a few millivolts of overdrive when V_a crosses.
 
 Extractor
 ---------
