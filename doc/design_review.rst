@@ -197,9 +197,8 @@ present result.
        the squarers' extra current meanwhile holds V_a near the set trip. With a behavioural clamp in a
        test deck ss_cold still takes 4.37 us, and 2.58 us once Rb is cut to a quarter, so both a clamp
        and a faster recovery of the squarer gates are needed.
-     - ``supply`` row ``full_swing_loss_time`` (3 us, schematic): 4.14 us at tt (commit ec504f7), and
-       4.81 us (ss_cold) and 4.19 us (ff_hot) in the clean-clone runs of commits d309378 and c645b74.
-       Open and listed.
+     - ``supply`` row ``full_swing_loss_time`` (3 us, schematic): 4.14 us (tt, commit ec504f7),
+       4.81 us (ss_cold) and 4.19 us (ff_hot, both commit eb3cfcf, the same circuit). Open and listed.
    * - 22
      - Chatter at the trip. Right after a trip only the comparator's own hysteresis holds LOS until the
        tap has settled through Rb onto the replica gates, while the input pair's drains kick V_a and V_r.
