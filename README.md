@@ -18,8 +18,8 @@ cancel, and the clear level depends only on the REF level, the coupling ratio an
     vd_clear = sqrt(2) * Vr / beta
 
 With REF at 28.6 mV and beta near 0.9 this gives 45 mV. The hysteresis comes from LOS itself, which moves
-the replica's bias from the full REF level to a tap at 0.68 of it (3.3 dB with the comparator's own
-hysteresis, `threshold` at tt on the schematic).
+the replica's bias from the full REF level to a tap at 0.72 of it (2.85 dB, and 2.80 dB measured by
+`threshold` at tt on the extracted core, commit 3ee5429).
 
 ```
  INP ──┬── Cc ── squarer ──┐
@@ -27,7 +27,7 @@ hysteresis, `threshold` at tt on the schematic).
  INN ──┼── Cc ── squarer ──┘                                      ├── comparator ── signal ───┐
        └── 1.8k/1.8k common mode ──┐                              │                           │
  REFN± ── ladder at VBN ──┐        ├── replica ── R_r ───── V_r ──┘                           │
- REFP± ── ladder at VBP ──┴── tap 1.0 or 0.68, set by LOS (shifted to VDDA)                   │
+ REFP± ── ladder at VBP ──┴── tap 1.0 or 0.72, set by LOS (shifted to VDDA)                   │
  IBIAS ── threshold extractor ── VBN, VBP, precharge drivers                                  │
  EN, CLK ── sequencer (VDDD) ── LOS = !done | !signal ────────────────────────────────────────┘
             └── pd, pre ── level shifters ── VDDA blocks
@@ -70,7 +70,7 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
 ## Reference, bias and input limits
 
 - REF: each pair of REF pins must carry a floating level. Each ladder ties its mid tap (VBN or VBP) to
-  the REF source's common mode through about 1.5 kOhm (two 3.0 kOhm halves, from an operating point at tt), and VBN and VBP come from 1 uA diodes, so the
+  the REF source's common mode through about 1.45 kOhm (two 2.9 kOhm halves, from an operating point at tt), and VBN and VBP come from 1 uA diodes, so the
   REF source's common mode must not pull on them: a source whose common-mode impedance to either
   supply is well above 10 MOhm moves VBN by well under 1 mV for 0.3 V of difference. An open REF
   leaves Vr at zero, the clear level then falls to the mismatch between core and replica, and LOS can
