@@ -94,7 +94,10 @@ present result.
      - ``threshold`` solves the set level in every sample and says whether LOS sets with no input. Rows
        ``set_level_mismatch`` (mean less 3 sigma at least 15.95 mV, the lowest clear level allowed less
        6 dB) and ``set_with_no_input`` (every sample).
-     - In the first cut sample 3 never set at tt and ff_hot. After fault 26 every sample sets, and the set level's mean less 3 sigma is 21.30, 22.98 and 17.22 mV (clean-clone run of commit d309378). Passed.
+     - In the first cut sample 3 never set at tt and ff_hot. After fault 26 every sample sets. On the
+       extracted core with the set tap at 0.72 (commit 3ee5429, ``signoff sim`` of ``threshold`` at
+       each corner) the set level's mean less 3 sigma is 21.53, 23.43 and 18.38 mV. Passed. At 0.68 it
+       was 15.03 mV at ff_hot, missed (fault 27).
    * - 11
      - A class-B squarer draws more current with a larger input, and no bench ran above 90 mV. At a normal
        300 mV swing the core and its mirrors could take the total past 200 uA.
@@ -248,3 +251,19 @@ present result.
        over 20 samples: clear level sigma 2.21, 1.81 and 3.23 mV (tt, ss_cold, ff_hot), mean less and
        plus 3 sigma 35.53 to 54.88 mV at ff_hot, 0.96 dB inside the limits. Set level's mean less
        3 sigma 17.22 mV at ff_hot (at least 15.95), and every sample sets LOS. Rows met.
+   * - 27
+     - The set level's margin depended on the mismatch draw. Moving the ladders out of the core changed
+       no device but renumbered them, and the same 20 seeds then gave a clear-level sigma of 4.65 mV at
+       ff_hot instead of 3.24, and a set level, mean less 3 sigma, of 10.89 mV. Twenty samples give a
+       sigma to about 16 %, and the contribution table's root sum of squares (3.61 mV) lies between
+       the two draws. The set tap also sat at 0.68 of Vr/2 instead of the planned 0.72, because the
+       ladder's contacts add about 0.28 kohm to each resistor.
+     - serious
+     - The outer ladder resistors are shortened to put the set tap at 0.72 (2.85 dB), which raises the
+       set level by about 6 % and leaves the clear level where it was. The squarer inputs and mirrors
+       are unchanged. They hold 85 % of the variance, and the mirrors are at the longest length the
+       models allow.
+     - ``threshold`` with 20 samples on the extracted core (commit 3ee5429): clear-level sigma 2.74,
+       2.13 and 3.65 mV (tt, ss_cold, ff_hot), set level mean less 3 sigma 21.53, 23.43 and 18.38 mV,
+       nominal hysteresis 2.80, 2.88 and 2.64 dB. ``clear_threshold`` keeps 0.68 dB inside its limits
+       at ff_hot, short of the 1 dB aim. Passed.
