@@ -265,5 +265,5 @@ present result.
        models allow.
      - ``threshold`` with 20 samples on the extracted core (commit 3ee5429): clear-level sigma 2.74,
        2.13 and 3.65 mV (tt, ss_cold, ff_hot), set level mean less 3 sigma 21.53, 23.43 and 18.38 mV,
-       nominal hysteresis 2.80, 2.88 and 2.64 dB. ``clear_threshold`` keeps 0.68 dB inside its limits
+       nominal hysteresis 2.80, 2.88 and 2.64 dB. ``clear_threshold`` keeps 0.69 dB inside its limits
        at ff_hot, short of the 1 dB aim. Passed.

@@ -204,6 +204,52 @@ plus 3 sigma 38.13 to 51.38, 39.17 to 50.03 and 35.53 to 54.88 mV, and set level
 21.30, 22.98 and 17.22 mV. The worst margin is now 0.96 dB, at ff_hot on the low side, just short of
 the 1 dB aim. That run is on the schematic.
 
+Those margins depended on the draw. Moving the ladders out of the core (commit ec504f7) renumbered the
+devices without changing any, and the same bench at ff_hot then gave a clear-level sigma of 4.65 mV and
+a set level, mean less 3 sigma, of 10.89 mV. On the extracted core the set level was 15.03 mV at
+ff_hot, still short of 15.95. The ladder's outer resistors were then shortened to put the set tap at
+0.72 instead of 0.68 (review fault 27). The table below is from ``signoff sim signoff/rimdet.toml
+threshold --corner CORNER -j 3`` on commit 3ee5429, with the core drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted core
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Clear level sigma (mV)
+     - 2.74
+     - 2.13
+     - 3.65
+   * - Clear level, mean less and plus 3 sigma (mV)
+     - 36.67 to 53.11
+     - 38.30 to 51.08
+     - 34.45 to 56.37
+   * - Margin inside 31.82 to 63.63 mV, lower side (dB)
+     - 1.23
+     - 1.61
+     - 0.69
+   * - Set level sigma (mV)
+     - 3.63
+     - 2.95
+     - 4.93
+   * - Set level, mean less 3 sigma (mV, at least 15.95)
+     - 21.53
+     - 23.43
+     - 18.38
+   * - Samples in which LOS sets with no input
+     - 20 of 20
+     - 20 of 20
+     - 20 of 20
+   * - Hysteresis, nominal (dB)
+     - 2.80
+     - 2.88
+     - 2.64
+
+The rows are met at every corner. The worst margin is 0.69 dB, at ff_hot on the low side, which is
+short of the 1 dB aim.
+
 Mirror pole and response
 ------------------------
 
