@@ -8,9 +8,8 @@ ranges (each supply 1.62 to 1.98 V, -40 to 125 C) also allow the crossings betwe
 corners count as closed, we ran each block's shortest bench once at four such crossings, outside CI.
 
 Every figure here comes from the extracted core, with the other blocks on the schematic with estimated
-wire loads. The ``supply`` bench runs the whole
-circuit, with the sequencer as its synthesised kit cells on transistors. No mismatch is applied, so the
-clear level is nominal and is held to the specification's limit without the 3 sigma that CI takes.
+wire loads. The ``supply`` bench runs the whole circuit, with the sequencer as its synthesised kit
+cells on transistors. No mismatch is applied, so the clear level is nominal and is held to the specification's limit without the 3 sigma that CI takes.
 
 Crossings
 ---------
