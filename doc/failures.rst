@@ -206,3 +206,10 @@ A mismatch row met on one draw
    samples give a sigma to about 16 %, so a margin read from one draw is not a margin. We now size from
    the contribution table's root sum of squares as well as from the bench's samples, and note the draw
    that a figure came from.
+
+Device probes on the extracted core
+   ``bias`` read the squarer inputs' threshold and current as ``@m.xcore.xsqp.xmn...[vth]``. The
+   extracted core is one flat netlist whose devices signoff renumbers, so those names no longer exist,
+   ngspice stopped on them and the run gave no figure for its two rows. Net probes such as
+   ``v(xcore.xqa.gn)`` still work. The bench now reads the thresholds from the extractor's diodes, which
+   have the squarer inputs' sizes, and no longer prints the squarer currents.
