@@ -10,38 +10,41 @@ failed on it.
 Bench by bench
 --------------
 
-The table gives the wall minutes of each job in one ``signoff run`` of commit d309378 in a clean clone
-with an empty HOME, on this 8-core machine, which the last runs of another measurement shared for the
-first minutes. Each figure is the time between the first and the last file that the job wrote in its
-run folder. The schematic was simulated, with estimated wire loads. A job's wall time depends on how many others run beside it: the jobs that started while all
-eight cores were busy took up to three times as long as the same bench alone, so the figures show where
-the time went in this run rather than a fixed cost.
+The table gives the wall minutes of each job in one ``signoff run`` of commit e9de5d3 in a clean clone
+with an empty HOME, on this 8-core machine, with the core drawn and extracted and the other blocks on
+the schematic. Each figure is the time between the first and the last file that the job wrote in its
+run folder. A job's wall time depends on how many others run beside it: the jobs that started while all
+eight cores were busy took up to three times as long as the same bench alone, and ``wakeup`` runs up to
+four ngspice processes of its own, so the figures show where the time went in this run rather than a
+fixed cost. The last column gives the minute at which the tt job started.
 
-============================================  ======  =======  ======
-Job                                           tt      ss_cold  ff_hot
-============================================  ======  =======  ======
-``threshold``, nominal                        1.6     3.0      0.9
-``threshold``, 20 samples, summed             30.3    29.5     19.9
+============================================  ======  =======  ======  =====
+Job                                           tt      ss_cold  ff_hot  start
+============================================  ======  =======  ======  =====
+``detect`` (27.5 us)                          10.1    11.0     10.2    0.0
+``threshold``, 20 samples, summed             33.9    32.2     20.5    0.0
 ``threshold``, longest sample                 2.0     2.0      1.5
-``detect`` (27.5 us)                          8.3     8.7      8.5
-``response`` (threshold, then 22 us)          15.0    15.6     15.1
-``wakeup`` (threshold and 46 us in 7 runs)    13.5    14.1     12.9
-``supply`` (27 us)                            14.6    4.9      13.7
-``prbs`` (12 us)                              3.9     3.9      3.1
-``bias``, ``stability``                       0.1     0.1      0.1
-============================================  ======  =======  ======
+``threshold``, nominal                        1.9     4.0      2.2     14.3
+``response`` (threshold, then 22 us)          17.5    19.3     17.4    14.6
+``wakeup`` (threshold and 46 us in 7 runs)    15.6    16.0     14.5    15.2
+``supply`` (27 us)                            17.0    7.0      16.1    16.7
+``prbs`` (12 us)                              4.7     5.0      4.3     30.8
+``bias``, ``stability``                       0.1     0.1      0.1     30.7
+============================================  ======  =======  ======  =====
 
-The whole run took 33 minutes and 237 CPU minutes (user time of ``.ci/run``), so the eight cores were
-kept busy for all but about 3 minutes of it. The longest job, ``response`` at ss_cold, took 16 minutes,
-about half of signoff's time-out. The threshold samples, 63 short jobs, take about a third of the CPU,
-and the five whole-circuit benches about two thirds.
+The whole ``.ci/run`` took 39.6 minutes and 277 CPU minutes (user time), and ``signoff run`` of the
+core's own configuration about 15 seconds of it. The same run with the schematic core (commit c645b74)
+took 34 minutes and 234 CPU minutes, so the extracted core costs about a fifth more CPU. The CPU alone
+needs 35 minutes on 8 cores. The longest job, ``response`` at ss_cold, took 19 minutes, about two
+thirds of signoff's time-out for one command, with the machine fully loaded.
+
+``supply`` at ss_cold started last, 32 minutes in, and ran alone with ``prbs`` for the last 7 minutes.
+The locked rows need ``supply`` only at tt (active current) and ff_hot (power-down current), and the
+project's rows at the end of the configuration ask for it at ss_cold.
 
 Signoff starts the jobs in the order of the rows, which the locked limits fix: ``detect`` first, then
 the 63 threshold jobs, and the other whole-circuit benches after them. Those then share the machine with
-each other at the end, which is where most of the time above 30 minutes goes. Listing the benches in
-another order in the configuration does not change this. A second clean-clone run, of commit c645b74
-with the benches listed in another order, took 34 minutes and 234 CPU minutes, with each job within a
-minute of the table above (``supply`` at ss_cold 6.2 minutes).
+each other at the end. Listing the benches in another order in the configuration does not change this.
 
 ``make cputime`` runs every bench that a row uses once at each corner and prints the CPU seconds of each
 run. It was run once, on commit a28a317, and all its runs finished, but the script then stopped on a

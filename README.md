@@ -149,33 +149,38 @@ extracted core. The core takes 338.9 x 270.8 um (91 803 um2). `make layout-image
 
 ## Results
 
-All figures below come from one `signoff run signoff/rimdet.toml` of commit c645b74 in a clean clone
-with an empty HOME (the run that `.ci/run` makes, 34 minutes on 8 cores), on the schematic with estimated
-wire loads. Levels are peak differential at the pins. The mismatch figures are over 20 fixed-seed
-samples. The fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V.
+All figures below come from one `signoff run signoff/rimdet.toml` of commit e9de5d3 in a clean clone
+with an empty HOME (the run that `.ci/run` makes, 40 minutes on 8 cores). The core is drawn and
+extracted, and the other blocks are on the schematic with estimated wire loads. Levels are peak
+differential at the pins. The mismatch figures are over 20 fixed-seed samples. The fast, hot corner
+runs VDDA at 1.98 V with VDDD at 1.62 V.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Clear level, nominal (mV) | 44.90 | 44.66 | 45.15 | 31.82 to 63.63 |
-| Clear level over mismatch, mean and sigma (mV) | 44.72, 2.27 | 44.59, 1.81 | 45.26, 3.24 | mean and 3 sigma in 31.82 to 63.63 |
-| Clear level over mismatch, mean less and plus 3 sigma (mV) | 37.90, 51.54 | 39.17, 50.01 | 35.54, 54.97 | 0.96 dB to spare at ff_hot |
-| Set level, nominal (mV) | 30.45 | 30.48 | 31.89 | |
-| Set level over mismatch, mean less 3 sigma (mV) | 21.34 | 22.90 | 17.71 | at least 15.95 |
-| Hysteresis, nominal (dB) | 3.37 | 3.32 | 3.02 | 2 to 6 |
-| Excess current at the clear level, share of quiescent (%) | 4.6 | 7.0 | 2.7 | |
+| Clear level, nominal (mV) | 45.25 | 45.11 | 46.20 | 31.82 to 63.63 |
+| Clear level over mismatch, mean and sigma (mV) | 44.89, 2.74 | 44.69, 2.13 | 45.41, 3.65 | mean and 3 sigma in 31.82 to 63.63 |
+| Clear level over mismatch, mean less and plus 3 sigma (mV) | 36.67, 53.11 | 38.30, 51.08 | 34.45, 56.37 | 0.69 dB to spare at ff_hot |
+| Set level, nominal (mV) | 32.78 | 32.38 | 34.08 | |
+| Set level over mismatch, mean less 3 sigma (mV) | 21.53 | 23.43 | 18.38 | at least 15.95 |
+| Hysteresis, nominal (dB) | 2.80 | 2.88 | 2.64 | 2 to 6 |
+| Excess current at the clear level, share of quiescent (%) | 4.7 | 7.1 | 2.8 | |
 | Detect decisions right (1 = all) | 1 | 1 | 1 | 1 |
-| Response, up / down (us) | 0.94 / 2.34 | 0.79 / 2.27 | 1.05 / 2.56 | 3 |
+| Response, up / down (us) | 0.99 / 2.29 | 1.00 / 2.16 | 1.04 / 2.50 | 3 |
 | LOS edges in the response run | 2 | 2 | 2 | exactly 2 |
 | Wake-up to a valid output (us) | 4.33 | 4.33 | 4.33 | 5 |
-| LOS clearings in wake-up, 2 dB below clear | 0 | 4 (open) | 0 | 0 |
-| LOS setting after a 400 mV sine stops (us) | 4.14 | 4.81 | 4.19 | 3 (open) |
-| Active current, idle / 400 mV input (uA) | 32.1 / 47.8 | 28.9 / 40.4 | 36.3 / 47.3 | 200 at tt |
-| Power-down current, VDDA (uA) | 0.12 | 0.24 | 1.48 | 2 at ff_hot |
-| Phase margin of the precharge drivers (degrees) | 66.7 | 68.8 | 65.5 | at least 45 |
+| LOS clearings in wake-up, 2 dB below clear | 0 | 0 | 0 | 0 |
+| LOS setting after a 400 mV sine stops (us) | 4.22 | 4.71 | 4.29 | 3 (open) |
+| Active current, idle / 400 mV input (uA) | 32.0 / 47.6 | 28.5 / 40.5 | 36.3 / 47.2 | 200 at tt |
+| Power-down current, VDDA (uA) | 0.16 | 0.31 | 1.50 | 2 at ff_hot |
+| Phase margin of the precharge drivers (degrees) | 66.9 | 68.9 | 65.9 | at least 45 |
 | LOS clearings with a 15 mV PRBS7 | 0 | 0 | 0 | 0 (stretch) |
 
+The same run passes `signoff/rimdet_core.toml` (DRC, LVS and the core's own row). Over the ff_hot
+samples the hysteresis runs from 1.83 to 4.27 dB, and 3 of the 20 lie under 2 dB. The specification
+holds the hysteresis at every corner, not over mismatch.
+
 Rows that are not met yet, and the parts not built yet (the real-number model, the sequencer's own bench,
-reset test and flow, three of the planted faults and the datasheet), are listed in
+reset test and flow, two of the four planted faults and the datasheet), are listed in
 `signoff/pending` with their reasons. `doc/design_review.rst` holds the review of the plan with each
 fault's test and result, and `doc/failures.rst` the design failures met so far.
 
