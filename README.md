@@ -37,7 +37,7 @@ the replica's bias from the full REF level to a tap at 0.72 of it (2.85 dB, and 
 
 | Pin | Direction | Function |
 |---|---|---|
-| INP, INN | analog in | Limiting-amplifier output, AC-coupled inside. Each pin loads the amplifier with 1.9 pF at 62.5 MHz (2.6 pF at 1 MHz), and the common-mode divider puts 3.2 kOhm across the pair, which a 50 ohm source sees as a 3 % loss (bench `load` at tt, schematic) |
+| INP, INN | analog in | Limiting-amplifier output, AC-coupled inside. Each pin loads the amplifier with 2.15 pF at 62.5 MHz (3.04 pF at 1 MHz), and the common-mode divider puts 3.2 kOhm across the pair, which a 50 ohm source sees as a 3 % loss (bench `load` at tt, extracted core, commit 01a69c4; 1.9 and 2.6 pF with the schematic core) |
 | REFNP, REFNM | analog in | Floating DC level across the NMOS replica ladder (REFN+ and REFN-); its common mode is set inside |
 | REFPP, REFPM | analog in | The same level across the PMOS replica ladder (REFP+ and REFP-) |
 | IBIAS | analog in | 1 uA into the pin from the chip's bias; blocked in power-down |
