@@ -138,8 +138,8 @@ present result.
      - Bench ``load`` measures the load on the limiting amplifier, and the README states it.
      - ``load`` (commit 944cc07, schematic): 1.88, 1.93 and 1.83 pF per pin at 62.5 MHz, 3.2, 3.5 and
        2.9 kOhm across the pair (tt, ss_cold, ff_hot). A hand estimate gives 1.96 pF and 3.2 kOhm at tt.
-       With the core extracted (commit 01a69c4, tt) the pin reads 2.15 pF at 62.5 MHz, the rise being
-       the MIM bottom plates and the wiring on the input.
+       With the core extracted (commit 01a69c4, tt) the pin reads 2.15 pF at 62.5 MHz, the MIM model
+       having no bottom-plate capacitance, which extraction adds with the wiring (not split further).
    * - 16
      - CI in a clean clone ran ``wakeup`` at ss_cold past signoff's 30-minute time-out for one command:
        a threshold run and six 8 us whole-circuit cases ran one after another. The met row
