@@ -250,6 +250,33 @@ threshold --corner CORNER -j 3`` on commit 3ee5429, with the core drawn and extr
 The rows are met at every corner. The worst margin is 0.69 dB, at ff_hot on the low side, which is
 short of the 1 dB aim.
 
+The contribution table of the present design, at both corners, comes from ``make mismatch
+MISMATCH=build/mismatch-now MISMATCH_JOBS=7`` on commit 01a69c4. It runs on the schematic core without
+wire loads, because the extracted core is one flat netlist with no squarer subcircuits to name the
+groups, and its draw is therefore not the extracted core's. The set tap is at 0.72 and the core's bias
+comes through the ladder copy.
+
+======================  =================  ================  =============  ============
+Device group            ff_hot sigma (mV)  ff_hot share (%)  tt sigma (mV)  tt share (%)
+======================  =================  ================  =============  ============
+squarer NMOS inputs     2.10               32                1.74           37
+squarer PMOS inputs     1.57               18                1.13           16
+squarer mirrors         2.27               37                1.68           35
+averager mirror NMOS    none                                 none
+averager mirror PMOS    none                                 none
+R_a against R_r         0.34               1                 0.23           1
+comparator              0.71               4                 0.46           3
+rest of the bench       1.11               9                 0.84           9
+root sum of squares     3.73                                 2.84
+all devices             3.67                                 2.66
+all devices, mean (mV)  45.48                                45.09
+======================  =================  ================  =============  ============
+
+The squarers hold 87 % of the variance at ff_hot and 88 % at tt. The NMOS inputs and the mirrors now
+take a larger share than the PMOS inputs, and the root sum of squares agrees with the all-devices
+sigma within 7 %. The all-devices sigma here (3.67 mV at ff_hot) is close to the extracted core's
+3.65 mV above, which supports taking about 3.6 mV as the clear level's sigma at ff_hot.
+
 Mirror pole and response
 ------------------------
 
