@@ -330,8 +330,8 @@ blocked = [x for x, _, _, _ in array.terminals]
 
 x, stack_top = 0.0, y - 2.0
 spine_x = {}  # (stack, net) -> x
+upper = channels[0][1]  # the tracks under the array
 for number, stack in enumerate(STACKS):
-    upper = channels[0][1]
     counts = {}
     for spec in stack:
         for net in nets_of(spec):
