@@ -33,7 +33,8 @@ Results
 
 The limits are those of the specification, or of the project's own rows where it has none. A dash means
 the figure has no limit. The runs are those of ``make crossings`` on commit 951fc4c, with the core drawn
-and extracted, the set tap at 0.72 and the core's bias fed through a copy of one ladder half.
+and extracted, the set tap at 0.72 and the core's bias fed through about 3.0 kohm, a little more than
+one ladder half.
 
 =========  ==============================================  ==============  ==============  ==============  ==============  ===========================
 Bench      Figure                                          ss_cold_rc_typ  ff_hot_low_vdd  ss_cold_rc_low  ff_hot_rc_high  Limit

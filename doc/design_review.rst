@@ -120,7 +120,8 @@ present result.
      - Precharge drivers in the extractor, active only in precharge, to which the core ties the bias
        nets. The replica taps, the common-mode divider and the averager were changed so that core and
        replica gates finish precharge close together (see the design failure log). The core now takes
-       its bias through a copy of one ladder half, so that it ends precharge behind the replica (fault 6).
+       its bias through about 3.0 kohm, a little more than one ladder half, so that it ends precharge
+       behind the replica (fault 6).
      - ``detect`` and ``wakeup`` at every corner. ``detect`` correct = 1 at every corner after the fixes, and ``wakeup`` shows no clearing with no input at any corner. The false clears 2 dB below the clear level at ss_cold are fault 6.
    * - 14
      - The coupling capacitors that beta needs make each input about 20 pF. From a 50 ohm source the

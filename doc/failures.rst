@@ -40,7 +40,8 @@ The replica gates still finished precharge behind the core gates
    mode at the end of precharge. The replica still has its ladder half, the tap select and the divider in
    its precharge path, and precharge lasts fewer than five of its time constants there. The gap then
    closed only with Rb Cc. Rather than chase an exact match, we now feed the core's VBN and VBP through a
-   copy of one ladder half. Both core gates share it, so the core is the slower side at every corner and
+   copy of one ladder half (l = 7.8 and 3, about 3.0 kohm, which stays a little above the ladder half
+   once the set tap moved to 0.72). Both core gates share it, so the core is the slower side at every corner and
    V_r leads V_a whenever precharge ends short. The cost is a core that sits a little below its final
    level for a few microseconds after ready. At ss_cold the ``response`` step up, 3.5 us after ready,
    now takes 0.96 us instead of 0.79 us.

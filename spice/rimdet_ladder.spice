@@ -20,10 +20,11 @@ xlp3 vbp tpm vssa sky130_fd_pr__res_high_po_1p41 l=7.8
 xlp4 tpm refpm vssa sky130_fd_pr__res_high_po_1p41 l=2.3
 
 * core bias feeds
-* The core pair takes its bias through a copy of one ladder half. The replica gates precharge through
-* the ladder, the tap select and the common-mode divider, and would otherwise end precharge behind the
-* core gates, so V_a would lead V_r until Rb Cc let them catch up. Both core gates share this copy,
-* which makes the core the slower side at every corner. Only precharge current flows here.
+* The core pair takes its bias through about 3.0k, a little more than one ladder half (2.9k with the
+* 2.3 um outer resistors). The replica gates precharge through the ladder, the tap select and the
+* common-mode divider, and would otherwise end precharge behind the core gates, so V_a would lead V_r
+* until Rb Cc let them catch up. Both core gates share this feed, which makes the core the slower side
+* at every corner. Only precharge current flows here.
 xfn1 vbn vbn_feed vssa sky130_fd_pr__res_high_po_1p41 l=7.8
 xfn2 vbn_feed vbn_core vssa sky130_fd_pr__res_high_po_1p41 l=3
 xfp1 vbp vbp_feed vssa sky130_fd_pr__res_high_po_1p41 l=7.8

@@ -90,7 +90,7 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
 |---|---|---|
 | Threshold extractor | `spice/rimdet_vtx.spice` | Ratioed pairs give VBN and VBP at the squarer devices' own current density in weak inversion, so the gates sit a fixed step below threshold at every corner. Precharge drivers for wake-up, and the comparator's bias current |
 | Squarer | `spice/rimdet_squarer.spice` | Four transistors: NMOS and PMOS inputs, PMOS mirror. MIM coupling capacitors with the bottom plate on the input, high-po bias resistors, Rb/10 precharge paths |
-| Ladders | `spice/rimdet_ladder.spice` | Two floating ladders from the REF pins with their mid taps at VBN and VBP, the tap select that LOS drives, the 1.8 kohm pair that gives the replica the input common mode, a copy of one ladder half in each of the core's bias feeds so that the core gates end precharge behind the replica gates, and the switches that drive VBN and VBP while precharging. Stays schematic |
+| Ladders | `spice/rimdet_ladder.spice` | Two floating ladders from the REF pins with their mid taps at VBN and VBP, the tap select that LOS drives, the 1.8 kohm pair that gives the replica the input common mode, about 3.0 kohm (a little more than one ladder half) in each of the core's bias feeds so that the core gates end precharge behind the replica gates, and the switches that drive VBN and VBP while precharging. Stays schematic |
 | Core | `spice/rimdet_core.spice` | The signal squarer pair and the replica pair at plus and minus Vr/2, each pair's outputs summed straight into its averaging load. The block that matching sizes, drawn in common centroid |
 | Averager | `spice/rimdet_averager.spice` | Matched 200 kohm loads R_a and R_r to VSSA, 2.85 um wide for matching. The comparator's 2.5 pF inputs set the time constant, about 0.5 us. Held at zero in power-down and precharge |
 | Comparator | `spice/rimdet_comparator.spice` | PMOS-input two-stage comparator with a sub-millivolt cross-coupled hysteresis, V_a on + and V_r on -, so its output `signal` is high for a signal present |
