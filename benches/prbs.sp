@@ -10,7 +10,9 @@ vddd vddd 0 {vddd}
 vrefn refnp refnm 0.0286
 vrefp refpp refpm 0.0286
 ven en 0 pwl(0 0 0.2u 0 0.2002u {vddd})
-vclk clk 0 pulse(0 {vddd} 0 200p 200p 19.8n 40n)
+* The clock stops after 150 cycles (6 us), once the wake-up is done and the sequencer has gated it
+* off. Its edges would only cost time points here; detect keeps it running throughout.
+vclk clk 0 pulse(0 {vddd} 0 200p 200p 19.8n 40n 150)
 
 * 15 mV peak differential PRBS7 from 5 us
 vword wordamp 0 pwl(0 0 5u 0 5.02u 0.015)

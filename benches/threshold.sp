@@ -28,9 +28,16 @@ vpreb preb 0 {vdd}
 * tap at the clear level unless altered
 vclear clear 0 {vdd}
 
-* currents into and out of V_a for the comparator trips, swept in DC
+* currents into and out of V_a for the comparator trips: swept in DC to find the trip, then ramped
+* slowly in a transient through it (start + slope * time)
 iup 0 va 0
 idown va 0 0
+vupstart upstart 0 0
+vupslope upslope 0 0
+vdownstart downstart 0 0
+vdownslope downslope 0 0
+bup 0 va i = v(upstart) + v(upslope)*time
+bdown va 0 i = v(downstart) + v(downslope)*time
 vhalf half 0 {vdd/2}
 
 * 62.5 MHz sine through 50 ohm, amplitude stepped every 2 us (peak differential at the source)
@@ -40,8 +47,9 @@ venv envelope 0 pwl(0 0
 + 12.02u 0.060 14u 0.060 14.02u 0.072 16u 0.072 16.02u 0.086
 + 18u 0.086)
 vcm common 0 {cmdrive}
-bsp sourcep common v = 0.5*v(envelope)*sin(2*pi*frequency*time)
-bsn sourcen common v = -0.5*v(envelope)*sin(2*pi*frequency*time)
+vsine sine 0 1
+bsp sourcep common v = 0.5*v(sine)*v(envelope)*sin(2*pi*frequency*time)
+bsn sourcen common v = -0.5*v(sine)*v(envelope)*sin(2*pi*frequency*time)
 vap sourcep ap 0 ac 0.5
 van sourcen an 0 ac 0.5 180
 rsp ap inp 50
@@ -58,19 +66,30 @@ option noinit klu
 tran 0.5n 18u 0 1n
 wrdata sweep.txt v(va) v(envelope)
 
-* comparator trips in DC with no signal. A coarse sweep finds the trip, then a fine one starts two
-* coarse steps short of it, outside the comparator's own hysteresis, and follows its branch to the
-* switch. One step is not enough: a trip just past a coarse point leaves the start inside the
-* hysteresis, on the switched branch.
-* Clear tap, current into V_a rising
+* comparator trips with no signal
+* A coarse DC sweep finds the trip current within one step, then a transient ramps the current
+* through it, starting 50 nA (10 mV at V_a) short, outside the comparator's own hysteresis. The ramp
+* follows the comparator's branch as the circuit does. A fine DC sweep did not: in the
+* HSPICE-compatible mode that signoff runs ngspice in, most of its points fail Newton from the
+* previous point and restart with gmin stepping, which can land on either branch.
+* The ramp moves V_a by 25 uV a microsecond. The comparator's delay near its trip, a few
+* microseconds, makes it read about 0.1 mV past the static trip, which a DC sweep that holds its
+* branch gives (tt).
+alter vsine dc=0
+
+* clear tap, current into V_a rising
 dc iup 0 1.2u 40n
 let current = 40n*vector(length(v(va)))
 let high = v(signal) gt v(half)
 let first = vecmin(current + 2u*(1 - high))
-let start = first - 80n
-let stop = first + 10n
-dc iup $&start $&stop 0.5n
+let start = first - 50n
+let slope = 0.125e-9/1e-6
+alter vupstart dc=$&start
+alter vupslope dc=$&slope
+tran 0.5u 480u 0 0.5u
 wrdata trip_clear.txt v(va) v(signal) v(vr)
+alter vupstart dc=0
+alter vupslope dc=0
 
 * set tap, 1.2 uA in, then a rising current out of V_a
 alter vclear dc=0
@@ -79,15 +98,18 @@ dc idown 0 1.2u 40n
 let current = 40n*vector(length(v(va)))
 let low = v(signal) lt v(half)
 let first = vecmin(current + 2u*(1 - low))
-let start = first - 80n
-let stop = first + 10n
-dc idown $&start $&stop 0.5n
+let start = first - 50n
+let slope = 0.125e-9/1e-6
+alter vdownstart dc=$&start
+alter vdownslope dc=$&slope
+tran 0.5u 480u 0 0.5u
 wrdata trip_set.txt v(va) v(signal) v(vr)
 
 * pin amplitude against the source's at 62.5 MHz, for 1 V differential at the source, with the
 * trip currents off again
 alter iup dc=0
-alter idown dc=0
+alter vdownstart dc=0
+alter vdownslope dc=0
 ac lin 1 62.5e6 62.5e6
 let ratio = mag(v(inp) - v(inn))
 echo "pin_ratio = $&ratio"

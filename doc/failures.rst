@@ -186,6 +186,19 @@ A fine DC sweep was too slow
    One DC sweep in 0.5 nA steps over the whole range took about 12 CPU minutes. The coarse-then-fine
    sweep gives the same clear level (44.73 mV against 44.74 mV at tt) in about a tenth of the time.
 
+The fine DC sweep lost the comparator's branch
+   signoff runs ngspice in its HSPICE-compatible mode (``ngbehavior=hsa``). In that mode most points of
+   the threshold bench's DC sweeps failed Newton from the previous point and restarted with gmin
+   stepping, about 140 times for one trip. A restart can land on either branch of the comparator's
+   hysteresis, so the fine sweep did not follow the branch. At tt on commit 27067ae the clear trip read
+   0.24 mV below V_r and the set trip 0.10 mV below it, the wrong way round for a comparator with
+   hysteresis, and the restarts took 60 of the run's 85 CPU seconds. The same deck run without that
+   mode, outside signoff, restarted 8 times and read +0.35 and -0.39 mV. This also explains the path
+   dependence of the entry above. The fine sweep is now a transient ramp of the current at 0.125 nA a
+   microsecond (25 uV at V_a), from 50 nA short of the coarse trip, which follows the branch in either
+   mode. It reads +0.49 and -0.48 mV at tt, about 0.1 mV past the static trip because of the
+   comparator's delay, and a nominal threshold run at tt takes 40 s instead of 85.
+
 Power-down current read high
    ``supply`` first measured the power-down current 3 to 5 us after EN fell and read 1.1 uA at tt. That
    was the gate and coupling nodes still discharging through Rb. The window now starts 8 us after EN

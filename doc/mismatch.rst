@@ -17,19 +17,24 @@ Contributions by device group
 -----------------------------
 
 ``make mismatch`` gives the clear level's sigma from each device group's mismatch alone, at ff_hot and
-tt. It runs the threshold bench once without mismatch at each corner, then reruns the DC part of the same
-deck for every group and every seed that signoff uses for its samples. The kit applies mismatch as
+tt. It runs the threshold bench once without mismatch at each corner, then reruns the trip part of the
+same deck for every group and every seed that signoff uses for its samples. The kit applies mismatch as
 ``AGAUSS(0,1,1)/sqrt(l*w*mult)`` inside its device wrappers, and ``mult`` appears nowhere else in the
 wrappers of ``nfet_01v8``, ``pfet_01v8``, their low-VT versions, ``res_high_po`` and ``cap_mim_m3_1``. The
 script therefore gives every kit device outside the group ``mult=1e12``, which removes its mismatch and
 leaves it nominal. Each device keeps its own random draw, because the netlist order does not change.
 
-Each DC run gives the quiescent V_a and both comparator trips, and the clear level is read off the
+Each trip run gives the quiescent V_a and both comparator trips, and the clear level is read off the
 nominal V_a-against-amplitude curve of the same corner, moved to the sample's quiescent V_a with its
 excess scaled by the same ratio. A sample's bias moves core and replica together, and in weak inversion
 the excess of each follows its quiescent current, so a plain shift would count that common change as an
 error (1.0 mV rms against the bench, instead of 0.18 mV). The script writes ``build/mismatch/table.rst`` and the per-sample levels in
 ``build/mismatch/samples_CORNER.csv``.
+
+The tables below were made while the trip part was a fine DC sweep. Under signoff's settings that sweep
+restarted most points with gmin stepping and could read a trip on either branch of the comparator's
+hysteresis (see the failure log). It is now a slow transient ramp, and the tables have not been rerun
+since.
 
 We checked the method three ways:
 

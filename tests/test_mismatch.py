@@ -96,18 +96,19 @@ def bench_text():
 def test_dc_deck_drops_the_sweep():
     deck = mismatch.dc_deck(bench_text())
     lines = deck.splitlines()
-    assert not any(line.startswith("tran ") for line in lines)
+    assert not any(line.startswith("tran ") and " 18u " in line for line in lines)
+    assert sum(line.startswith("tran ") for line in lines) == 2
     assert "wrdata sweep.txt" not in deck
     first = lines.index(next(line for line in lines if line.startswith("dc iup 0 ")))
     assert lines[first + 1] == "wrdata quiescent.txt v(va)"
     assert ".include header.spice" in lines and ".include cells.spice" in lines
     assert deck.count("wrdata trip_") == 2
-    assert deck.count("let start = first - 80n") == 2 and "first - 40n" not in deck
+    assert deck.count("let start = first - 50n") == 2 and "first - 40n" not in deck
 
 
 def test_dc_deck_fails_on_another_deck():
     with pytest.raises(levels.MeasurementError):
-        mismatch.dc_deck(bench_text().replace("tran 0.5n", "* tran"))
+        mismatch.dc_deck(bench_text().replace("tran 0.5n 18u", "* tran 0.5n 18u"))
 
 
 QUIESCENT, GAIN = 0.5, 12.0
