@@ -16,8 +16,8 @@ rsn common inn 50
 * blocks
 xvtx ibias vbn vbp vbnpre vbppre icmp pd pdb pre preb vdda 0 rimdet_vtx
 xlad inp inn cm refnp refnm refpp refpm vbn vbp vbnpre vbppre clear bnp bnm bpp bpm vbn_core vbp_core pre preb vdda 0 rimdet_ladder
-xcore inp inn cm bnp bnm bpp bpm vbn_core vbp_core ia ir pre preb pd pdb vdda 0 rimdet_core
-xavg ia ir va vr vbp pd pre vdda 0 rimdet_averager
+xcore inp inn cm bnp bnm bpp bpm vbn_core vbp_core va vr pre preb pd pdb vdda 0 rimdet_core
+xavg va vr pd pre vdda 0 rimdet_averager
 xcmp va vr signal icmp pd pdb vdda 0 rimdet_comparator
 cload signal 0 30f
 

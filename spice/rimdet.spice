@@ -8,10 +8,10 @@ xvtx IBIAS vbn vbp vbnpre vbppre icmp pd pdb pre preb VDDA VSSA rimdet_vtx
 
 * replica levels, then the squarers and replica (the drawn core)
 xlad INP INN cm REFNP REFNM REFPP REFPM vbn vbp vbnpre vbppre clear bnp bnm bpp bpm vbn_core vbp_core pre preb VDDA VSSA rimdet_ladder
-xcore INP INN cm bnp bnm bpp bpm vbn_core vbp_core ia ir pre preb pd pdb VDDA VSSA rimdet_core
+xcore INP INN cm bnp bnm bpp bpm vbn_core vbp_core va vr pre preb pd pdb VDDA VSSA rimdet_core
 
 * averaging loads
-xavg ia ir va vr vbp pd pre VDDA VSSA rimdet_averager
+xavg va vr pd pre VDDA VSSA rimdet_averager
 
 * decision
 xcmp va vr signal icmp pd pdb VDDA VSSA rimdet_comparator
