@@ -78,20 +78,21 @@ A clamp alone does not meet the full-swing loss time
 A series clamp held V_a up through the charge on the squarer outputs
    Attempt 3 of the row passed the core's outputs to V_a and V_r through NMOS with their gates on a
    reference, so that they starve the squarers once V_a reaches about 0.1 V above V_r. The clamp held,
-   but while it acted the squarer outputs ia rose to 1.6 to 1.9 V, and after the input stopped the
-   pass devices had to discharge ia with only their own excess current. V_a stayed at the clamp level
-   for about 0.7 us. In probe decks a behavioural catch that held ia within 0.2 V of V_a took 0.24 to
-   0.31 us off the loss time. PMOS catches on ia and ir, gated from a tap of the reference resistor, hold
-   ia to about 1.3 to 1.5 V and move V_a at rest by no more than 0.13 mV (ff_hot).
+   but while it acted the squarer outputs ia rose to 1.6 to 1.9 V, and after the input stopped the pass
+   devices had to discharge ia with only their own excess current. V_a stayed at the clamp level for
+   about 0.7 us. In probe decks a behavioural catch that held ia within 0.2 V of V_a took 0.24 to 0.31
+   us off the loss time. PMOS catches on ia and ir, gated from a tap of the reference resistor, hold ia
+   to about 1.3 to 1.5 V and move V_a at rest by no more than 0.13 mV (ff_hot).
 
 Quarter Rb and a clamp still miss the full-swing loss time
    With Rb cut to a quarter (attempt 2) the extracted core set LOS 3.60 us (tt), 3.54 us (ss_cold) and
    3.78 us (ff_hot) after a 400 mV input, and with the series clamp added (attempt 3) 3.22, 3.37 and
-   3.41 us, against 3 us. Two us after the input stops the squarer gates are within 0.2 mV (NMOS) and
-   0.5 mV (PMOS) of their bias nets, but VBN itself comes back about 0.8 mV high and returns with about 8 us, and five us
-   after the input V_a less V_r is still 2.6 to 4.1 mV above its earlier value. With a set-tap margin
-   of 7 to 12 mV that tail, the averager's own decay from the clamp and the comparator's delay at a
-   few mV of overdrive keep the loss above 3 us. Both changes were taken out again (commit 222fa65).
+   3.41 us, against 3 us. VBN comes back about 0.8 mV high after the input and returns with about 8 us,
+   but a probe with VBN and VBP held by ideal sources gave the same figures. What is left is the clamp
+   itself: V_a stays at the clamp level for 0.6 to 1.0 us after the input stops, while the pass devices
+   discharge ia from 1.3 to 1.5 V with about 0.5 uA, then decays with the averager to the set trip, and
+   the comparator adds 0.4 to 0.5 us at a few mV of overdrive. Both changes were taken out again
+   (commit 222fa65).
 
 Extractor
 ---------
