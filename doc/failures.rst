@@ -161,7 +161,8 @@ Controls at VDDD levels left switches half on
 Minimum-length shifter outputs leaked
    The first shifters had L=0.15 output inverters, and their off devices leaked about 0.4 uA each at
    ff_hot, so power-down read 2.24 uA against the 2 uA limit. With L=0.5 two shifters leak 0.4 nA from
-   VDDA in a leakage run at ff, 125 C, and ``supply`` at ff_hot reads 1.11 uA.
+   VDDA in a leakage run at ff, 125 C, and ``supply`` at ff_hot then read 1.11 uA. With the matching
+   changes and the core extracted it reads 1.50 uA (clean-clone run of commit e9de5d3).
 
 Sequencer
 ---------
