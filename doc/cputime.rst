@@ -10,41 +10,39 @@ failed on it.
 Bench by bench
 --------------
 
-The table gives the wall minutes of each job in one ``signoff run`` of commit e9de5d3 in a clean clone
+The table gives the wall minutes of each job in one ``signoff run`` of commit b6ab6f3 in a clean clone
 with an empty HOME, on this 8-core machine, with the core drawn and extracted and the other blocks on
 the schematic. Each figure is the time between the first and the last file that the job wrote in its
-run folder. A job's wall time depends on how many others run beside it: the jobs that started while all
-eight cores were busy took up to three times as long as the same bench alone, and ``wakeup`` runs up to
-four ngspice processes of its own, so the figures show where the time went in this run rather than a
-fixed cost. The last column gives the minute at which the tt job started.
+run folder. A job's wall time depends on how many others run beside it: ``wakeup`` runs up to four
+ngspice processes of its own, so from minute 8 to 20 about 17 processes shared the eight cores and
+every job there took two to three times as long as alone (``supply`` at tt took 14.6 minutes there
+and 5 minutes alone). The figures show where the time went in this run rather than a fixed cost. The
+last column gives the minute at which the tt job started.
 
 ============================================  ======  =======  ======  =====
 Job                                           tt      ss_cold  ff_hot  start
 ============================================  ======  =======  ======  =====
-``detect`` (27.5 us)                          10.1    11.0     10.2    0.0
-``threshold``, 20 samples, summed             33.9    32.2     20.5    0.0
-``threshold``, longest sample                 2.0     2.0      1.5
-``threshold``, nominal                        1.9     4.0      2.2     14.3
-``response`` (threshold, then 22 us)          17.5    19.3     17.4    14.6
-``wakeup`` (threshold and 46 us in 7 runs)    15.6    16.0     14.5    15.2
-``supply`` (27 us)                            17.0    7.0      16.1    16.7
-``prbs`` (12 us)                              4.7     5.0      4.3     30.8
-``bias``, ``stability``                       0.1     0.1      0.1     30.7
+``detect`` (27.5 us)                          10.0    9.6      9.6     0.0
+``threshold``, 20 samples, summed             14.4    13.2     12.4    0.0
+``threshold``, longest sample                 0.8     0.8      0.7
+``threshold``, nominal                        0.7     0.8      0.6     7.8
+``response`` (threshold, then 22 us)          12.6    13.8     13.7    8.2
+``wakeup`` (threshold and 46 us in 7 runs)    14.9    15.6     14.1    8.6
+``supply`` (27 us)                            14.6    5.4      14.4    9.7
+``prbs`` (12 us)                              4.8     4.0      4.1     21.0
+``bias``, ``stability``                       0.1     0.1      0.1     20.7
 ============================================  ======  =======  ======  =====
 
-The whole ``.ci/run`` took 39.6 minutes and 277 CPU minutes (user time), and ``signoff run`` of the
-core's own configuration about 15 seconds of it. The same run with the schematic core (commit c645b74)
-took 34 minutes and 234 CPU minutes, so the extracted core costs about a fifth more CPU. The CPU alone
-needs 35 minutes on 8 cores. The longest job, ``response`` at ss_cold, took 19 minutes, about two
-thirds of signoff's time-out for one command, with the machine fully loaded.
-
-``supply`` at ss_cold started last, 32 minutes in, and ran alone with ``prbs`` for the last 7 minutes.
-The locked rows need ``supply`` only at tt (active current) and ff_hot (power-down current), and the
-project's rows at the end of the configuration ask for it at ss_cold.
+The whole ``.ci/run`` took 29.3 minutes and 201 CPU minutes (user time), against 39.6 minutes and 277
+CPU minutes for commit e9de5d3 with the same circuit. ``signoff run`` of the core's own configuration
+took about 15 seconds of it. The longest job, ``wakeup`` at ss_cold, took 15.6 minutes, about half of
+signoff's time-out for one command. The CPU alone needs 25 minutes on 8 cores. The rest is the tail:
+``supply`` at ss_cold, first needed by a project row, started 23.5 minutes in and ran with the three
+``prbs`` jobs and then alone to the end.
 
 Signoff starts the jobs in the order of the rows, which the locked limits fix: ``detect`` first, then
-the 63 threshold jobs, and the other whole-circuit benches after them. Those then share the machine with
-each other at the end. Listing the benches in another order in the configuration does not change this.
+the 63 threshold jobs, and the other whole-circuit benches after them. Listing the benches in another
+order in the configuration does not change this.
 
 ``make cputime`` runs every bench that a row uses once at each corner and prints the CPU seconds of each
 run. It was run once, on commit a28a317, and all its runs finished, but the script then stopped on a
@@ -83,4 +81,19 @@ No bench was shortened and no row was weakened.
   its sweep on 1 ns steps. The averaged V_a was already exact there, so one tt run went from 97 to 57
   CPU seconds. Referred to the source, the clear level changed by 0.02 %.
 - Every transient deck uses KLU, about a fifth less CPU for the same time points.
+- The threshold bench reads the comparator's trips on a slow transient ramp instead of a fine DC sweep.
+  Under signoff's settings that sweep restarted most of its points with gmin stepping, which also lost
+  the comparator's branch (review fault 28). A nominal run at tt went from 85 to about 42 CPU seconds,
+  and the 63 threshold jobs from 87 to 40 minutes of summed wall time.
+- ``response``, ``prbs`` and ``supply`` stop the bench clock after 150 cycles, once the sequencer has
+  gated it off, and ``supply`` starts it again when EN falls. ``detect`` keeps it running throughout.
+  In a copy of the tt ``detect`` deck run for 8 us, stopping the clock at 5.2 us saved 10 % of the CPU
+  (172 against 190 s) and 1100 time points, with V_a within 7 uV.
+
+Three other ways were tried on that 8 us copy and not taken. ngspice's device bypass saved a quarter of
+the CPU but moved V_a by 2.7 mV on average. A clock made of a smooth function instead of a pulse source,
+which sets no breakpoints, saved a sixth, but the wake-up then did not complete within 8 us. A largest
+step of 2 ns instead of 1 ns saved a sixth in the whole circuit and half of the threshold run's sweep,
+with the clear level 0.12 % higher. It was not taken either, because ``response`` counts LOS edges on
+the 1 ns points and the counter has missed toggles with a coarser step (failure log).
 

@@ -5,8 +5,8 @@ The plan was reviewed twice before any design work, from the specification and t
 concrete cases worked through it and no simulation. The first review found faults 1 to 9 and the second
 cases 10 to 12. Faults 13 and 14 were found while the first circuit was built. A review of the first
 circuit found faults 15 to 20 and 26, and a review of it at its limits and mode changes faults 21 to
-25. Each row gives the failing case, its severity, the fix, and the test or run that covers it with its
-present result.
+25. Faults 27 and 28 were found while the core was drawn and the CI time was cut. Each row gives the
+failing case, its severity, the fix, and the test or run that covers it with its present result.
 
 .. list-table::
    :header-rows: 1
@@ -151,8 +151,11 @@ present result.
        less CPU), every transient deck uses KLU (the same time points, about a fifth less CPU), and the
        90 mV case stops at 6 us.
      - The clean-clone ``.ci/run`` of commit d309378 took 33 minutes (237 CPU minutes), and its longest
-       job, ``response`` at ss_cold, 16 minutes. Each job's time is in ``doc/cputime.rst``. The 30-minute
-       aim is not met yet and is listed.
+       job, ``response`` at ss_cold, 16 minutes. With the core extracted, the threshold trips read on a
+       ramp (fault 28) and the bench clock stopped after wake-up outside ``detect``, the clean-clone
+       ``.ci/run`` of commit b6ab6f3 took 29.3 minutes (201 CPU minutes), and its longest job,
+       ``wakeup`` at ss_cold, 15.6 minutes. Each job's time is in ``doc/cputime.rst``. The 30-minute aim
+       is met with under a minute to spare on this machine.
    * - 17
      - The main run stepped the amplitude every 1.6 us, less than LOS takes to respond, so its plot
        showed a 5.5 dB loop where the static levels give 3.1 dB.
@@ -269,4 +272,21 @@ present result.
      - ``threshold`` with 20 samples on the extracted core (commit 3ee5429): clear-level sigma 2.74,
        2.13 and 3.65 mV (tt, ss_cold, ff_hot), set level mean less 3 sigma 21.53, 23.43 and 18.38 mV,
        nominal hysteresis 2.80, 2.88 and 2.64 dB. ``clear_threshold`` keeps 0.69 dB inside its limits
-       at ff_hot, short of the 1 dB aim. Passed.
+       at ff_hot, short of the 1 dB aim. Passed. With the trips read on a ramp (fault 28), the clean-clone run of commit
+       b6ab6f3 gives sigma 2.61, 2.12 and 3.60 mV, set level mean less 3 sigma 20.65, 23.07 and
+       16.33 mV, nominal hysteresis 3.07, 2.98 and 3.14 dB, and 0.94 dB inside the limits at ff_hot.
+   * - 28
+     - The threshold bench found the comparator's trips with a fine DC sweep that was meant to follow the
+       comparator's branch. In the HSPICE-compatible mode that signoff runs ngspice in, most of its
+       points failed Newton from the previous point and restarted with gmin stepping, so a trip could
+       be read on either branch. At tt the clear trip read 0.24 mV below V_r and the set trip 0.10 mV
+       below it, the wrong way round for a comparator with hysteresis, and the restarts took 60 of the
+       run's 85 CPU seconds.
+     - serious
+     - The coarse DC sweep stays. The trip itself is read on a transient ramp of the current, 0.125 nA a
+       microsecond from 50 nA short of the coarse trip, which follows the branch in either mode. The
+       comparator's delay makes it read about 0.1 mV past the static trip (tt).
+     - ``threshold`` at tt reads the trips at +0.49 and -0.48 mV, against +0.35 and -0.39 mV from the
+       DC sweep run outside signoff without that mode, and takes 40 s. The clean-clone run of commit
+       b6ab6f3 meets every threshold row (fault 27). The sample hysteresis now runs from 2.20 to
+       5.31 dB at ff_hot, where 3 of 20 samples had read under 2 dB.

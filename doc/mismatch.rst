@@ -255,6 +255,52 @@ threshold --corner CORNER -j 3`` on commit 3ee5429, with the core drawn and extr
 The rows are met at every corner. The worst margin is 0.69 dB, at ff_hot on the low side, which is
 short of the 1 dB aim.
 
+Those runs found the comparator's trips with a fine DC sweep, which under signoff's settings could read
+a trip on either branch of the comparator's hysteresis (failure log). With the trips read on a slow
+ramp instead (commit 0c686ad), the clean-clone sign-off run of commit b6ab6f3, on the same extracted
+core and the same draws, gives the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted core, trips on a ramp
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Clear level, mean and sigma (mV)
+     - 45.64, 2.61
+     - 45.20, 2.12
+     - 46.32, 3.60
+   * - Clear level, mean less and plus 3 sigma (mV)
+     - 37.80 to 53.48
+     - 38.85 to 51.55
+     - 35.51 to 57.12
+   * - Margin inside 31.82 to 63.63 mV, worse side (dB)
+     - 1.50
+     - 1.73
+     - 0.94
+   * - Set level sigma (mV)
+     - 3.69
+     - 2.93
+     - 5.12
+   * - Set level, mean less 3 sigma (mV, at least 15.95)
+     - 20.65
+     - 23.07
+     - 16.33
+   * - Samples in which LOS sets with no input
+     - 20 of 20
+     - 20 of 20
+     - 20 of 20
+   * - Hysteresis, nominal (dB)
+     - 3.07
+     - 2.98
+     - 3.14
+
+The clear level's window now keeps 0.94 dB at ff_hot, on both sides, still just short of the 1 dB aim.
+The set level keeps only 0.38 mV over its limit at ff_hot. Its sigma there, 5.12 mV, is larger than
+the clear level's because the set tap's excess is half the clear tap's while the mismatch errors stay
+the same size.
+
 The contribution table of the present design, at both corners, comes from ``make mismatch
 MISMATCH=build/mismatch-now MISMATCH_JOBS=7`` on commit 01a69c4. It runs on the schematic core without
 wire loads, because the extracted core is one flat netlist with no squarer subcircuits to name the

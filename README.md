@@ -149,35 +149,35 @@ extracted core. The core takes 338.9 x 270.8 um (91 803 um2). `make layout-image
 
 ## Results
 
-All figures below come from one `signoff run signoff/rimdet.toml` of commit e9de5d3 in a clean clone
-with an empty HOME (the run that `.ci/run` makes, 40 minutes on 8 cores). The core is drawn and
+All figures below come from one `signoff run signoff/rimdet.toml` of commit b6ab6f3 in a clean clone
+with an empty HOME (the run that `.ci/run` makes, 29 minutes on 8 cores). The core is drawn and
 extracted, and the other blocks are on the schematic with estimated wire loads. Levels are peak
 differential at the pins. The mismatch figures are over 20 fixed-seed samples. The fast, hot corner
 runs VDDA at 1.98 V with VDDD at 1.62 V.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Clear level, nominal (mV) | 45.25 | 45.11 | 46.20 | 31.82 to 63.63 |
-| Clear level over mismatch, mean and sigma (mV) | 44.89, 2.74 | 44.69, 2.13 | 45.41, 3.65 | mean and 3 sigma in 31.82 to 63.63 |
-| Clear level over mismatch, mean less and plus 3 sigma (mV) | 36.67, 53.11 | 38.30, 51.08 | 34.45, 56.37 | 0.69 dB to spare at ff_hot |
-| Set level, nominal (mV) | 32.78 | 32.38 | 34.08 | |
-| Set level over mismatch, mean less 3 sigma (mV) | 21.53 | 23.43 | 18.38 | at least 15.95 |
-| Hysteresis, nominal (dB) | 2.80 | 2.88 | 2.64 | 2 to 6 |
-| Excess current at the clear level, share of quiescent (%) | 4.7 | 7.1 | 2.8 | |
+| Clear level, nominal (mV) | 45.93 | 45.56 | 46.61 | 31.82 to 63.63 |
+| Clear level over mismatch, mean and sigma (mV) | 45.64, 2.61 | 45.20, 2.12 | 46.32, 3.60 | mean and 3 sigma in 31.82 to 63.63 |
+| Clear level over mismatch, mean less and plus 3 sigma (mV) | 37.80, 53.48 | 38.85, 51.55 | 35.51, 57.12 | 0.94 dB to spare at ff_hot |
+| Set level, nominal (mV) | 32.27 | 32.31 | 32.47 | |
+| Set level over mismatch, mean less 3 sigma (mV) | 20.65 | 23.07 | 16.33 | at least 15.95 |
+| Hysteresis, nominal (dB) | 3.07 | 2.98 | 3.14 | 2 to 6 |
+| Excess current at the clear level, share of quiescent (%) | 4.8 | 7.3 | 2.9 | |
 | Detect decisions right (1 = all) | 1 | 1 | 1 | 1 |
-| Response, up / down (us) | 0.99 / 2.29 | 1.00 / 2.16 | 1.04 / 2.50 | 3 |
+| Response, up / down (us) | 0.97 / 2.28 | 0.99 / 2.18 | 1.03 / 2.40 | 3 |
 | LOS edges in the response run | 2 | 2 | 2 | exactly 2 |
 | Wake-up to a valid output (us) | 4.33 | 4.33 | 4.33 | 5 |
 | LOS clearings in wake-up, 2 dB below clear | 0 | 0 | 0 | 0 |
-| LOS setting after a 400 mV sine stops (us) | 4.22 | 4.71 | 4.29 | 3 (open) |
-| Active current, idle / 400 mV input (uA) | 32.0 / 47.6 | 28.5 / 40.5 | 36.3 / 47.2 | 200 at tt |
+| LOS setting after a 400 mV sine stops (us) | 4.22 | 4.74 | 4.29 | 3 (open) |
+| Active current, idle / 400 mV input (uA) | 32.0 / 47.4 | 28.5 / 40.3 | 36.2 / 47.0 | 200 at tt |
 | Power-down current, VDDA (uA) | 0.16 | 0.31 | 1.50 | 2 at ff_hot |
 | Phase margin of the precharge drivers (degrees) | 66.9 | 68.9 | 65.9 | at least 45 |
 | LOS clearings with a 15 mV PRBS7 | 0 | 0 | 0 | 0 (stretch) |
 
-The same run passes `signoff/rimdet_core.toml` (DRC, LVS and the core's own row). Over the ff_hot
-samples the hysteresis runs from 1.83 to 4.27 dB, and 3 of the 20 lie under 2 dB. The specification
-holds the hysteresis at every corner, not over mismatch.
+The same run passes `signoff/rimdet_core.toml` (DRC, LVS and the core's own row). Over the 20 samples
+the hysteresis runs from 2.20 to 5.31 dB at ff_hot, 2.34 to 4.33 dB at tt and 2.39 to 3.84 dB at
+ss_cold. The specification holds the hysteresis at every corner, not over mismatch.
 
 Rows that are not met yet, and the parts not built yet (the real-number model, the sequencer's own bench,
 reset test and flow, two of the four planted faults and the datasheet), are listed in
