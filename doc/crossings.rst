@@ -59,7 +59,11 @@ supply     LOS clears at 400 mV (1 = clears)               1               1    
 supply     Loss time after 400 mV stops (us)               4.35            4.57            3.84            5.25            3 (project row, open)
 =========  ==============================================  ==============  ==============  ==============  ==============  ===========================
 
-The response time was not run at the crossings. The squarer currents that the first runs printed came
+The threshold figures were read with the comparator's trips from the fine DC sweep that the threshold
+bench used before commit 0c686ad, which could land on either branch of the comparator's hysteresis
+(review fault 28). At the sign-off corners the change raised the nominal clear level by 0.4 to 0.7 mV
+and the hysteresis by 0.1 to 0.5 dB. The crossings have not been rerun since. The response time was not
+run at the crossings. The squarer currents that the first runs printed came
 from device probes inside the core, which the extracted core does not have, and ``bias`` now reads the
 thresholds from the extractor's diodes of the same sizes.
 
