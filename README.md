@@ -81,8 +81,10 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
   lets it decay. At the source a 30 mV step leaves LOS set, a 100 mV step clears it for 3.3 to 4.7 us
   over the corners and a 300 mV step for 6.7 us at tt (bench `dcstep`, schematic, commit d2a9166).
 - After the largest input (400 mV) stops, V_a has to fall from about 1.6 V to within 10 mV of its
-  resting level while the squarer gates recover from the swing, so LOS sets 4.1 to 4.8 us later (row
-  `full_swing_loss_time`, 3 us, still open).
+  resting level while the squarer gates recover from the swing, so LOS sets 4.2 to 4.8 us later (row
+  `full_swing_loss_time`, 3 us, still open). Three attempts are recorded in `doc/attempts`. The best,
+  a quarter of Rb with a series clamp on V_a, reached 3.22 to 3.41 us on the extracted core and was
+  taken out again, since the squarer mirrors still recover slowly.
 
 ## Blocks
 
