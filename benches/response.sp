@@ -12,7 +12,7 @@ vrefn refnp refnm 0.0286
 vrefp refpp refpm 0.0286
 ven en 0 pwl(0 0 0.2u 0 0.2002u {vddd})
 * The clock stops after 150 cycles (6 us), once the wake-up is done and the sequencer has gated it
-* off. Its edges would only cost time points here; detect keeps it running throughout.
+* off. Its edges would only cost time points here. The detect bench keeps it running.
 vclk clk 0 pulse(0 {vddd} 0 200p 200p 19.8n 40n 150)
 
 * peak differential at the source: low until 8 us, high until 16 us, then low

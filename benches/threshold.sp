@@ -28,8 +28,8 @@ vpreb preb 0 {vdd}
 * tap at the clear level unless altered
 vclear clear 0 {vdd}
 
-* currents into and out of V_a for the comparator trips: swept in DC to find the trip, then ramped
-* slowly in a transient through it (start + slope * time)
+* currents into and out of V_a for the comparator trips, swept in DC and then ramped slowly in a
+* transient (start + slope * time)
 iup 0 va 0
 idown va 0 0
 vupstart upstart 0 0
@@ -69,7 +69,7 @@ wrdata sweep.txt v(va) v(envelope)
 * comparator trips with no signal
 * A coarse DC sweep finds the trip current within one step, then a transient ramps the current
 * through it, starting 50 nA (10 mV at V_a) short, outside the comparator's own hysteresis. The ramp
-* follows the comparator's branch as the circuit does. A fine DC sweep did not: in the
+* follows the comparator's branch as the circuit does. A fine DC sweep did not. In the
 * HSPICE-compatible mode that signoff runs ngspice in, most of its points fail Newton from the
 * previous point and restart with gmin stepping, which can land on either branch.
 * The ramp moves V_a by 25 uV a microsecond. The comparator's delay near its trip, a few
