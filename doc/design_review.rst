@@ -154,8 +154,9 @@ failing case, its severity, the fix, and the test or run that covers it with its
        job, ``response`` at ss_cold, 16 minutes. With the core extracted, the threshold trips read on a
        ramp (fault 28) and the bench clock stopped after wake-up outside ``detect``, the clean-clone
        ``.ci/run`` of commit b6ab6f3 took 29.3 minutes (201 CPU minutes), and its longest job,
-       ``wakeup`` at ss_cold, 15.6 minutes. Each job's time is in ``doc/cputime.rst``. The 30-minute aim
-       is met with under a minute to spare on this machine.
+       ``wakeup`` at ss_cold, 15.6 minutes. A second run of the same circuit (commit 77d7bba) took
+       32.8 minutes (225 CPU minutes). Each job's time is in ``doc/cputime.rst``. The 30-minute aim is
+       met in one of the two runs and stays listed.
    * - 17
      - The main run stepped the amplitude every 1.6 us, less than LOS takes to respond, so its plot
        showed a 5.5 dB loop where the static levels give 3.1 dB.

@@ -152,7 +152,7 @@ extracted core. The core takes 338.9 x 270.8 um (91 803 um2). `make layout-image
 ## Results
 
 All figures below come from one `signoff run signoff/rimdet.toml` of commit b6ab6f3 in a clean clone
-with an empty HOME (the run that `.ci/run` makes, 29 minutes on 8 cores). The core is drawn and
+with an empty HOME (the run that `.ci/run` makes, 29 minutes on 8 cores, and 33 minutes in a second run). The core is drawn and
 extracted, and the other blocks are on the schematic with estimated wire loads. Levels are peak
 differential at the pins. The mismatch figures are over 20 fixed-seed samples. The fast, hot corner
 runs VDDA at 1.98 V with VDDD at 1.62 V.
