@@ -36,7 +36,7 @@ Job                                           tt      ss_cold  ff_hot  start
 The whole ``.ci/run`` took 29.3 minutes and 201 CPU minutes (user time), against 39.6 minutes and 277
 CPU minutes for commit e9de5d3 with the same circuit. A second clean-clone run, of commit 77d7bba, which
 changes only comments and documents, took 32.8 minutes and 225 CPU minutes on the same machine, and
-every job in it ran about a tenth longer. The 30-minute aim is therefore met only on a good day, and it
+most jobs in it ran 10 to 35 % longer. The 30-minute aim is therefore met only on a good day, and it
 stays on the pending list. ``signoff run`` of the core's own configuration
 took about 15 seconds of it. The longest job, ``wakeup`` at ss_cold, took 15.6 minutes, about half of
 signoff's time-out for one command. The CPU alone needs 25 minutes on 8 cores. The rest is the tail:
