@@ -32,9 +32,9 @@ Results
 -------
 
 The limits are those of the specification, or of the project's own rows where it has none. A dash means
-the figure has no limit. The runs are those of ``make crossings`` on commit 951fc4c, with the core drawn
-and extracted, the set tap at 0.72 and the core's bias fed through about 3.0 kohm, a little more than
-one ladder half.
+the figure has no limit. The runs are those of ``make crossings`` on commit ccedec9, with the core drawn
+and extracted, the set tap at 0.72, the core's bias fed through about 3.0 kohm, a little more than one
+ladder half, and the comparator's trips read on a slow ramp.
 
 =========  ==============================================  ==============  ==============  ==============  ==============  ===========================
 Bench      Figure                                          ss_cold_rc_typ  ff_hot_low_vdd  ss_cold_rc_low  ff_hot_rc_high  Limit
@@ -47,28 +47,24 @@ bias       Replica gate error, worst of four (%)           0.0024          0.057
 bias       Replica quiescent error (%)                     below 0.001     below 0.001     below 0.001     below 0.001     at most 1
 stability  Phase margin, vbnpre / vbppre (deg)             69.4 / 64.2     68.1 / 65.9     64.8 / 59.1     77.5 / 74.6     at least 45
 stability  Gain margin, worse driver (dB)                  10.85           12.64           10.89           10.78           \-
-threshold  Clear level, nominal (mV)                       45.23           46.89           45.41           45.20           31.82 to 63.63
-threshold  Set level, nominal (mV)                         32.45           33.82           32.50           33.80           \-
-threshold  Hysteresis (dB)                                 2.88            2.84            2.91            2.52            2 to 6
-threshold  Excess at clear, share of quiescent (%)         7.09            2.86            7.07            2.75            \-
-threshold  Set trip above resting V_a (mV)                 15.67           6.79            13.28           10.02           \-
+threshold  Clear level, nominal (mV)                       45.78           47.07           46.08           46.23           31.82 to 63.63
+threshold  Set level, nominal (mV)                         32.33           32.81           32.38           32.55           \-
+threshold  Hysteresis (dB)                                 3.02            3.13            3.06            3.05            2 to 6
+threshold  Excess at clear, share of quiescent (%)         7.27            2.88            7.28            2.88            \-
+threshold  Set trip above resting V_a (mV)                 15.55           6.38            13.18           9.27            \-
 threshold  LOS sets with no input (1 = sets)               1               1               1               1               1
-supply     Active current, idle / 400 mV (uA)              29.1 / 41.4     33.3 / 42.5     29.4 / 42.6     35.9 / 45.5     200 (at tt only)
+supply     Active current, idle / 400 mV (uA)              29.0 / 41.3     33.3 / 42.3     29.3 / 42.4     35.8 / 45.3     200 (at tt only)
 supply     Power-down current, VDDA (uA)                   0.16            0.83            0.067           1.71            2 (fast and 125 C)
 supply     LOS clears at 400 mV (1 = clears)               1               1               1               1               1
-supply     Loss time after 400 mV stops (us)               4.35            4.57            3.84            5.25            3 (project row, open)
+supply     Loss time after 400 mV stops (us)               4.31            4.57            3.87            5.25            3 (project row, open)
 =========  ==============================================  ==============  ==============  ==============  ==============  ===========================
 
-The threshold figures were read with the comparator's trips from the fine DC sweep that the threshold
-bench used before commit 0c686ad, which could land on either branch of the comparator's hysteresis
-(review fault 28). At the sign-off corners the change raised the nominal clear level by 0.4 to 0.7 mV
-and the hysteresis by 0.1 to 0.5 dB. The crossings have not been rerun since. The response time was not
-run at the crossings. The squarer currents that the first runs printed came
+The response time was not run at the crossings. The squarer currents that the first runs printed came
 from device probes inside the core, which the extracted core does not have, and ``bias`` now reads the
 thresholds from the extractor's diodes of the same sizes.
 
-Every block works at every crossing. The clear level stays within 45.2 to 46.9 mV, close to the
-45.1 to 46.2 mV of the sign-off corners, because the replica cancels the device and temperature terms and
+Every block works at every crossing. The clear level stays within 45.8 to 47.1 mV, close to the
+45.6 to 46.6 mV of the sign-off corners, because the replica cancels the device and temperature terms and
 the passives enter only through the coupling ratio (the pin ratio moves from 0.963 to 0.974). The
 hysteresis, the replica rows and the precharge drivers' phase margins hold with room. The lowest phase
 margin is 59.1 degrees, on ``vbppre`` at ``ss_cold_rc_low``, where its MIM compensation capacitors are
@@ -78,8 +74,8 @@ low. The comparator's plus input keeps the least headroom at ``ff_hot_low_vdd`` 
 Two figures need attention.
 
 Loss time after the largest input
-   LOS sets 3.84 to 5.25 us after a 400 mV sine stops, against 3 us, and the worst crossing,
-   ``ff_hot_rc_high`` at 5.25 us, is worse than any sign-off corner (4.14 to 4.81 us). There R_a and the
+   LOS sets 3.87 to 5.25 us after a 400 mV sine stops, against 3 us, and the worst crossing,
+   ``ff_hot_rc_high`` at 5.25 us, is worse than any sign-off corner (4.22 to 4.74 us). There R_a and the
    comparator's input capacitance are both high, so V_a decays more slowly than at ff_hot, and Rb Cc,
    with which the squarer gates return after a large input, is longest. The row
    ``full_swing_loss_time`` is open at every corner, and a fix must be checked at ``ff_hot_rc_high`` as
@@ -87,7 +83,8 @@ Loss time after the largest input
 
 Power-down current with high passives
    The power-down current at ``ff_hot_rc_high`` is 1.71 uA, inside the 2 uA limit but above the 1.48 uA
-   that ff_hot gives with the same devices, supplies and temperature. ``supply`` averages the current
+   that ff_hot gives with the same devices, supplies and temperature (1.50 uA in the clean-clone run of
+   commit b6ab6f3). ``supply`` averages the current
    from 8 to 10 us after EN falls, which is four time constants of Rb Cc with nominal passives but fewer
    with high R and C, so the coupling nodes are still discharging. In a longer run of the first
    design's deck the current at this crossing fell by about 0.2 uA over the next 10 us.

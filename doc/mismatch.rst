@@ -31,10 +31,10 @@ the excess of each follows its quiescent current, so a plain shift would count t
 error (1.0 mV rms against the bench, instead of 0.18 mV). The script writes ``build/mismatch/table.rst`` and the per-sample levels in
 ``build/mismatch/samples_CORNER.csv``.
 
-The tables below were made while the trip part was a fine DC sweep. Under signoff's settings that sweep
-restarted most points with gmin stepping and could read a trip on either branch of the comparator's
-hysteresis (see the failure log). It is now a slow transient ramp, and the tables have not been rerun
-since.
+Until commit 0c686ad the trip part was a fine DC sweep. Under signoff's settings that sweep restarted
+most points with gmin stepping and could read a trip on either branch of the comparator's hysteresis
+(see the failure log). It is now a slow transient ramp. The tables of earlier designs below were made
+with the DC sweep, and the present design's table with the ramp.
 
 We checked the method three ways:
 
@@ -302,31 +302,33 @@ the clear level's because the set tap's excess is half the clear tap's while the
 the same size.
 
 The contribution table of the present design, at both corners, comes from ``make mismatch
-MISMATCH=build/mismatch-now MISMATCH_JOBS=7`` on commit 01a69c4. It runs on the schematic core without
-wire loads, because the extracted core is one flat netlist with no squarer subcircuits to name the
-groups, and its draw is therefore not the extracted core's. The set tap is at 0.72 and the core's bias
-comes through the ladder copy.
+MISMATCH=build/mismatch-ramp MISMATCH_JOBS=4`` on commit ccedec9, with the trips read on the ramp. It
+runs on the schematic core without wire loads, because the extracted core is one flat netlist with no
+squarer subcircuits to name the groups, and its draw is therefore not the extracted core's. The set tap
+is at 0.72 and the core's bias comes through the ladder copy.
 
 ======================  =================  ================  =============  ============
 Device group            ff_hot sigma (mV)  ff_hot share (%)  tt sigma (mV)  tt share (%)
 ======================  =================  ================  =============  ============
-squarer NMOS inputs     2.10               32                1.74           37
-squarer PMOS inputs     1.57               18                1.13           16
-squarer mirrors         2.27               37                1.68           35
+squarer NMOS inputs     2.08               33                1.68           37
+squarer PMOS inputs     1.47               16                1.12           16
+squarer mirrors         2.25               39                1.66           36
 averager mirror NMOS    none                                 none
 averager mirror PMOS    none                                 none
-R_a against R_r         0.34               1                 0.23           1
-comparator              0.71               4                 0.46           3
-rest of the bench       1.11               9                 0.84           9
-root sum of squares     3.73                                 2.84
-all devices             3.67                                 2.66
-all devices, mean (mV)  45.48                                45.09
+R_a against R_r         0.33               1                 0.20           1
+comparator              0.66               3                 0.39           2
+rest of the bench       1.00               8                 0.80           8
+root sum of squares     3.62                                 2.77
+all devices             3.48                                 2.58
+all devices, mean (mV)  46.34                                45.77
 ======================  =================  ================  =============  ============
 
-The squarers hold 87 % of the variance at ff_hot and 88 % at tt. The NMOS inputs and the mirrors now
-take a larger share than the PMOS inputs, and the root sum of squares agrees with the all-devices
-sigma within 7 %. The all-devices sigma here (3.67 mV at ff_hot) is close to the extracted core's
-3.65 mV above, which supports taking about 3.6 mV as the clear level's sigma at ff_hot.
+The squarers hold 88 % of the variance at ff_hot and 89 % at tt. The NMOS inputs and the mirrors take
+a larger share than the PMOS inputs, and the root sum of squares agrees with the all-devices sigma
+within 7 %. The same target on commit 01a69c4, with the DC trips, gave 3.73 and 2.84 mV for the root
+sum of squares and the same shares within 2 points. The all-devices sigma here (3.48 mV at ff_hot) is
+close to the extracted core's 3.60 mV above, which supports taking about 3.5 mV as the clear level's
+sigma at ff_hot.
 
 Mirror pole and response
 ------------------------
