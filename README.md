@@ -219,7 +219,7 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`, the
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| `threshold` | command | Extractor, core, averager and comparator. A sine stepped through nine amplitudes gives V_a against the source amplitude, and an ac run the ratio of pin to source amplitude; a coarse DC sweep and then a slow current ramp into V_a, with the averager connected, give the comparator's trips at both taps. `scripts/levels.py` solves for the clear and set levels |
+| `threshold` | command | Extractor, core, averager and comparator. A sine stepped through nine amplitudes gives V_a against the source amplitude, and an ac run the ratio of pin to source amplitude. A coarse DC sweep and then a slow current ramp into V_a, with the averager connected, give the comparator's trips at both taps. `scripts/levels.py` solves for the clear and set levels |
 | `detect` | deck | Whole circuit after wake-up: no input and 11 mV keep LOS set, 90 mV sine and PRBS7 clear it, a 10 mV VDDA step and a 25 mV common-mode step leave it set |
 | `response` | command | This corner's levels from a threshold run, then the whole circuit stepped from 3 dB below set to 3 dB above clear and back, with the LOS edges counted |
 | `wakeup` | command | Whole circuit from EN low with a 90 mV sine (time to a valid output), with no input, and with a sine and a PRBS7 2 dB below this corner's clear level at several phases, the cases side by side |
