@@ -90,8 +90,7 @@ def dc_deck(bench):
     """The threshold deck with the sine sweep left out, and the coarse clear-tap sweep written out, whose
     first point is the quiescent V_a."""
     steps = [
-        (r"^tran \S+ 18u .*\n", ""),
-        (r"^wrdata sweep\.txt .*\n", ""),
+        (r"^tran .*\nwrdata sweep\.txt .*\n", ""),
         (r"^(dc iup 0 \S+ \S+\n)", r"\1wrdata quiescent.txt v(va)\n"),
         (r"^\.include \S*header\.spice$", ".include header.spice"),
         (r"^\.include \S*cells\.spice$", ".include cells.spice"),
