@@ -67,17 +67,19 @@ CROSSINGS := crossings/rimdet_crossings.toml
 CROSSING_RUNS := build/crossings
 CROSSING_CORNERS := ss_cold_rc_typ ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES := bias stability threshold supply
+CROSSING_RESPONSE_CORNERS := fs_hot_low_vdd_rc_high ss_hot_low_vdd_rc_high
+CROSSING_JOBS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench)/$(corner))) \
+	$(foreach corner,$(CROSSING_RESPONSE_CORNERS),response/$(corner))
 
 # four single-threaded runs at a time, and a failed run leaves the others going
 crossings: seq layout
 	rm -rf $(CROSSING_RUNS)
 	mkdir -p $(CROSSING_RUNS)
-	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+	for job in $(CROSSING_JOBS); do echo $$job | tr / ' '; done | \
 		xargs -P 4 -n 2 sh -c 'signoff sim $(CROSSINGS) $$0 --corner $$1 --samples 0 -j 1 \
 			--out $(CROSSING_RUNS)/$$0-$$1 > $(CROSSING_RUNS)/$$0-$$1.txt 2>&1 || echo "$$0 $$1 failed"' \
 		> $(CROSSING_RUNS)/failed.txt
-	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-		cat $(CROSSING_RUNS)/$$bench-$$corner.txt; done; done
+	for job in $(CROSSING_JOBS); do cat $(CROSSING_RUNS)/$$(echo $$job | tr / -).txt; done
 	cat $(CROSSING_RUNS)/failed.txt
 	test ! -s $(CROSSING_RUNS)/failed.txt
 
