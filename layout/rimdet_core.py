@@ -300,7 +300,7 @@ for s in SQUARERS:
 chains = []
 for s in SQUARERS:
     biasn, biasp = BIAS[s]
-    chains += [([32.5], biasn, n(s, "gn")), ([65] * 2, biasp, n(s, "gp")), ([13], biasn, n(s, "qn")),
+    chains += [([65] * 2, biasn, n(s, "gn")), ([65] * 8, biasp, n(s, "gp")), ([13], biasn, n(s, "qn")),
                ([52], biasp, n(s, "qp")), ([52], "vssa", n(s, "qm"))]
 
 # rows, stack by stack: (kind, transistor type or None, fingers or chains, tie)
