@@ -247,3 +247,21 @@ Device probes on the extracted core
    ngspice stopped on them and the run gave no figure for its two rows. Net probes such as
    ``v(xcore.xqa.gn)`` still work. The bench now reads the thresholds from the extractor's diodes, which
    have the squarer inputs' sizes, and no longer prints the squarer currents.
+
+The response fall at hot, slow crossings waits on the comparator
+   With fs or ss devices at 125 C, 1.62 V and high resistors and capacitors, LOS set 3.04 us (fs) and
+   2.99 us (ss) after the ``response`` step down, against the specification's 3 us. Probes of the fs
+   run on the extracted core (commit 87244b3) showed the squarer gates moving by less than 0.06 mV
+   against their bias nets through the step, the mirror gates back within 0.5 mV half a microsecond
+   after the step, and V_a falling with the averager's own 0.6 to 0.7 us. What stretches the fall is
+   the comparator. The set trip lies only about 4 mV below V_a's final level there, the comparator's
+   input pair pulls V_r down by 3 mV as V_a comes past, and the comparator then needs about 0.8 us at
+   2 to 2.5 mV of overdrive. With an ideal comparator the fall took 1.66 us, and with the real one
+   behind input buffers 2.38 us. Cutting Rb to a quarter made it 0.2 us longer, because the core no
+   longer sits behind from the wake-up, and was taken out. The fix belongs in the comparator.
+
+The response bench steps while the core is still settling
+   ``response`` steps the input 3.7 us after ready, while the core's gates are still closing the gap
+   that the end of precharge leaves. At the two crossings above, steps 12 us later gave a fall
+   0.06 to 0.09 us longer and a rise 0.2 us shorter. A margin read from this bench near its limit
+   should allow for that.
