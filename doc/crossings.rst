@@ -5,7 +5,8 @@ The three sign-off corners pair each process with the temperature, supply and pa
 with it. Slow devices run cold at 1.62 V with high resistors and capacitors (ss_cold), and fast devices run
 hot with VDDA at 1.98 V, VDDD at 1.62 V and low resistors and capacitors (ff_hot). The specification's
 ranges (each supply 1.62 to 1.98 V, -40 to 125 C) also allow the crossings between them. Before the
-corners count as closed, we ran each block's shortest bench once at four such crossings, outside CI.
+corners count as closed, we ran each block's shortest bench once at four such crossings, outside CI,
+and the ``response`` bench at two more where the passives are high and the supply low.
 
 Every figure here comes from the extracted core, with the other blocks on the schematic with estimated
 wire loads. The ``supply`` bench runs the whole circuit, with the sequencer as its synthesised kit
@@ -14,17 +15,21 @@ cells on transistors. No mismatch is applied, so the clear level is nominal and 
 Crossings
 ---------
 
-========================  =======  ========  ========  ======  ===================
-Crossing                  Devices  VDDA (V)  VDDD (V)  Temp    Resistors and caps
-========================  =======  ========  ========  ======  ===================
-``ss_cold_rc_typ``        ss       1.62      1.62      -40 C   nominal
-``ff_hot_low_vdd``        ff       1.62      1.62      125 C   low
-``ss_cold_rc_low``        ss       1.62      1.62      -40 C   low
-``ff_hot_rc_high``        ff       1.98      1.62      125 C   high
-========================  =======  ========  ========  ======  ===================
+==========================  =======  ========  ========  =====  ===================
+Crossing                    Devices  VDDA (V)  VDDD (V)  Temp   Resistors and caps
+==========================  =======  ========  ========  =====  ===================
+``ss_cold_rc_typ``          ss       1.62      1.62      -40 C  nominal
+``ff_hot_low_vdd``          ff       1.62      1.62      125 C  low
+``ss_cold_rc_low``          ss       1.62      1.62      -40 C  low
+``ff_hot_rc_high``          ff       1.98      1.62      125 C  high
+``fs_hot_low_vdd_rc_high``  fs       1.62      1.62      125 C  high
+``ss_hot_low_vdd_rc_high``  ss       1.62      1.62      125 C  high
+==========================  =======  ========  ========  =====  ===================
 
-The first is slow and cold with nominal passives, the second fast and hot at the low supply. The last two
-set the passives against the transistors, low R and C with slow devices and high R and C with fast ones.
+The first is slow and cold with nominal passives, the second fast and hot at the low supply. The third
+and fourth set the passives against the transistors, low R and C with slow devices and high R and C with
+fast ones. The last two are hot, at the low supply and with high R and C, where the averaging loads are
+largest and ``response`` is slowest. Only ``response`` runs at those two.
 The corners are defined in ``crossings/rimdet_crossings.toml``, which is kept out of ``signoff/`` so that
 CI neither runs it nor judges any row at these corners.
 
@@ -59,7 +64,7 @@ supply     LOS clears at 400 mV (1 = clears)               1               1    
 supply     Loss time after 400 mV stops (us)               4.31            4.57            3.87            5.25            3 (project row, open)
 =========  ==============================================  ==============  ==============  ==============  ==============  ===========================
 
-The response time was not run at the crossings. The squarer currents that the first runs printed came
+The response time was not run at these four crossings. The squarer currents that the first runs printed came
 from device probes inside the core, which the extracted core does not have, and ``bias`` now reads the
 thresholds from the extractor's diodes of the same sizes.
 
@@ -89,6 +94,41 @@ Power-down current with high passives
    with high R and C, so the coupling nodes are still discharging. In a longer run of the first
    design's deck the current at this crossing fell by about 0.2 uA over the next 10 us.
 
+Response at the hot, slow crossings
+-----------------------------------
+
+``response`` steps a sine from 3 dB below the crossing's set level to 3 dB above its clear level and
+back, and the figure is the worse of the two LOS edges. The runs are single ``signoff sim`` commands of
+the ``make crossings`` kind on commit 87244b3, whose circuit is that of 33e7acb, with the core drawn and
+extracted.
+
+============================================  ==========================  ==========================  =========
+Figure                                        ``fs_hot_low_vdd_rc_high``  ``ss_hot_low_vdd_rc_high``  Limit
+============================================  ==========================  ==========================  =========
+Step levels at the source, low / high (mV)    23.99 / 68.51               23.89 / 68.68               \-
+LOS clears after the step up (us)             1.49                        1.42                        3
+LOS sets after the step down (us)             3.04                        2.99                        3
+LOS edges                                     2                           2                           exactly 2
+============================================  ==========================  ==========================  =========
+
+The fall is over the specification's 3 us at the fs crossing and only 0.01 us inside it at the ss
+crossing. Probes of the fs run show where the time goes. V_a falls with the averager's own time
+constant, 0.6 to 0.7 us here, toward a level only about 4 mV above the set trip. The squarer gates stay
+on their bias nets through the step (they move by less than 0.06 mV), and the squarers' mirror gates are
+back within 0.5 mV half a microsecond after it, so neither the gates' return through Rb Cc nor the mirror
+sets the fall. The comparator does. Its input pair pulls V_r down by about 3 mV as V_a comes past, and
+it then takes about 0.8 us to switch at 2 to 2.5 mV of overdrive. In probe copies of the fs deck the
+fall took 1.66 us with an ideal comparator and 2.38 us with the real one behind input buffers, so the
+averager accounts for about 1.7 us, the slow decision for 0.7 us and the pull on V_r for another
+0.7 us. Bringing the fall to 2.7 us therefore needs a comparator that decides faster at a few millivolts
+of overdrive and disturbs V_r less.
+
+Two further observations bound the figures. Squarer bias resistors cut to a quarter (commit b1d2bb7)
+lengthened the fall to 3.24 us (fs) and 3.15 us (ss), because the core then no longer sits behind its
+bias from the wake-up, and were taken out again. And the bench steps 3.7 us after ready, while the core
+is still settling. Steps 12 us later gave a fall of 3.12 us (fs) and 3.05 us (ss). The attempt is
+recorded in ``doc/attempts/response_high_passives-1.txt``.
+
 Running it
 ----------
 
@@ -98,4 +138,6 @@ The target depends on ``seq`` and ``layout`` and runs one command for each bench
 
 Each command's output goes to ``build/crossings/BENCH-CROSSING.txt``, and the target prints them all at the
 end. The four ``supply`` runs take most of the time, about 10 minutes each, and the other twelve take
-about two minutes together. The whole target took 11 minutes on commit 951fc4c.
+about two minutes together. The whole target took 11 minutes on commit 951fc4c, before the two
+``response`` runs were added. Each of those took about 5 minutes on its own, and the whole target has
+not been run with them.
