@@ -129,6 +129,11 @@ bias from the wake-up, and were taken out again. And the bench steps 3.7 us afte
 is still settling. Steps 12 us later gave a fall of 3.12 us (fs) and 3.05 us (ss). The attempt is
 recorded in ``doc/attempts/response_high_passives-1.txt``.
 
+``supply`` was also run once at these two crossings, outside the target, on commit ee9cc03 (the same
+circuit). After a 400 mV sine stops, LOS sets 5.68 us (fs) and 5.48 us (ss) later, the longest of any
+corner or crossing so far, against the 3 us of the open row ``full_swing_loss_time``. The power-down
+current is 0.78 and 0.31 uA, and the active current with the 400 mV sine 40.2 and 39.1 uA.
+
 Running it
 ----------
 
