@@ -120,7 +120,7 @@ sets the fall. The comparator does. Its input pair pulls V_r down by about 3 mV 
 it then takes about 0.8 us to switch at 2 to 2.5 mV of overdrive. In probe copies of the fs deck the
 fall took 1.66 us with an ideal comparator and 2.38 us with the real one behind input buffers, so the
 averager accounts for about 1.7 us, the slow decision for 0.7 us and the pull on V_r for another
-0.7 us. Bringing the fall to 2.7 us therefore needs a comparator that decides faster at a few millivolts
+0.7 us. The same probes at the ss crossing gave 1.68 and 2.43 us, the same split. Bringing the fall to 2.7 us therefore needs a comparator that decides faster at a few millivolts
 of overdrive and disturbs V_r less.
 
 Two further observations bound the figures. Squarer bias resistors cut to a quarter (commit b1d2bb7)
