@@ -13,7 +13,7 @@ xlink   pb pd ib vdda sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.2 ad=0.348 as=0.348 
 xpbup   pb pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pull-up, small
 
 * tail, 10 uA
-xt1     tail pb vsw vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; unit; 10 uA sets the 200 ns delay with 1.5 uA on ib
+xt1     tail pb vsw vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; unit; ten units copy the 2 uA on ib into the 10 uA tail that sets the 200 ns delay
 xt2     tail pb vsw vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; unit
 xt3     tail pb vsw vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; unit
 xt4     tail pb vsw vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; unit
@@ -47,7 +47,7 @@ xin8    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 
 * first-stage load
 * The cross pair is 9 % stronger than the diodes, which gives about 0.8 mV of static hysteresis
 * at tt. Keep both widths inside the 1 to 3 um model bin: a bin edge between them moves the trips.
-xda     da da vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=7 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; Vov near 0.2 V at 1 uA keeps the node low for 0.30 V inputs
+xda     da da vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=7 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; about 0.5 uA at balance, the cross pair taking the rest, and 2 uA once switched; Vov of 0.1 to 0.3 V keeps the node low for 0.30 V inputs
 xdb     db db vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=7 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; as xda
 xxa     da db vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.96 l=7 ad=0.5684 as=0.5684 pd=4.5 ps=4.5 ; 1.96/1.8 sets the hysteresis
 xxb     db da vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.96 l=7 ad=0.5684 as=0.5684 pd=4.5 ps=4.5 ; as xxa
@@ -94,7 +94,7 @@ xwu     x wb vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=
 
 * output inverter
 xon     out x vssa vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; drives 30 fF in a few ns; holds out low in power-down
-xop     out x vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives 30 fF in a few ns
+xop     out x vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L=0.5 for low leakage hot in power-down, still a 3 ns rise into 30 fF at ss_cold
 
 * power-down clamps
 xcda    da pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small

@@ -31,8 +31,8 @@ xfp1 vbp vbp_feed vssa sky130_fd_pr__res_high_po_1p41 l=7.8
 xfp2 vbp_feed vbp_core vssa sky130_fd_pr__res_high_po_1p41 l=3
 
 * tap select, clear level while clear is high
-xinv_p clearb clear vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_n clearb clear vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv_p clearb clear vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L=0.5 for low leakage hot in power-down, still about 1 ns into the four tap gates at ss_cold
+xinv_n clearb clear vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xinv_p
 xsa1 refnp clear bnp vdda vssa rimdet_gate
 xsa2 tnp clearb bnp vdda vssa rimdet_gate
 xsa3 refpp clear bpp vdda vssa rimdet_gate
@@ -59,8 +59,8 @@ cw_fp vbp_core vssa 20f
 
 * transmission gate, on while en is high
 .subckt rimdet_gate a en b vdda vssa
-xn a en b vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 1k so the precharge current barely moves the tap
-xi enb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xj enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn a en b vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.2 to 1.1k with xp over the corners, so the precharge current barely moves the tap
+xi enb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L=0.5 for low leakage hot in power-down, still under 0.5 ns into xp at ss_cold
+xj enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xi
 xp a enb b vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends rimdet_gate
