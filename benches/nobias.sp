@@ -8,7 +8,9 @@ vddd vddd 0 {vddd}
 vrefn refnp refnm 0.0286
 vrefp refpp refpm 0.0286
 ven en 0 pwl(0 0 0.2u 0 0.2002u {vddd})
-vclk clk 0 pulse(0 {vddd} 0 200p 200p 19.8n 40n)
+
+* The clock stops after 120 cycles (4.8 us), once the wake-up is done and the sequencer has gated it off.
+vclk clk 0 pulse(0 {vddd} 0 200p 200p 19.8n 40n 120)
 
 * chip bias source with its reference at zero
 * The mirror stays in so that IBIAS sees the source's own leakage, which is what a dead reference leaves.
@@ -30,15 +32,26 @@ cload los 0 20f
 .control
 set num_threads=1
 option noinit method=gear klu
-tran 1n 10u 0 1n
+save v(los) v(vddd) v(ibias) v(xdut.signal) v(xdut.pd_seq) v(xdut.pre_seq) v(xdut.xseq.ready)
+tran 1n 6u 0 1n
 let half = v(vddd)[0]/2
-meas tran lowest min v(los) from=5u to=10u
-meas tran signal_high max v(xdut.signal) from=5u to=10u
-meas tran bias_pin avg v(ibias) from=5u to=10u
+
+* The wake-up must have completed, otherwise LOS is set by the sequencer and the case says nothing.
+meas tran ready_lowest min v(xdut.xseq.ready) from=4.7u to=6u
+meas tran pd_highest max v(xdut.pd_seq) from=4.7u to=6u
+meas tran pre_highest max v(xdut.pre_seq) from=4.7u to=6u
+let done = (ready_lowest gt half) and (pd_highest lt half) and (pre_highest lt half)
+
+meas tran lowest min v(los) from=4.7u to=6u
+meas tran signal_highest max v(xdut.signal) from=4.7u to=6u
+meas tran bias_pin avg v(ibias) from=4.7u to=6u
 let stays = lowest gt half
+let held = done and stays
+echo "los_held = $&held"
+echo "sequencer_done = $&done"
 echo "stays_set = $&stays"
 echo "lowest_los_v = $&lowest"
-echo "highest_signal_v = $&signal_high"
+echo "highest_signal_v = $&signal_highest"
 echo "ibias_pin_v = $&bias_pin"
 .endc
 .end

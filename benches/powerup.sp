@@ -4,21 +4,26 @@
 
 .param cmdrive={vdd/2}
 
-* VDDA at zero until 6 us, then a 10 us ramp; VDDD up from the start
-vdda vdda 0 pwl(0 0 6u 0 16u {vdd})
+* VDDD up from the start, VDDA from 5 us to 15 us, after the wake-up is done
+vdda vdda 0 pwl(0 0 5u 0 15u {vdd})
 vddd vddd 0 {vddd}
 vrefn refnp refnm 0.0286
 vrefp refpp refpm 0.0286
 
-* EN high from the start, low at 24 us, then one-period pulses
+* EN high from 0.2 us to 32 us, then one-period pulses 0.4 us apart
 * Each pulse starts on a rising CLK edge (every 40 ns) plus 0, 10, 20, 30 and 39.9 ns.
-ven en 0 pwl(0 {vddd} 24u {vddd} 24.0002u 0
-+ 26u 0 26.0002u {vddd} 26.04u {vddd} 26.0402u 0
-+ 28.41u 0 28.4102u {vddd} 28.45u {vddd} 28.4502u 0
-+ 30.82u 0 30.8202u {vddd} 30.86u {vddd} 30.8602u 0
-+ 33.23u 0 33.2302u {vddd} 33.27u {vddd} 33.2702u 0
-+ 35.6399u 0 35.6401u {vddd} 35.6799u {vddd} 35.6801u 0)
-vclk clk 0 pulse(0 {vddd} 0 200p 200p 19.8n 40n)
+ven en 0 pwl(0 0 0.2u 0 0.2002u {vddd} 32u {vddd} 32.0002u 0
++ 32.4u 0 32.4002u {vddd} 32.44u {vddd} 32.4402u 0
++ 32.81u 0 32.8102u {vddd} 32.85u {vddd} 32.8502u 0
++ 33.22u 0 33.2202u {vddd} 33.26u {vddd} 33.2602u 0
++ 33.63u 0 33.6302u {vddd} 33.67u {vddd} 33.6702u 0
++ 34.0399u 0 34.0401u {vddd} 34.0799u {vddd} 34.0801u 0)
+
+* The clock stops after 120 cycles (4.8 us), once the sequencer has gated it off, and runs again from
+* 31.6 us. The start-up without precharge that follows VDDA takes most of the run, and with the clock
+* stopped it costs half the time points.
+vclk clk restart pulse(0 {vddd} 0 200p 200p 19.8n 40n 120)
+vrestart restart 0 pulse(0 {vddd} 31.6u 200p 200p 19.8n 40n)
 
 * no input
 vcm common 0 {cmdrive}
@@ -31,47 +36,58 @@ cload los 0 20f
 .control
 set num_threads=1
 option noinit method=gear klu
-tran 1n 38u 0 1n
+save v(los) v(vddd) v(vdda) v(xdut.pd_seq) v(xdut.pre_seq) v(xdut.xseq.ready) v(xdut.pd) v(xdut.pre) v(xdut.va) v(xdut.vr) v(xdut.xcmp.wd)
+tran 1n 34.5u 0 1n
 let half = v(vddd)[0]/2
+let vdd_half = v(vdda)[length(time)-1]/2
 let points = length(time)
 let cleared = v(los) lt half
 let falls = (1 - cleared[0,points-2]) * cleared[1,points-1]
-let ramp_part = time[1,points-1] lt 24u
+let ramp_part = time[1,points-1] lt 32u
 let ramp_count = floor(mean(falls*ramp_part)*length(falls) + 0.5)
 let pulse_count = floor(mean(falls*(1 - ramp_part))*length(falls) + 0.5)
 
-* VDDA ramp with EN high
-meas tran sequencer_pd find v(xdut.pd_seq) at=5.9u
-meas tran sequencer_pre find v(xdut.pre_seq) at=5.9u
-meas tran ramp_lowest min v(los) from=0 to=24u
-meas tran ramp_final find v(los) at=24u
-meas tran ramp_cleared_time integ cleared from=0 to=24u
-let ramp_clear_us = 1e6*ramp_cleared_time
-let first = vecmin(time + 1*(1 - cleared))
-let ramp_first_clear_us = -1
-if first lt 24u
-  let ramp_first_clear_us = 1e6*first
-end
+* The case holds only if the wake-up was done before VDDA rose and the comparator is biased by the
+* end, so that LOS was free to follow it.
+meas tran ready_lowest min v(xdut.xseq.ready) from=4.8u to=5u
+meas tran pd_seq_highest max v(xdut.pd_seq) from=4.8u to=5u
+meas tran pre_seq_highest max v(xdut.pre_seq) from=4.8u to=5u
+let done = (ready_lowest gt half) and (pd_seq_highest lt half) and (pre_seq_highest lt half)
+meas tran watch_end find v(xdut.xcmp.wd) at=31.9u
+let biased = watch_end lt vdd_half
 
-* EN pulses, pd read on the VDDA side 2.3 us after each
-let vdd_half = v(vdda)[points-1]/2
-meas tran pd_a find v(xdut.pd) at=28.3u
-meas tran pd_b find v(xdut.pd) at=30.7u
-meas tran pd_c find v(xdut.pd) at=33.1u
-meas tran pd_d find v(xdut.pd) at=35.5u
-meas tran pd_e find v(xdut.pd) at=37.9u
-meas tran pd_lowest min v(xdut.pd) from=25u to=38u
-meas tran pre_highest max v(xdut.pre) from=25u to=38u
-meas tran pulse_lowest min v(los) from=24u to=38u
+* VDDA ramp and the start without precharge, EN high
+* The start settles through the bias diodes alone, and V_r leads V_a by the least about 13 us after
+* VDDA is up (ss_cold), so the window runs 17 us past the ramp. The margin is read only once the bias
+* watch has let the comparator decide.
+meas tran ramp_lowest min v(los) from=0 to=32u
+let margin = v(xdut.vr) - v(xdut.va) + (v(xdut.xcmp.wd) gt vdd_half)
+meas tran least_margin min margin from=15u to=32u
+let least_margin_mv = 1000*least_margin
+meas tran end_margin find margin at=31.9u
+let end_margin_mv = 1000*end_margin
+let ramp_held = done and biased and (ramp_count eq 0) and (ramp_lowest gt half)
+
+* EN pulses, pd read on the VDDA side before each next pulse and at the end
+meas tran pd_a find v(xdut.pd) at=32.78u
+meas tran pd_b find v(xdut.pd) at=33.18u
+meas tran pd_c find v(xdut.pd) at=33.58u
+meas tran pd_d find v(xdut.pd) at=33.98u
+meas tran pd_e find v(xdut.pd) at=34.5u
+meas tran pd_lowest min v(xdut.pd) from=32.2u to=34.5u
+meas tran pre_highest max v(xdut.pre) from=32.2u to=34.5u
+meas tran pulse_lowest min v(los) from=32u to=34.5u
 let down = (pd_a gt vdd_half) and (pd_b gt vdd_half) and (pd_c gt vdd_half) and (pd_d gt vdd_half) and (pd_e gt vdd_half)
-let woke = (sequencer_pd lt half) and (sequencer_pre lt half)
+let pulses_held = down and (pulse_count eq 0) and (pulse_lowest gt half)
 
-echo "sequencer_done_before_vdda = $&woke"
+echo "ramp_los_held = $&ramp_held"
+echo "pulses_held = $&pulses_held"
+echo "sequencer_done_before_vdda = $&done"
+echo "comparator_biased = $&biased"
 echo "ramp_clears = $&ramp_count"
 echo "ramp_lowest_los_v = $&ramp_lowest"
-echo "ramp_final_los_v = $&ramp_final"
-echo "ramp_first_clear_us = $&ramp_first_clear_us"
-echo "ramp_clear_us = $&ramp_clear_us"
+echo "ramp_least_margin_mv = $&least_margin_mv"
+echo "ramp_end_margin_mv = $&end_margin_mv"
 echo "pulse_clears = $&pulse_count"
 echo "pulse_lowest_los_v = $&pulse_lowest"
 echo "ends_powered_down = $&down"
