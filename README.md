@@ -48,7 +48,8 @@ the replica's bias from the full REF level to a tap at 0.72 of it (2.85 dB, and 
 | VDDD, VSSD | supply | Sequencer, 1.62 to 1.98 V, independent of VDDA |
 
 The REF pins carry a floating level of about 29 mV (the clear level times beta over sqrt 2). Each ladder
-draws about 5.7 uA from it. The largest input the macro takes is 400 mV peak differential.
+draws about 5.0 uA from it at tt, 4.5 uA at ss_cold and 5.5 uA at ff_hot (operating point of the `bias`
+circuit, run by hand on commit af3d6bf). The largest input the macro takes is 400 mV peak differential.
 
 ## Supplies and power-up
 
@@ -229,9 +230,9 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`, the
 | `stability` | command | Extractor and core in precharge, each precharge driver's loop broken at its output device's gate with Tian's probe; phase and gain margins |
 | `sweep` | deck | The main run behind `make` |
 | `load` | deck | Extractor, core, averager and comparator, active, with the pins held at the common mode. The AC admittance of each pin gives its capacitance at 62.5 MHz and 1 MHz, and a differential drive gives the differential resistance at 62.5 MHz. It has no row |
-| `nobias` | deck | Whole circuit with no current into IBIAS and a 90 mV sine: LOS must stay set. No row |
+| `nobias` | deck | Whole circuit with no current into IBIAS and a 90 mV sine: LOS must stay set once the wake-up is done (row `no_bias_holds_los`) |
 | `dcstep` | deck | Whole circuit after wake-up with a differential DC step at the source: how long LOS clears. No row |
-| `powerup` | deck | Whole circuit with VDDA ramping after VDDD and EN are up, then one-period EN pulses at several phases. No row |
+| `powerup` | deck | Whole circuit with VDDA ramping after VDDD and EN are up and the wake-up is done, then one-period EN pulses at five CLK phases: LOS must stay set and the blocks powered down (rows `late_vdda_holds_los` and `short_enable_stays_down`) |
 
 Inputs come through 50 ohm per side from a 62.5 MHz sine or a 125 Mb/s PRBS7 with 200 ps edges
 (`benches/prbs7.inc`, written by `scripts/prbs7.py`). Amplitudes in the figures are peak differential at
