@@ -37,6 +37,9 @@ tran 1n 6u 0 1n
 let half = v(vddd)[0]/2
 
 * The wake-up must have completed, otherwise LOS is set by the sequencer and the case says nothing.
+* The window is short because nothing changes in the comparator when the wake-up ends. Only its bleed
+* reference creeps up on leakage for tens of microseconds at ff_hot, and an operating point of that
+* state still finds the watch holding x high.
 meas tran ready_lowest min v(xdut.xseq.ready) from=4.7u to=6u
 meas tran pd_highest max v(xdut.pd_seq) from=4.7u to=6u
 meas tran pre_highest max v(xdut.pre_seq) from=4.7u to=6u
