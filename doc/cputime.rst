@@ -100,3 +100,29 @@ step of 2 ns instead of 1 ns saved a sixth in the whole circuit and half of the 
 with the clear level 0.12 % higher. It was not taken either, because ``response`` counts LOS edges on
 the 1 ns points and the counter has missed toggles with a coarser step (failure log).
 
+
+Fail-safe benches
+-----------------
+
+``nobias`` and ``powerup`` run in CI at every corner from commit e3aeb33, and both were cut to their
+cases first. ``nobias`` stops at 6 us instead of 10 us, because the wake-up is done at 4.52 us and
+nothing changes in the comparator after that. ``powerup`` raises EN at 0.2 us with VDDA still off,
+ramps VDDA from 5 to 15 us, watches the start without precharge up to 32 us, and then gives its five EN
+pulses 0.4 us apart instead of 2.4 us, so it ends at 34.5 us instead of 38 us. The start without
+precharge sets the length. At ss_cold V_r comes closest to V_a about 13 us after the ramp. Both decks
+stop the bench clock once the sequencer has gated it off (``powerup`` starts it again at 31.6 us, before
+the pulses), which halves the time points in between.
+
+One ``signoff sim signoff/rimdet.toml BENCH --corner CORNER -j 1`` of commit e3aeb33 on this machine,
+with other jobs running beside it, took these CPU seconds (user and system time of the whole command):
+
+=========================  ======  =======  ======
+Bench                      tt      ss_cold  ff_hot
+=========================  ======  =======  ======
+``nobias`` (6 us)          108     103      85
+``powerup`` (34.5 us)      275     276      259
+=========================  ======  =======  ======
+
+The six jobs add about 18 CPU minutes, a little over 2 minutes on 8 cores. Their rows come last, so
+signoff starts them after every other job, and in a run where the others finish together the tail can
+grow by up to one ``powerup`` job, about 4.6 minutes.

@@ -247,3 +247,24 @@ Device probes on the extracted core
    ngspice stopped on them and the run gave no figure for its two rows. Net probes such as
    ``v(xcore.xqa.gn)`` still work. The bench now reads the thresholds from the extractor's diodes, which
    have the squarer inputs' sizes, and no longer prints the squarer currents.
+
+Fail-safe benches could pass without a wake-up
+   ``nobias`` and ``powerup`` were run by hand, and neither made sure that the sequencer had finished its
+   wake-up before the part that it judged. ``powerup`` held EN high from the start, so the registers
+   began in whatever state the operating point gave, and it read pd and pre but not ready. A run whose
+   wake-up never finished would have read as LOS held. Both decks now raise EN from low, and their
+   figures read 1 only when ready is set and pd and pre are clear through the judged part. ``powerup``
+   also requires the comparator's bias watch to have let go by the end of the VDDA case, so that LOS
+   was free to follow the comparator.
+
+Late VDDA leaves the replica little lead at ss_cold
+   When VDDA rises after the wake-up is done, the analog blocks start without precharge, and the bias
+   diodes alone charge the coupling capacitors. V_a and V_r first rise to about 1.7 V, then fall below
+   their resting level and take about 40 us to settle. At ss_cold V_r led V_a by only 1.82 mV about
+   13 us after VDDA reached its level, against 35 mV at rest. The first ``powerup`` deck looked only
+   8 us past the ramp and could not see this. The window now runs 17 us past the ramp, and the bench
+   prints the least lead once the comparator is biased (``ramp_least_margin_mv``: 7.79 mV at tt,
+   1.82 mV at ss_cold and 11.41 mV at ff_hot, commit e3aeb33, extracted core). A lead of 1.8 mV lies
+   within the spread of the comparator's offset, so over mismatch LOS may clear for a moment in this
+   case. The case is outside the supply order given under Supplies and power-up (EN low until both
+   supplies are up), and no change was made for it.
