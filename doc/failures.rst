@@ -261,7 +261,11 @@ Late VDDA leaves the replica little lead at ss_cold
    When VDDA rises after the wake-up is done, the analog blocks start without precharge, and the bias
    diodes alone charge the coupling capacitors. V_a and V_r first rise to about 1.7 V, then fall below
    their resting level and take about 40 us to settle. At ss_cold V_r led V_a by only 1.82 mV about
-   13 us after VDDA reached its level, against 35 mV at rest. The first ``powerup`` deck looked only
+   13 us after VDDA reached its level, against 35 mV at rest. The squarers' mirror gates start near
+   VDDA, since nothing pulls them down, and come down on each squarer's own small current. The replica
+   squarer on the upper tap turns on about 1.5 us before the signal pair and the one on the lower tap
+   about 2 us after it, so V_r first jumps ahead and then falls back almost to V_a (a probe copy of
+   ``powerup`` at ss_cold that saved the mirror gates). The first ``powerup`` deck looked only
    8 us past the ramp and could not see this. The window now runs 17 us past the ramp, and the bench
    prints the least lead once the comparator is biased (``ramp_least_margin_mv``: 7.79 mV at tt,
    1.82 mV at ss_cold and 11.41 mV at ff_hot, commit e3aeb33, extracted core). A lead of 1.8 mV lies
