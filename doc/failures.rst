@@ -247,3 +247,16 @@ Device probes on the extracted core
    ngspice stopped on them and the run gave no figure for its two rows. Net probes such as
    ``v(xcore.xqa.gn)`` still work. The bench now reads the thresholds from the extractor's diodes, which
    have the squarer inputs' sizes, and no longer prints the squarer currents.
+
+A longer squarer mirror slowed the response
+   Two 10/20 devices in series on each side of the squarer mirror halved its current error, but the
+   response at ff_hot then took 3.29 us to set LOS (schematic), past the 3 us limit. The mirror's gate
+   area doubled while its gm fell by the square root of two, so its pole moved from about 0.28 to
+   0.8 us. The mirror is now two 7.5/15 devices in series, with two thirds of the error and a pole near
+   0.45 us, and the response at ff_hot takes 2.71 us on the extracted core.
+
+Hand runs of signoff's decks stopped on a model check
+   Running a bench's ``run.sp`` by hand with ngspice stopped at ss_cold with "Pclm is not positive" on
+   the comparator's weak pull-up (W=0.42 L=20, bin 41 of the PMOS model). signoff runs ngspice with its
+   own init file, which sets ``ng_nomodcheck`` and the HSPICE-compatible mode. Hand runs now set
+   ``SPICE_USERINIT_DIR`` to the run's ``spice`` folder.

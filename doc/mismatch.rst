@@ -373,11 +373,105 @@ ss_cold and from 0.93 to 0.71 us at ff_hot, where the response was slowest.
 on the design of commit 860de42 gives 1.10 us up and 2.49 us down (limit 3 us), against
 2.44 us for the first cut.
 
+Set margin with no input
+------------------------
+
+With no input, LOS sets only if the set trip lies above the resting V_a. That margin is the replica's
+excess at the set tap, about half the clear tap's, and it must stay 4 sigma clear of zero over the
+samples (``threshold.set_margin_mv``, sigma over mean at most 0.25). The clean-clone run of commit
+a667744 (extracted core) gave 2.89 sigma at ff_hot, 3.77 at tt and 4.49 at ss_cold. At ff_hot the mean
+was 6.73 mV and the sigma 2.32 mV.
+
+Neither the mean nor the inputs' share can move much. The bias deck's operating point (schematic,
+commit 33e7acb) gives the NMOS inputs a gm/Id of 18.1 /V at ff_hot, 23.8 /V at tt and 29.6 /V at
+ss_cold, so they are in weak inversion with a slope factor near 1.6 at every corner. A quarter of the
+current density at the same gate area (160/2) raised the excess at ff_hot only from 2.86 % to 2.93 %
+of the quiescent current. The inputs' own area is fixed by the load on the limiting amplifier.
+
+Runs of the threshold bench at ff_hot on the schematic (commit 33e7acb) with some kit devices kept out
+of the mismatch (``mult=1e12``, as in the contribution script) show where the sigma comes from on that
+draw:
+
+======================================  =========  ==========  ===========
+Devices kept out of the mismatch        Mean (mV)  Sigma (mV)  Sigma/mean
+======================================  =========  ==========  ===========
+none                                    6.95       2.44        0.351
+squarer mirrors                         7.11       1.75        0.246
+squarer mirrors and PMOS inputs         6.94       1.41        0.202
+======================================  =========  ==========  ===========
+
+Even ideal mirrors leave the figure at about 4 sigma, and on the draw of the series mirror below the
+same run gave 3.41 sigma. The row is therefore out of reach while the NMOS and PMOS inputs keep their
+area, which sets the input load and, with the coupling capacitors, beta.
+
+The mirror was still worth improving. In strong inversion its current error at a fixed current goes as
+1/L, whatever its width, and its pole time constant goes as the square root of W times L to the power
+1.5. Two 10/20 devices in series on each side halved the mirrors' part of the sigma (0.68 against
+1.38 mV at ff_hot, schematic) but slowed the response at ff_hot to 3.29 us down, against a 3 us
+limit. Each side is now two 7.5/15 devices in series (commit 8fab8d2), 7.5/30 in effect, which keeps
+the mirror's error at two thirds and its pole near 0.45 us. The mirror gate ``dn`` sits at 0.18 V at
+ss_cold, where it sat at 0.27 V. The core grows to 338.9 x 274.8 um, with the upper half of each mirror
+in a row of its own beside the switches.
+
+``signoff sim signoff/rimdet.toml threshold --corner CORNER -j 2`` on the extracted core of commit
+8fab8d2 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted core
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Set margin with no input, mean and sigma (mV)
+     - 11.51, 2.58
+     - 16.64, 3.15
+     - 6.85, 1.99
+   * - Set margin in sigmas (at least 4)
+     - 4.45
+     - 5.29
+     - 3.45
+   * - Clear level, mean less and plus 3 sigma (mV)
+     - 38.97 to 53.33
+     - 39.02 to 50.72
+     - 37.20 to 56.90
+   * - Set level, mean less 3 sigma (mV, at least 15.95)
+     - 22.43
+     - 23.95
+     - 19.09
+   * - Hysteresis, nominal (dB)
+     - 3.03
+     - 2.94
+     - 3.12
+
+Against the clean-clone run of commit a667744 the margin rises from 2.89 to 3.45 sigma at ff_hot,
+from 3.77 to 4.45 at tt and from 4.49 to 5.29 at ss_cold, so the row is met at tt and ss_cold and
+still missed at ff_hot. The clear level keeps 0.97 dB inside its window at ff_hot (0.94 dB before),
+and the set level gains 2.8 mV there. The new devices change the order, so these are other draws than
+before, and each figure carries about 16 % of uncertainty either way.
+
+The other figures of the same commit, all on the extracted core with ``--samples 0``:
+
+============================================  ==============  ==========
+Figure                                        Commit 8fab8d2  Before
+============================================  ==============  ==========
+Response at ff_hot, up and down (us)          1.17, 2.71      1.03, 2.40
+Response at ss_cold, up and down (us)         1.14, 2.44      0.99, 2.18
+LOS setting after a 400 mV sine, ff_hot (us)  4.75            4.29
+Pin load at 62.5 MHz, tt (pF)                 2.151           2.149
+============================================  ==============  ==========
+
+The earlier response figures come from the sign-off run of commit b6ab6f3, and the other two from the
+same benches on commit 33e7acb. The ``bias`` rows stay met at all three corners. The slower
+mirror costs about 0.45 us after a full swing, where the row is still open at 3 us. The mirror change
+is one commit (8fab8d2) and can be taken out alone if that row needs the faster mirror.
+
 Further margin
 --------------
 
 The squarer inputs now hold half of the variance at ff_hot and the squarer mirrors a third. Halving
 the inputs' share would take twice the gate area on each input device, and twice the coupling
 capacitance to keep beta, which is about 18 pF more on each input pin. We left that to be weighed
-against the load on the limiting amplifier. The squarer mirror is at the model's longest channel, and a
-larger one would slow its pole in proportion to its area.
+against the load on the limiting amplifier. The squarer mirror is now two devices in series, and a
+longer one would slow its pole as L to the power 1.5 or more, which the response and the recovery from
+a full swing cannot afford.
