@@ -301,8 +301,9 @@ The set level keeps only 0.38 mV over its limit at ff_hot. Its sigma there, 5.12
 the clear level's because the set tap's excess is half the clear tap's while the mismatch errors stay
 the same size.
 
-The contribution table of the present design, at both corners, comes from ``make mismatch
-MISMATCH=build/mismatch-ramp MISMATCH_JOBS=4`` on commit ccedec9, with the trips read on the ramp. It
+The contribution table of the design before the series mirror, at both corners, comes from
+``make mismatch MISMATCH=build/mismatch-ramp MISMATCH_JOBS=4`` on commit ccedec9, with the trips read
+on the ramp. It
 runs on the schematic core without wire loads, because the extracted core is one flat netlist with no
 squarer subcircuits to name the groups, and its draw is therefore not the extracted core's. The set tap
 is at 0.72 and the core's bias comes through the ladder copy.
