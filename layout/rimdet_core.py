@@ -272,7 +272,7 @@ def n(squarer, net):
 # dummies, every terminal on the ring's net
 dummy_n = (20, 4, ("vssa",) * 3, False)
 dummy_p = (10, 4, ("vdda",) * 3, False)
-dummy_m = (3.75, 15, ("vdda",) * 3, True)
+dummy_m = (5, 20, ("vdda",) * 3, True)
 
 # NMOS inputs, 80/4 as four fingers of 20/4 each
 inputs_n = [dummy_n] + [(20, 4, (n(s, "dn"), n(s, "gn"), n(s, "sn")), False) for s in ORDER + ORDER] + [dummy_n]
@@ -280,17 +280,12 @@ inputs_n = [dummy_n] + [(20, 4, (n(s, "dn"), n(s, "gn"), n(s, "sn")), False) for
 # PMOS inputs, 20/4 as two fingers of 10/4
 inputs_p = [dummy_p] + [(10, 4, (OUTPUT[s], n(s, "gp"), n(s, "sp")), False) for s in ORDER] + [dummy_p]
 
-# PMOS mirrors, each side two 7.5/15 in series, each of those two horizontal-gate fingers of 3.75/15.
-# The lower devices (xm2, xm3) and the upper ones (xm4, xm5) take a row each, in the same order,
-# so that each squarer's pair shares its centroid in both rows.
-mirror_lower, mirror_upper = [], []
+# PMOS mirrors, 10/20 as two horizontal-gate fingers of 5/20; each squarer's pair shares its centroid
+mirror = []
 for s in ORDER:
-    lower = [(3.75, 15, (n(s, "dn"), n(s, "dn"), n(s, "md")), True), (3.75, 15, (OUTPUT[s], n(s, "dn"), n(s, "mo")), True)]
-    upper = [(3.75, 15, (n(s, "md"), n(s, "dn"), "vdda"), True), (3.75, 15, (n(s, "mo"), n(s, "dn"), "vdda"), True)]
-    mirror_lower += lower if len(mirror_lower) < 8 else lower[::-1]
-    mirror_upper += upper if len(mirror_upper) < 8 else upper[::-1]
-mirror_lower = [dummy_m] + mirror_lower + [dummy_m]
-mirror_upper = [dummy_m] + mirror_upper + [dummy_m]
+    pair = [(5, 20, (n(s, "dn"), n(s, "dn"), "vdda"), True), (5, 20, (OUTPUT[s], n(s, "dn"), "vdda"), True)]
+    mirror += pair if len(mirror) < 8 else pair[::-1]
+mirror = [dummy_m] + mirror + [dummy_m]
 
 # power-down and precharge switches
 switches_n, switches_p = [], []
@@ -310,8 +305,8 @@ for s in SQUARERS:
 
 # rows, stack by stack: (kind, transistor type or None, fingers or chains, tie)
 STACKS = [
-    [("fet", "n", inputs_n, "vssa"), ("fet", "p", inputs_p, "vdda"), ("fet", "p", mirror_lower, "vdda")],
-    [("fet", "p", mirror_upper, "vdda"), ("fet", "n", switches_n, "vssa"), ("fet", "p", switches_p, "vdda")],
+    [("fet", "n", inputs_n, "vssa"), ("fet", "p", inputs_p, "vdda"), ("fet", "p", mirror, "vdda")],
+    [("fet", "n", switches_n, "vssa"), ("fet", "p", switches_p, "vdda")],
     [("res", None, chains, "vssa")],
 ]
 

@@ -22,10 +22,8 @@ xmp out gp sp vdda sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.
 xsp sp pd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; power-down
 
 * PMOS mirror of the NMOS half
-xm2 dn dn md vdda sky130_fd_pr__pfet_01v8 w=7.5 l=15 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; 7.5/30 with xm4, narrow so the pole stays near 0.45 us; dn at 0.18 V at ss_cold
-xm3 out dn mo vdda sky130_fd_pr__pfet_01v8 w=7.5 l=15 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; as xm2
-xm4 md dn vdda vdda sky130_fd_pr__pfet_01v8 w=7.5 l=15 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; series half: the error goes as 1/L, and L stops at 20 in the model
-xm5 mo dn vdda vdda sky130_fd_pr__pfet_01v8 w=7.5 l=15 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; as xm4
+xm2 dn dn vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; standard VT for matching, leaves dn near 0.27 V at ss_cold
+xm3 out dn vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsm dn pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the mirror off in power-down
 
 * precharge through Rb/10
