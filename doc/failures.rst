@@ -252,8 +252,15 @@ A longer squarer mirror slowed the response
    Two 10/20 devices in series on each side of the squarer mirror halved its current error, but the
    response at ff_hot then took 3.29 us to set LOS (schematic), past the 3 us limit. The mirror's gate
    area doubled while its gm fell by the square root of two, so its pole moved from about 0.28 to
-   0.8 us. The mirror is now two 7.5/15 devices in series, with two thirds of the error and a pole near
-   0.45 us, and the response at ff_hot takes 2.71 us on the extracted core.
+   0.8 us. Two 7.5/15 devices in series, with two thirds of the error and a pole near 0.45 us, brought
+   the response at ff_hot back to 2.71 us on the extracted core.
+
+The series mirror delayed LOS after a full swing
+   With the squarer mirror as two 7.5/15 devices in series, LOS set 5.28 us (tt), 5.40 us (ss_cold) and
+   4.75 us (ff_hot) after a 400 mV sine stopped, against 4.22, 4.74 and 4.29 us with one 10/20 device
+   (``supply``, extracted core). After the swing the mirror gate has to come back up through the slower
+   stack, with less headroom. The gain in the no-input set margin (3.45 instead of 2.89 sigma at ff_hot)
+   did not meet that row either, so the single 10/20 mirror is back.
 
 Hand runs of signoff's decks stopped on a model check
    Running a bench's ``run.sp`` by hand with ngspice stopped at ss_cold with "Pclm is not positive" on

@@ -301,9 +301,8 @@ The set level keeps only 0.38 mV over its limit at ff_hot. Its sigma there, 5.12
 the clear level's because the set tap's excess is half the clear tap's while the mismatch errors stay
 the same size.
 
-The contribution table of the design before the series mirror, at both corners, comes from
-``make mismatch MISMATCH=build/mismatch-ramp MISMATCH_JOBS=4`` on commit ccedec9, with the trips read
-on the ramp. It
+The contribution table of the present design, at both corners, comes from ``make mismatch
+MISMATCH=build/mismatch-ramp MISMATCH_JOBS=4`` on commit ccedec9, with the trips read on the ramp. It
 runs on the schematic core without wire loads, because the extracted core is one flat netlist with no
 squarer subcircuits to name the groups, and its draw is therefore not the extracted core's. The set tap
 is at 0.72 and the core's bias comes through the ladder copy.
@@ -405,22 +404,19 @@ Even ideal mirrors leave the figure at about 4 sigma, and on the draw of the ser
 same run gave 3.41 sigma. The row is therefore out of reach while the NMOS and PMOS inputs keep their
 area, which sets the input load and, with the coupling capacitors, beta.
 
-The mirror was still worth improving. In strong inversion its current error at a fixed current goes as
-1/L, whatever its width, and its pole time constant goes as the square root of W times L to the power
-1.5. Two 10/20 devices in series on each side halved the mirrors' part of the sigma (0.68 against
-1.38 mV at ff_hot, schematic) but slowed the response at ff_hot to 3.29 us down, against a 3 us
-limit. Each side is now two 7.5/15 devices in series (commit 8fab8d2), 7.5/30 in effect, which keeps
-the mirror's error at two thirds and its pole near 0.45 us. The mirror gate ``dn`` sits at 0.18 V at
-ss_cold, where it sat at 0.27 V. The core grows to 338.9 x 274.8 um, with the upper half of each mirror
-in a row of its own beside the switches.
-
-``signoff sim signoff/rimdet.toml threshold --corner CORNER -j 2`` on the extracted core of commit
-8fab8d2 gives:
+The mirror can still be improved, within limits. In strong inversion its current error at a fixed
+current goes as 1/L, whatever its width, and its pole time constant goes as the square root of W times
+L to the power 1.5. Two 10/20 devices in series on each side halved the mirrors' part of the sigma
+(0.68 against 1.38 mV at ff_hot, schematic) but slowed the response at ff_hot to 3.29 us down, against
+a 3 us limit. Two 7.5/15 devices in series (commit 8fab8d2), 7.5/30 in effect, keep two thirds of the
+error and a pole near 0.45 us, and leave the mirror gate ``dn`` at 0.18 V at ss_cold instead of
+0.27 V. ``signoff sim signoff/rimdet.toml threshold --corner CORNER -j 2`` on the extracted core of that
+commit gave:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, extracted core
+   * - Figure, extracted core, commit 8fab8d2
      - tt
      - ss_cold
      - ff_hot
@@ -445,27 +441,28 @@ in a row of its own beside the switches.
      - 2.94
      - 3.12
 
-Against the clean-clone run of commit a667744 the margin rises from 2.89 to 3.45 sigma at ff_hot,
-from 3.77 to 4.45 at tt and from 4.49 to 5.29 at ss_cold, so the row is met at tt and ss_cold and
-still missed at ff_hot. The clear level keeps 0.97 dB inside its window at ff_hot (0.94 dB before),
-and the set level gains 2.8 mV there. The new devices change the order, so these are other draws than
-before, and each figure carries about 16 % of uncertainty either way.
+These are other draws than before, because the new devices change the order, and each figure carries
+about 16 % of uncertainty either way. The other figures of that commit, on the extracted core with
+``--samples 0``, against the same benches on commit 33e7acb:
 
-The other figures of the same commit, all on the extracted core with ``--samples 0``:
+==============================================  ==============  ===============
+Figure                                          Commit 8fab8d2  Commit 33e7acb
+==============================================  ==============  ===============
+Response at ff_hot, up and down (us)            1.17, 2.71      1.03, 2.40
+Response at ss_cold, up and down (us)           1.14, 2.44      0.99, 2.18
+LOS setting after a 400 mV sine, tt (us)        5.28            4.22
+LOS setting after a 400 mV sine, ss_cold (us)   5.40            4.74
+LOS setting after a 400 mV sine, ff_hot (us)    4.75            4.29
+Pin load at 62.5 MHz, tt (pF)                   2.151           2.149
+==============================================  ==============  ===============
 
-============================================  ==============  ==========
-Figure                                        Commit 8fab8d2  Before
-============================================  ==============  ==========
-Response at ff_hot, up and down (us)          1.17, 2.71      1.03, 2.40
-Response at ss_cold, up and down (us)         1.14, 2.44      0.99, 2.18
-LOS setting after a 400 mV sine, ff_hot (us)  4.75            4.29
-Pin load at 62.5 MHz, tt (pF)                 2.151           2.149
-============================================  ==============  ==========
-
-The earlier response figures come from the sign-off run of commit b6ab6f3, and the other two from the
-same benches on commit 33e7acb. The ``bias`` rows stay met at all three corners. The slower
-mirror costs about 0.45 us after a full swing, where the row is still open at 3 us. The mirror change
-is one commit (8fab8d2) and can be taken out alone if that row needs the faster mirror.
+The older design's response figures come from the sign-off run of commit b6ab6f3, which has the same
+circuit. ``bias`` and ``detect`` were met at all three corners. After a 400 mV sine, though, the
+series mirror sets LOS 0.45 to 1.06 us later, on a row that is still open at 3 us and that the
+mirror's slow recovery already limits. We took the change out again (commit 9f1e98a), so the design
+keeps one 10/20 device on each side and the figures of commit a667744 above. A mirror that matches
+better at the same speed would need a larger overdrive, and with it more headroom at ss_cold than the
+supply leaves.
 
 Further margin
 --------------
@@ -473,6 +470,6 @@ Further margin
 The squarer inputs now hold half of the variance at ff_hot and the squarer mirrors a third. Halving
 the inputs' share would take twice the gate area on each input device, and twice the coupling
 capacitance to keep beta, which is about 18 pF more on each input pin. We left that to be weighed
-against the load on the limiting amplifier. The squarer mirror is now two devices in series, and a
-longer one would slow its pole as L to the power 1.5 or more, which the response and the recovery from
-a full swing cannot afford.
+against the load on the limiting amplifier. The squarer mirror is at the model's longest channel, and
+devices in series slow its pole as L to the power 1.5 or more, which the response and the recovery
+from a full swing cannot afford.
