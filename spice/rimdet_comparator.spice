@@ -27,30 +27,68 @@ xt10    tail pb vsw vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 
 * input pair
 * Wells sit on vdda: the body effect lifts the sources at low common mode, which keeps the
 * pair out of triode at ff_hot with 0.30 V in.
-xip1    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; 8 x 17/7.5 = 1020 um2 a side for 0.48 mV sigma; L for low DIBL at ff_hot
-xip2    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
-xip3    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
-xip4    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
-xip5    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
-xip6    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
-xip7    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
-xip8    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
-xin1    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit, as xip1
-xin2    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
-xin3    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
-xin4    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
-xin5    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
-xin6    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
-xin7    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
-xin8    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+* As V_a comes past V_r the tail falls and the channel charge of the side turning off flows out
+* through its gate, which pulls V_r the wrong way for a few mV and holds up the decision. That
+* charge grows with L squared at a given current, so the area is spent on width: 17/2.5 fingers
+* instead of 17/7.5 cut the dip on V_r from 4.5 to 2 mV at 125 C.
+xip1    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; 24 x 17/2.5 = 1020 um2 a side for 0.48 mV sigma; short L for a small channel charge
+xip2    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip3    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip4    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip5    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip6    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip7    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip8    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip9    da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip10   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip11   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip12   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip13   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip14   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip15   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip16   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip17   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip18   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip19   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip20   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip21   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip22   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip23   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xip24   da inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin1    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit, as xip1
+xin2    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin3    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin4    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin5    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin6    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin7    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin8    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin9    db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin10   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin11   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin12   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin13   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin14   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin15   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin16   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin17   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin18   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin19   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin20   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin21   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin22   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin23   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xin24   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
 
 * first-stage load
-* The cross pair is 9 % stronger than the diodes, which gives about 0.8 mV of static hysteresis
-* at tt. Keep both widths inside the 1 to 3 um model bin: a bin edge between them moves the trips.
+* The cross pair is 22 % stronger than the diodes, which gives about 0.5 mV of static hysteresis
+* either side at tt. The short input fingers' drain feedback takes back much of the cross pair's
+* excess, hot most of all (0.15 mV at ff_hot), so 9 % would leave almost none. Keep both widths
+* inside the 1 to 3 um model bin: a bin edge between them moves the trips.
 xda     da da vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=7 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; about 0.5 uA at balance, the cross pair taking the rest, and 2 uA once switched; Vov of 0.1 to 0.3 V keeps the node low for 0.30 V inputs
 xdb     db db vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=7 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; as xda
-xxa     da db vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.96 l=7 ad=0.5684 as=0.5684 pd=4.5 ps=4.5 ; 1.96/1.8 sets the hysteresis
-xxb     db da vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.96 l=7 ad=0.5684 as=0.5684 pd=4.5 ps=4.5 ; as xxa
+xxa     da db vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.2 l=7 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; 2.2/1.8 sets the hysteresis
+xxb     db da vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.2 l=7 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; as xxa
 
 * bleed sinks, 4 uA a side
 * They take four fifths of each input current away from the load, so an input step moves the
@@ -60,8 +98,12 @@ xxb     db da vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.96 l=7 ad=0.5684 as=0.56
 * unit, and its drain sits behind replica input fingers so it sees the tail's drain voltage,
 * including the squeeze at ss_cold with 0.8 V in.
 xbn     rep pb vsw vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; unit
-xrp     bnp inp rep vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; input finger, one per input to keep the input loads equal
-xrn     bnp inn rep vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=7.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; input finger
+xrp1    bnp inp rep vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; three input fingers per input, at the pair's current density
+xrp2    bnp inp rep vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xrp3    bnp inp rep vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xrn1    bnp inn rep vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xrn2    bnp inn rep vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
+xrn3    bnp inn rep vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; unit
 xbnd    bnp bnp vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, low gm/I for little offset and a small drain
 xbla1   da bnp vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit
 xbla2   da bnp vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit
