@@ -129,6 +129,27 @@ bias from the wake-up, and were taken out again. And the bench steps 3.7 us afte
 is still settling. Steps 12 us later gave a fall of 3.12 us (fs) and 3.05 us (ss). The attempt is
 recorded in ``doc/attempts/response_high_passives-1.txt``.
 
+The comparator was then changed (commit 4e49635). Its input pair keeps the same gate area, so the
+same offset, but as 24 fingers of 17/2.5 um a side instead of 8 of 17/7.5 um, and the cross pair of its
+first stage goes from 1.96 to 2.2 um to keep the hysteresis. The V_r side's channel charge, which leaves
+through its gates as V_a comes past and caused the pull on V_r, scales with the square of the length.
+In a comparator-only probe at the fs crossing the dip on V_r fell from 4.5 to 2.1 mV. The same single
+``signoff sim`` commands on commit 4e49635, with the core drawn and extracted, give:
+
+============================================  ==========================  ==========================  =========
+Figure                                        ``fs_hot_low_vdd_rc_high``  ``ss_hot_low_vdd_rc_high``  Limit
+============================================  ==========================  ==========================  =========
+Step levels at the source, low / high (mV)    23.81 / 67.65               23.52 / 68.18               \-
+LOS clears after the step up (us)             1.22                        1.21                        3
+LOS sets after the step down (us)             2.28                        2.38                        3
+LOS edges                                     2                           2                           exactly 2
+============================================  ==========================  ==========================  =========
+
+The fall now keeps 0.6 us or more inside the limit, and 0.3 us inside the 2.7 us that we aimed for,
+which also covers the 0.06 to 0.09 us that a later step would add. At the sign-off corners the same
+commit gives a fall of 1.81 us (tt), 1.80 us (ss_cold) and 1.89 us (ff_hot), from 2.28, 2.18 and
+2.40 us. The attempt is recorded in ``doc/attempts/response_high_passives-2.txt``.
+
 ``supply`` was also run once at these two crossings, outside the target, on commit ee9cc03 (the same
 circuit). After a 400 mV sine stops, LOS sets 5.68 us (fs) and 5.48 us (ss) later, the longest of any
 corner or crossing so far, against the 3 us of the open row ``full_swing_loss_time``. The power-down

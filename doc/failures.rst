@@ -265,3 +265,13 @@ The response bench steps while the core is still settling
    that the end of precharge leaves. At the two crossings above, steps 12 us later gave a fall
    0.06 to 0.09 us longer and a rise 0.2 us shorter. A margin read from this bench near its limit
    should allow for that.
+
+Long input fingers pulled V_r as V_a came past
+   The comparator's input pair was 8 fingers of 17/7.5 um a side. As V_a fell toward V_r the V_r
+   side's current fell, and its channel charge, which grows with the square of the length, left through
+   its gates and pulled V_r down by about 4.5 mV (a comparator-only probe at the fs crossing, 125 C
+   and 1.62 V with high passives). The set decision then waited for V_r to
+   recover with R_r and the input capacitance. The same area as 24 fingers of 17/2.5 um halves the dip.
+   The short fingers' drain feedback takes back most of the cross pair's excess, so the cross pair
+   went from 1.96 to 2.2 um to keep the hysteresis. The fall at the hot, slow crossings went from 3.04
+   and 2.99 us to 2.28 and 2.38 us (extracted core, commit 4e49635).
