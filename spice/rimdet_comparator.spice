@@ -82,8 +82,8 @@ xin24   db inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=2.5 ad=4.93 as=4.93 
 
 * first-stage load
 * The cross pair is 22 % stronger than the diodes, which gives about 0.5 mV of static hysteresis
-* either side at tt. The short input fingers' drain feedback takes back much of the cross pair's
-* excess, hot most of all (0.15 mV at ff_hot), so 9 % would leave almost none. Keep both widths
+* either side at tt and about 0.4 mV at ff_hot. The short input fingers' drain feedback takes back
+* much of the cross pair's excess, hot most of all, so 9 % would leave almost none. Keep both widths
 * inside the 1 to 3 um model bin: a bin edge between them moves the trips.
 xda     da da vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=7 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; about 0.5 uA at balance, the cross pair taking the rest, and 2 uA once switched; Vov of 0.1 to 0.3 V keeps the node low for 0.30 V inputs
 xdb     db db vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=7 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; as xda
