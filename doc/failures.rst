@@ -310,3 +310,13 @@ Hand runs of signoff's decks stopped on a model check
    the comparator's weak pull-up (W=0.42 L=20, bin 41 of the PMOS model). signoff runs ngspice with its
    own init file, which sets ``ng_nomodcheck`` and the HSPICE-compatible mode. Hand runs now set
    ``SPICE_USERINIT_DIR`` to the run's ``spice`` folder.
+
+Long input fingers pulled V_r as V_a came past
+   The comparator's input pair was 8 fingers of 17/7.5 um a side. As V_a fell toward V_r the V_r
+   side's current fell, and its channel charge, which grows with the square of the length, left through
+   its gates and pulled V_r down by about 4.5 mV (a comparator-only probe at the fs crossing, 125 C
+   and 1.62 V with high passives). The set decision then waited for V_r to
+   recover with R_r and the input capacitance. The same area as 24 fingers of 17/2.5 um halves the dip.
+   The short fingers' drain feedback takes back most of the cross pair's excess, so the cross pair
+   went from 1.96 to 2.2 um to keep the hysteresis. The fall at the hot, slow crossings went from 3.04
+   and 2.99 us to 2.28 and 2.38 us (extracted core, commit 4e49635).
