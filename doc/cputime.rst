@@ -10,38 +10,38 @@ failed on it.
 Bench by bench
 --------------
 
-The table gives the wall minutes of each job in one ``signoff run`` of commit b6ab6f3 in a clean clone
+The table gives the wall minutes of each job in one ``signoff run`` of commit 5595efd in a clean clone
 with an empty HOME, on this 8-core machine, with the core drawn and extracted and the other blocks on
 the schematic. Each figure is the time between the first and the last file that the job wrote in its
 run folder. A job's wall time depends on how many others run beside it: ``wakeup`` runs up to four
-ngspice processes of its own, so from minute 8 to 20 about 17 processes shared the eight cores and
-every job there took two to three times as long as alone (``supply`` at tt took 14.6 minutes there
-and 5 minutes alone). The figures show where the time went in this run rather than a fixed cost. The
-last column gives the minute at which the tt job started.
+ngspice processes of its own, so from minute 12 to 26 about 17 processes shared the eight cores and
+every job there took two to three times as long as alone. The figures show where the time went in
+this run rather than a fixed cost. The last column gives the minute at which the tt job started.
 
 ============================================  ======  =======  ======  =====
 Job                                           tt      ss_cold  ff_hot  start
 ============================================  ======  =======  ======  =====
-``detect`` (27.5 us)                          10.0    9.6      9.6     0.0
-``threshold``, 20 samples, summed             14.4    13.2     12.4    0.0
-``threshold``, longest sample                 0.8     0.8      0.7
-``threshold``, nominal                        0.7     0.8      0.6     7.8
-``response`` (threshold, then 22 us)          12.6    13.8     13.7    8.2
-``wakeup`` (threshold and 46 us in 7 runs)    14.9    15.6     14.1    8.6
-``supply`` (27 us)                            14.6    5.4      14.4    9.7
-``prbs`` (12 us)                              4.8     4.0      4.1     21.0
-``bias``, ``stability``                       0.1     0.1      0.1     20.7
+``detect`` (27.5 us)                          9.6     9.2      10.0    0.0
+``threshold``, 20 samples, summed             23.9    24.0     19.8    0.0
+``threshold``, longest sample                 1.5     1.4      1.2
+``threshold``, nominal                        1.1     1.5      1.2     11.5
+``response`` (threshold, then 22 us)          13.9    14.2     13.7    11.9
+``wakeup`` (threshold and 46 us in 7 runs)    14.9    15.1     14.2    12.5
+``supply`` (27 us)                            14.8    6.6      14.0    12.9
+``prbs`` (12 us)                              4.1     4.5      4.0     26.1
+``nobias`` (6 us)                             2.0     2.1      1.9     27.1
+``powerup`` (34.5 us)                         5.0     5.0      4.4     27.7
+``bias``, ``stability``                       0.1     0.1      0.1     25.8
 ============================================  ======  =======  ======  =====
 
-The whole ``.ci/run`` took 29.3 minutes and 201 CPU minutes (user time), against 39.6 minutes and 277
-CPU minutes for commit e9de5d3 with the same circuit. A second clean-clone run, of commit 77d7bba, which
-changes only comments and documents, took 32.8 minutes and 225 CPU minutes on the same machine, and
-most jobs in it ran 10 to 35 % longer. The 30-minute aim is therefore met only on a good day, and it
-stays on the pending list. ``signoff run`` of the core's own configuration
-took about 15 seconds of it. The longest job, ``wakeup`` at ss_cold, took 15.6 minutes, about half of
-signoff's time-out for one command. The CPU alone needs 25 minutes on 8 cores. The rest is the tail:
-``supply`` at ss_cold, first needed by a project row, started 23.5 minutes in and ran with the three
-``prbs`` jobs and then alone to the end.
+The whole ``.ci/run`` took 34.5 minutes, against 29.3 and 32.8 minutes in two runs of earlier circuits
+(commits b6ab6f3 and 77d7bba) without the fail-safe rows. Three things add to it. The six ``nobias`` and
+``powerup`` jobs add about 18 CPU minutes, and their rows come last, so they start after minute 27 and
+``powerup`` at ff_hot ends the run at minute 34. The comparator's input pair is now 48 fingers instead of
+16 (review fault 30), and single whole-circuit runs got up to about a fifth slower with it. And the 60
+threshold samples took 68 minutes of summed wall time against 40 before, in a run where every core was
+busy. The 30-minute aim is missed, and it stays on the pending list. The longest job, ``wakeup`` at
+ss_cold, took 15.1 minutes, about half of signoff's time-out for one command.
 
 Signoff starts the jobs in the order of the rows, which the locked limits fix: ``detect`` first, then
 the 63 threshold jobs, and the other whole-circuit benches after them. Listing the benches in another

@@ -5,7 +5,8 @@ The plan was reviewed twice before any design work, from the specification and t
 concrete cases worked through it and no simulation. The first review found faults 1 to 9 and the second
 cases 10 to 12. Faults 13 and 14 were found while the first circuit was built. A review of the first
 circuit found faults 15 to 20 and 26, and a review of it at its limits and mode changes faults 21 to
-25. Faults 27 and 28 were found while the core was drawn and the CI time was cut. Each row gives the
+25. Faults 27 and 28 were found while the core was drawn and the CI time was cut, and a review of the
+drawn core found faults 29 to 35. Each row gives the
 failing case, its severity, the fix, and the test or run that covers it with its present result.
 
 .. list-table::
@@ -209,7 +210,9 @@ failing case, its severity, the fix, and the test or run that covers it with its
        test deck ss_cold still takes 4.37 us, and 2.58 us once Rb is cut to a quarter, so both a clamp
        and a faster recovery of the squarer gates are needed.
      - ``supply`` row ``full_swing_loss_time`` (3 us, schematic): 4.14 us (tt, commit ec504f7),
-       4.81 us (ss_cold) and 4.19 us (ff_hot, both commit eb3cfcf, the same circuit). Open and listed.
+       4.81 us (ss_cold) and 4.19 us (ff_hot, both commit eb3cfcf, the same circuit). With the
+       comparator of fault 30 the clean-clone run of commit 5595efd gives 3.65, 4.35 and 3.52 us on the
+       extracted core. Open and listed after three attempts.
    * - 22
      - Chatter at the trip. Right after a trip only the comparator's own hysteresis holds LOS until the
        tap has settled through Rb onto the replica gates, while the input pair's drains kick V_a and V_r.
@@ -227,7 +230,8 @@ failing case, its severity, the fix, and the test or run that covers it with its
        power-down clamp now holds x high, so the output reads no signal in both cases.
      - ``nobias`` (90 mV sine, no IBIAS current): before the fix LOS cleared at tt and ss_cold and held
        at ff_hot (commit d2a9166). With the watch (commit ac50d18) LOS stays set at tt and ss_cold, the
-       output below 1 uV.
+       output below 1 uV. The row ``no_bias_holds_los`` (fault 31) now runs it in CI at every corner and
+       is met in the clean-clone run of commit 5595efd, with the output at most 32 nV.
    * - 24
      - Supply and enable order. With VDDD and EN up and VDDA ramping after the sequencer is done, the
        comparator's floating output followed VDDA and LOS cleared for 5.8 us with no input. An EN pulse
@@ -236,7 +240,9 @@ failing case, its severity, the fix, and the test or run that covers it with its
      - The bias watch holds the output at no signal until the comparator is biased. EN must still be low
        while the supplies ramp (README), because the blocks then start without precharge.
      - ``powerup`` at tt: the VDDA ramp cleared LOS at commit d2a9166 and does not at ac50d18. Five 40 ns EN
-       pulses at 0 to 39.9 ns after a CLK edge leave LOS set and pd high at tt and ff_hot.
+       pulses at 0 to 39.9 ns after a CLK edge leave LOS set and pd high at tt and ff_hot. The rows
+       ``late_vdda_holds_los`` and ``short_enable_stays_down`` (fault 31) now run both cases in CI at
+       every corner. The late VDDA start misses at ss_cold (fault 34).
    * - 25
      - A differential DC step passes Cc and reads as signal until Rb Cc lets it decay.
      - minor
@@ -291,3 +297,85 @@ failing case, its severity, the fix, and the test or run that covers it with its
        DC sweep run outside signoff without that mode, and takes 40 s. The clean-clone run of commit
        b6ab6f3 meets every threshold row (fault 27). The sample hysteresis now runs from 2.20 to
        5.31 dB at ff_hot, where 3 of 20 samples had read under 2 dB.
+   * - 29
+     - No-input set margin at 125 C. With no input the set trip sat only 2.89 sigma above the resting V_a
+       at ff_hot (6.73 mV, sigma 2.32 mV over 20 samples), 3.77 sigma at tt and 4.49 at ss_cold, so a
+       sample about 3 sigma to the signal side clears LOS once and never sets it again with no input, a
+       dead link reported as live. The mV rows hide it, because a level goes as the square root of the
+       excess, while this margin is linear in it.
+     - serious
+     - Project row ``no_input_set_margin`` (sigma over mean at most 0.25, that is 4 sigma) at every
+       corner. Three attempts on the squarers are recorded. The NMOS inputs are already in weak
+       inversion (slope factor near 1.6), so a lower current density gained nothing, and with their area
+       fixed by the pin load even ideal mirrors leave ff_hot near 4 sigma. A series mirror of 7.5/30
+       reached 3.45 sigma at ff_hot but delayed LOS after a full swing and was taken out. The row is met
+       at tt and ss_cold and still missed at ff_hot, and stays pending.
+     - ``threshold`` with 20 samples on the extracted core. The clean-clone run of commit 5595efd, with the
+       comparator of fault 30, gives a sigma over mean of 0.244 (tt), 0.209 (ss_cold) and 0.309
+       (ff_hot), that is 4.1, 4.8 and 3.2 sigma, on another draw than the first figures. Open at ff_hot.
+   * - 30
+     - Response with high passives. At 125 C and 1.62 V with high resistors and capacitors the fall of LOS
+       took 3.04 us with fs devices and 2.99 us with ss devices, against the specification's 3 us. Probes
+       showed that the squarer gates and mirrors had settled and V_a fell with the averager alone. The
+       comparator then took 0.7 us to decide at 2 to 2.5 mV of overdrive, and the channel charge of its
+       long input fingers pulled V_r down by 4.5 mV as V_a came past, which cost another 0.6 us.
+     - serious
+     - The comparator's input pair keeps its 1020 um2 a side, and so its offset, as 24 fingers of 17/2.5
+       instead of 8 of 17/7.5. The cross pair goes from 1.96 to 2.2 um, because the short fingers' drain
+       feedback had taken most of the comparator's own hysteresis. A quarter of Rb was tried first and
+       made the fall 0.2 us longer.
+     - ``response`` at the crossings ``fs_hot_low_vdd_rc_high`` and ``ss_hot_low_vdd_rc_high`` (single
+       runs at crossings of ``make crossings``, extracted core, commit 4e49635): 2.28 and 2.38 us, inside the 2.7 us aim. The
+       ``response_time`` and ``one_edge_per_crossing`` rows run at the sign-off corners in CI.
+       The clean-clone run of commit 5595efd gives
+       a fall of 1.81, 1.80 and 1.89 us (tt, ss_cold, ff_hot), from 2.28, 2.18 and 2.40 us, with 2 LOS
+       edges each. The input pair's area, and with it the offset, is unchanged, and the clear level's
+       sigma at ff_hot is 3.41 mV (3.60 mV before, on another draw). Passed.
+   * - 31
+     - Fail-safe cases outside CI. ``nobias`` and ``powerup`` were run by hand, so a change to the
+       comparator or the sequencer could break them unnoticed, and neither checked that the wake-up had
+       finished before the part it judged.
+     - serious
+     - Project rows ``no_bias_holds_los``, ``late_vdda_holds_los`` and ``short_enable_stays_down`` at every
+       corner. Each figure reads 1 only when ready was set with pd and pre clear, and the decks are cut
+       to their cases.
+     - The three rows in CI. The clean-clone run of commit 5595efd meets ``no_bias_holds_los`` and
+       ``short_enable_stays_down`` at tt, ss_cold and ff_hot, and ``late_vdda_holds_los`` at tt and
+       ff_hot. It misses the last at ss_cold (fault 34).
+   * - 32
+     - Power-down leakage. The tap-select inverters of the ladder and of each transmission gate, and the
+       comparator's output PMOS, were minimum-length devices with the full supply across them in
+       power-down.
+     - minor
+     - L = 0.5 for all of them. The output inverter still rises in 2.9 ns into 30 fF at ss_cold.
+     - ``supply`` row ``powerdown_current`` at ff_hot: 0.095 uA against 1.50 uA before (commit af3d6bf).
+       The clean-clone run of commit 5595efd gives 0.097 uA.
+   * - 33
+     - Size comments that no longer matched the circuit: the tap gates' on resistance, the comparator's
+       bias current (1.5 against 2 uA) and its load diodes' current (1 against 0.5 uA), and the REF
+       ladder current in the README (5.7 against 5.0 uA).
+     - minor
+     - Corrected from operating points at each corner. The tap gates run at 0.2 to 1.1 kohm, and the
+       replica PMOS gates trail their final level by 0.6 to 0.8 mV when precharge ends at ss_cold, so
+       low-VT devices are not needed there.
+     - Operating points of the ``bias`` circuit (commit af3d6bf).
+   * - 34
+     - Late VDDA start. With VDDD and EN up and the wake-up done, VDDA rising later starts the analog
+       blocks without precharge. The squarer mirrors come up on their own small currents at different
+       times, and about 13 us after the ramp at ss_cold V_r led V_a by only 1.82 mV. With the short
+       comparator fingers of fault 30 V_a passes V_r by 2.3 mV there and LOS clears once.
+     - minor
+     - None yet. The case lies outside the supply order (EN low until both supplies are up). A fix needs
+       the blocks to start with a precharge when VDDA rises under a finished sequence. The row stays
+       pending.
+     - ``powerup`` prints ``ramp_least_margin_mv``. With the long fingers: 7.79, 1.82 and 11.41 mV at tt, ss_cold and ff_hot (commit
+       e3aeb33). In the clean-clone run of commit 5595efd: 4.36, -2.32 and 4.72 mV, so
+       ``late_vdda_holds_los`` misses at ss_cold. Open and listed.
+   * - 35
+     - CI time with the new rows. The six fail-safe jobs add about 18 CPU minutes to a run that already
+       took 28 to 33 minutes on 8 cores.
+     - minor
+     - The decks were cut to their cases and stop the bench clock once the sequencer has gated it.
+     - The clean-clone run of commit 5595efd took 34.5 minutes on 8 cores. The longest job, ``wakeup``
+       at ss_cold, took 15.1 minutes against signoff's 30-minute time-out. Open and listed
+       (``doc/cputime.rst``).

@@ -320,3 +320,14 @@ Long input fingers pulled V_r as V_a came past
    The short fingers' drain feedback takes back most of the cross pair's excess, so the cross pair
    went from 1.96 to 2.2 um to keep the hysteresis. The fall at the hot, slow crossings went from 3.04
    and 2.99 us to 2.28 and 2.38 us (extracted core, commit 4e49635).
+
+Short comparator fingers cost the late VDDA start its lead
+   After the comparator's input pair went to short fingers (commit 4e49635), ``powerup`` at ss_cold
+   read ``ramp_least_margin_mv`` = -2.32 mV, so LOS cleared once in the start without precharge, where
+   the long fingers had kept a lead of 1.82 mV (extracted core, circuit of commit 5aba071). Probe copies
+   of that run's deck, with only the comparator changed, split it: the short fingers with the old cross
+   pair gave -2.23 mV, and the long fingers with the new cross pair 1.81 mV, so the input fingers alone
+   move the race. It happens about 13 us after the ramp, while V_a and V_r climb back from 0.13 V at
+   60 mV/us and V_a catches up. The short fingers stay, because the response at the hot, slow crossings
+   needs them, and the row ``late_vdda_holds_los`` is pending at ss_cold. With the series squarer mirror
+   of the third set-margin attempt as well the run gave -2.41 mV, so the mirror is not the cause.

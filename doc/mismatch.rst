@@ -464,6 +464,12 @@ keeps one 10/20 device on each side and the figures of commit a667744 above. A m
 better at the same speed would need a larger overdrive, and with it more headroom at ss_cold than the
 supply leaves.
 
+The comparator's input pair then went to short fingers of the same area for the response at the hot,
+slow crossings (review fault 30). Its 32 new devices change the order again, so the clean-clone run of
+commit 5595efd is another draw. It gives a set margin with no input of 11.61, 17.46 and 6.89 mV mean and
+2.83, 3.65 and 2.13 mV sigma at tt, ss_cold and ff_hot, so 4.1, 4.8 and 3.2 sigma. The row is met at
+tt and ss_cold and missed at ff_hot, where its best figure stays the 3.45 sigma of the series mirror.
+
 Further margin
 --------------
 

@@ -82,10 +82,12 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
   lets it decay. At the source a 30 mV step leaves LOS set, a 100 mV step clears it for 3.3 to 4.7 us
   over the corners and a 300 mV step for 6.7 us at tt (bench `dcstep`, schematic, commit d2a9166).
 - After the largest input (400 mV) stops, V_a has to fall from about 1.6 V to within 10 mV of its
-  resting level while the squarer gates recover from the swing, so LOS sets 4.2 to 4.8 us later (row
-  `full_swing_loss_time`, 3 us, still open). Three attempts are recorded in `doc/attempts`. The best,
-  a quarter of Rb with a series clamp on V_a, reached 3.22 to 3.41 us on the extracted core and was
-  taken out again, since the squarer mirrors still recover slowly.
+  resting level while the squarer gates and mirrors recover from the swing, so LOS sets 3.5 to 4.3 us
+  later over the corners (row `full_swing_loss_time`, 3 us, still open, clean-clone run of commit
+  5595efd). Three attempts are recorded in `doc/attempts`. The best, a quarter of Rb with a series
+  clamp on V_a, reached 3.22 to 3.41 us on the extracted core with the earlier comparator and was taken
+  out again, since the squarer mirrors still recover slowly. At the hot crossings with high passives it
+  takes 5.5 to 5.7 us (`doc/crossings.rst`, with the earlier comparator).
 
 ## Blocks
 
@@ -95,7 +97,7 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
 | Squarer | `spice/rimdet_squarer.spice` | Four transistors: NMOS and PMOS inputs, PMOS mirror. MIM coupling capacitors with the bottom plate on the input, high-po bias resistors, Rb/10 precharge paths |
 | Ladders | `spice/rimdet_ladder.spice` | Two floating ladders from the REF pins with their mid taps at VBN and VBP, the tap select that LOS drives, the 1.8 kohm pair that gives the replica the input common mode, about 3.0 kohm (a little more than one ladder half) in each of the core's bias feeds so that the core gates end precharge behind the replica gates, and the switches that drive VBN and VBP while precharging. Stays schematic |
 | Core | `spice/rimdet_core.spice` | The signal squarer pair and the replica pair at plus and minus Vr/2, each pair's outputs summed straight into its averaging load. The block that matching sizes, drawn in common centroid |
-| Averager | `spice/rimdet_averager.spice` | Matched 200 kohm loads R_a and R_r to VSSA, 2.85 um wide for matching. The comparator's 2.5 pF inputs set the time constant, about 0.5 us. Held at zero in power-down and precharge |
+| Averager | `spice/rimdet_averager.spice` | Matched 200 kohm loads R_a and R_r to VSSA, 2.85 um wide for matching. The comparator's inputs, 1.8 pF at tt and 2.0 pF hot, set the time constant, about 0.4 us. Held at zero in power-down and precharge |
 | Comparator | `spice/rimdet_comparator.spice` | PMOS-input two-stage comparator with a sub-millivolt cross-coupled hysteresis, V_a on + and V_r on -, so its output `signal` is high for a signal present |
 | Sequencer | `rtl/rimdet_seq.sv` | EN synchroniser, precharge for 44 clocks, settle for 62, then done about 4.3 us after EN, and the clock gated off. `LOS = !done \| !signal` |
 | Level shifter | `spice/rimdet_shift.spice` | Cross-coupled latch from VDDD to VDDA with rail-to-rail drivers, one for each of pd, pre and LOS |
@@ -152,35 +154,47 @@ extracted core. The core takes 338.9 x 270.8 um (91 803 um2). `make layout-image
 
 ## Results
 
-All figures below come from one `signoff run signoff/rimdet.toml` of commit b6ab6f3 in a clean clone
-with an empty HOME (the run that `.ci/run` makes, 29 minutes on 8 cores, and 33 minutes in a second run). The core is drawn and
+All figures below come from one `signoff run signoff/rimdet.toml` of commit 5595efd in a clean clone
+with an empty HOME (the run that `.ci/run` makes, 34.5 minutes on 8 cores). The core is drawn and
 extracted, and the other blocks are on the schematic with estimated wire loads. Levels are peak
 differential at the pins. The mismatch figures are over 20 fixed-seed samples. The fast, hot corner
 runs VDDA at 1.98 V with VDDD at 1.62 V.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Clear level, nominal (mV) | 45.93 | 45.56 | 46.61 | 31.82 to 63.63 |
-| Clear level over mismatch, mean and sigma (mV) | 45.64, 2.61 | 45.20, 2.12 | 46.32, 3.60 | mean and 3 sigma in 31.82 to 63.63 |
-| Clear level over mismatch, mean less and plus 3 sigma (mV) | 37.80, 53.48 | 38.85, 51.55 | 35.51, 57.12 | 0.94 dB to spare at ff_hot |
-| Set level, nominal (mV) | 32.27 | 32.31 | 32.47 | |
-| Set level over mismatch, mean less 3 sigma (mV) | 20.65 | 23.07 | 16.33 | at least 15.95 |
-| Hysteresis, nominal (dB) | 3.07 | 2.98 | 3.14 | 2 to 6 |
+| Clear level, nominal (mV) | 46.06 | 45.58 | 46.40 | 31.82 to 63.63 |
+| Clear level over mismatch, mean and sigma (mV) | 45.58, 2.54 | 45.20, 2.13 | 46.32, 3.41 | mean and 3 sigma in 31.82 to 63.63 |
+| Clear level over mismatch, mean less and plus 3 sigma (mV) | 37.97, 53.20 | 38.81, 51.58 | 36.07, 56.56 | 1.02 dB to spare at ff_hot |
+| Set level, nominal (mV) | 31.98 | 32.02 | 32.25 | |
+| Set level over mismatch, mean less 3 sigma (mV) | 21.34 | 23.39 | 17.90 | at least 15.95 |
+| Set trip above the resting V_a with no input, mean and sigma (mV) | 11.61, 2.83 | 17.46, 3.65 | 6.89, 2.13 | |
+| The same, sigma over mean | 0.244 | 0.209 | 0.309 | at most 0.25 (open at ff_hot) |
+| Hysteresis, nominal (dB) | 3.17 | 3.07 | 3.16 | 2 to 6 |
 | Excess current at the clear level, share of quiescent (%) | 4.8 | 7.3 | 2.9 | |
 | Detect decisions right (1 = all) | 1 | 1 | 1 | 1 |
-| Response, up / down (us) | 0.97 / 2.28 | 0.99 / 2.18 | 1.03 / 2.40 | 3 |
+| Response, up / down (us) | 0.81 / 1.81 | 0.86 / 1.80 | 0.87 / 1.89 | 3 |
 | LOS edges in the response run | 2 | 2 | 2 | exactly 2 |
 | Wake-up to a valid output (us) | 4.33 | 4.33 | 4.33 | 5 |
 | LOS clearings in wake-up, 2 dB below clear | 0 | 0 | 0 | 0 |
-| LOS setting after a 400 mV sine stops (us) | 4.22 | 4.74 | 4.29 | 3 (open) |
-| Active current, idle / 400 mV input (uA) | 32.0 / 47.4 | 28.5 / 40.3 | 36.2 / 47.0 | 200 at tt |
-| Power-down current, VDDA (uA) | 0.16 | 0.31 | 1.50 | 2 at ff_hot |
+| LOS setting after a 400 mV sine stops (us) | 3.65 | 4.35 | 3.52 | 3 (open) |
+| Active current, idle / 400 mV input (uA) | 32.1 / 47.6 | 28.6 / 40.5 | 34.9 / 46.3 | 200 at tt |
+| Power-down current, VDDA (uA) | 0.16 | 0.31 | 0.097 | 2 at ff_hot |
 | Phase margin of the precharge drivers (degrees) | 66.9 | 68.9 | 65.9 | at least 45 |
+| LOS held with no IBIAS (1 = held) | 1 | 1 | 1 | 1 |
+| LOS held through a late VDDA start, least lead of V_r over V_a (mV) | 1, 4.36 | 0, -2.32 | 1, 4.72 | 1 (open at ss_cold) |
+| LOS held and blocks down through five short EN pulses (1 = held) | 1 | 1 | 1 | 1 |
 | LOS clearings with a 15 mV PRBS7 | 0 | 0 | 0 | 0 (stretch) |
 
 The same run passes `signoff/rimdet_core.toml` (DRC, LVS and the core's own row). Over the 20 samples
-the hysteresis runs from 2.20 to 5.31 dB at ff_hot, 2.34 to 4.33 dB at tt and 2.39 to 3.84 dB at
+the hysteresis runs from 2.14 to 4.80 dB at ff_hot, 2.32 to 4.21 dB at tt and 2.42 to 3.89 dB at
 ss_cold. The specification holds the hysteresis at every corner, not over mismatch.
+
+The response is also run outside CI at the hottest, slowest crossings that the specification's ranges
+allow (fs or ss devices, 125 C, 1.62 V, high resistors and capacitors), where LOS sets 2.28 and 2.38 us
+after the step down (single `signoff sim` runs at two of the crossings of `make crossings`, commit
+4e49635, `doc/crossings.rst`). The late VDDA start
+at ss_cold clears LOS once. That case lies outside the supply order above, and it is open with the
+no-input set margin at ff_hot.
 
 Rows that are not met yet, and the parts not built yet (the real-number model, the sequencer's own bench,
 reset test and flow, two of the four planted faults and the datasheet), are listed in
