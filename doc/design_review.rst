@@ -365,9 +365,10 @@ failing case, its severity, the fix, and the test or run that covers it with its
        times, and about 13 us after the ramp at ss_cold V_r led V_a by only 1.82 mV. With the short
        comparator fingers of fault 30 V_a passes V_r by 2.3 mV there and LOS clears once.
      - minor
-     - None yet. The case lies outside the supply order (EN low until both supplies are up). A fix needs
-       the blocks to start with a precharge when VDDA rises under a finished sequence. The row stays
-       pending.
+     - None yet. The case lies outside the supply order (EN low until both supplies are up). Input
+       fingers of 17/3.75, between the two, still let V_a pass V_r by 1.66 mV (attempt 1, not taken). A
+       fix needs the blocks to start with a precharge when VDDA rises under a finished sequence. The row
+       stays pending.
      - ``powerup`` prints ``ramp_least_margin_mv``. With the long fingers: 7.79, 1.82 and 11.41 mV at tt, ss_cold and ff_hot (commit
        e3aeb33). In the clean-clone run of commit 5595efd: 4.36, -2.32 and 4.72 mV, so
        ``late_vdda_holds_los`` misses at ss_cold. Open and listed.
