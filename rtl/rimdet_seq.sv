@@ -7,11 +7,19 @@
 // comparator's signal output reach LOS, through gates alone so that LOS
 // follows it without waiting for CLK. The clock is gated off once the
 // sequence is done, and EN falling starts it again.
+//
+// ack is the power-up control read back from the VDDA side: high once VDDA
+// is up and the blocks are powered. The precharge counts only while it is
+// high, and its loss in any later phase counts as not done, which sets LOS,
+// starts the clock and sends the blocks back into a full precharge. So a
+// VDDA that comes up late, or drops and returns, under a finished sequence
+// always starts with a precharge.
 
 module rimdet_seq (
     input  logic EN,
     input  logic CLK,
     input  logic signal,
+    input  logic ack,
     output logic LOS,
     output logic pd,
     output logic pre
@@ -25,6 +33,8 @@ module rimdet_seq (
 
     logic                  en_meta;
     logic                  en_sync;
+    logic                  ack_meta;
+    logic                  ack_sync;
     logic                  pd_q;
     logic                  pre_q;
     logic                  ready;
@@ -35,8 +45,10 @@ module rimdet_seq (
 
     // A state left by a supply ramp with EN high can hold ready with pd or
     // pre set. It does not count as done, so the clock keeps running and the
-    // phase logic clears ready and starts a full wake-up.
-    assign done = ready & ~pd_q & ~pre_q;
+    // phase logic clears ready and starts a full wake-up. ack enters done
+    // unsynchronised, so that a VDDA loss sets LOS and restarts the gated
+    // clock at once; its synchronised copy then restarts the precharge.
+    assign done = ready & ~pd_q & ~pre_q & ack;
 
     // Clock gate
     // The enable is latched while CLK is low, so gclk never sees a runt pulse.
@@ -53,6 +65,18 @@ module rimdet_seq (
         end else begin
             en_meta <= 1'b1;
             en_sync <= en_meta;
+        end
+    end
+
+    // ack synchroniser
+    // ack comes from the VDDA side and changes with no relation to CLK.
+    always_ff @(posedge gclk or negedge EN) begin
+        if (!EN) begin
+            ack_meta <= 1'b0;
+            ack_sync <= 1'b0;
+        end else begin
+            ack_meta <= ack;
+            ack_sync <= ack_meta;
         end
     end
 
@@ -73,13 +97,22 @@ module rimdet_seq (
                 ready <= 1'b0;
                 count <= '0;
             end else if (pre_q) begin
+                // The precharge counts only with VDDA up, and starts again
+                // from zero if VDDA goes.
                 ready <= 1'b0;
-                if (count == COUNT_BITS'(N_PRECHARGE - 1)) begin
+                if (!ack_sync) begin
+                    count <= '0;
+                end else if (count == COUNT_BITS'(N_PRECHARGE - 1)) begin
                     pre_q <= 1'b0;
                     count <= '0;
                 end else begin
                     count <= count + 1'b1;
                 end
+            end else if (!ack_sync) begin
+                // VDDA lost while settling or done: precharge again
+                pre_q <= 1'b1;
+                ready <= 1'b0;
+                count <= '0;
             end else if (!ready) begin
                 if (count == COUNT_BITS'(N_SETTLE - 1)) begin
                     ready <= 1'b1;

@@ -8,7 +8,7 @@ import re
 import sys
 
 TOP = "rimdet_seq"
-PORTS = ["EN", "CLK", "signal", "LOS", "pd", "pre", "VDDD", "VSSD"]
+PORTS = ["EN", "CLK", "signal", "ack", "LOS", "pd", "pre", "VDDD", "VSSD"]
 SUPPLY_PINS = {"VPWR": "VDDD", "VPB": "VDDD", "VGND": "VSSD", "VNB": "VSSD"}
 CONSTANTS = {"0": "VSSD", "1": "VDDD"}
 

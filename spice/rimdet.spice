@@ -17,7 +17,8 @@ xavg va vr pd pre VDDA VSSA rimdet_averager
 xcmp va vr signal icmp pd pdb VDDA VSSA rimdet_comparator
 
 * wake-up sequencer
-xseq EN CLK signal LOS pd_seq pre_seq VDDD VSSD rimdet_seq
+* The power-up control read back from VDDA (pdb) tells the sequencer that VDDA is up.
+xseq EN CLK signal pdb LOS pd_seq pre_seq VDDD VSSD rimdet_seq
 
 * controls from VDDD to VDDA
 xshpd pd_seq pd pdb VDDD VSSD VDDA VSSA rimdet_shift

@@ -11,7 +11,12 @@ module tb_rimdet_seq;
     logic CLK = 1'b0;
     logic signal = 1'b1;
     logic clock_on = 1'b0;
+    logic vdda_up = 1'b1;
     wire  LOS, pd, pre;
+    wire  ack;
+
+    // The VDDA side: pd through a level shifter, read back as ack while VDDA is up
+    assign #5 ack = vdda_up & ~pd;
 
     // Icarus can report X on a concatenation of known nets, so test one vector
     wire [2:0] outputs = {LOS, pd, pre};
@@ -24,7 +29,7 @@ module tb_rimdet_seq;
     int abort_list[] = '{1, 2, 3, 4, 20, 39, 40, 60, 88, 89};
 
     rimdet_seq dut (
-        .EN(EN), .CLK(CLK), .signal(signal),
+        .EN(EN), .CLK(CLK), .signal(signal), .ack(ack),
         .LOS(LOS), .pd(pd), .pre(pre)
     );
 
@@ -101,7 +106,8 @@ module tb_rimdet_seq;
         end
 
         check(pd_edge == 3, $sformatf("pd fell at edge %0d, expected 3", pd_edge));
-        check(pre_fall - pd_edge == N_PRECHARGE,
+        // two more edges while the ack synchroniser sees VDDA up
+        check(pre_fall - pd_edge == N_PRECHARGE + 2,
               $sformatf("precharge lasted %0d cycles", pre_fall - pd_edge));
         check(ready_edge - pre_fall == N_SETTLE,
               $sformatf("settle lasted %0d cycles", ready_edge - pre_fall));
@@ -119,6 +125,40 @@ module tb_rimdet_seq;
             #1;
             check(LOS === ~signal, "LOS does not follow signal once ready");
         end
+    endtask
+
+
+    // VDDA lost once ready, then back: LOS must be set at once and stay set
+    // through a full precharge from VDDA's return and the settling after it.
+    task automatic vdda_loss();
+        int edges;
+        wake(13.0, -1);
+        signal = 1'b1;
+        #3 check(!LOS, "LOS not following signal before VDDA loss");
+        #4 vdda_up = 1'b0;
+        #6 check(LOS, "LOS not set at once on VDDA loss");
+        repeat (3) @(posedge CLK);
+        #1 check(pre && !pd && LOS, "no precharge after VDDA loss");
+        repeat (N_PRECHARGE + 10) @(posedge CLK);
+        #1 check(pre && LOS, "precharge ended with VDDA down");
+        @(negedge CLK);
+        vdda_up = 1'b1;
+        edges = 0;
+        while (pre && edges < 200) begin
+            @(posedge CLK);
+            edges++;
+            #1 check(LOS, "LOS cleared in the precharge after VDDA returned");
+        end
+        check(edges == N_PRECHARGE + 2,
+              $sformatf("precharge after VDDA returned lasted %0d cycles", edges));
+        repeat (N_SETTLE - 1) begin
+            @(posedge CLK);
+            #1 check(LOS, "LOS cleared while settling after VDDA returned");
+        end
+        @(posedge CLK);
+        #1 check(!LOS && !pd && !pre, "not ready after VDDA returned");
+        EN = 1'b0;
+        #1 check_reset("EN falling after VDDA returned");
     endtask
 
     initial begin
@@ -168,6 +208,30 @@ module tb_rimdet_seq;
         #1 check(!LOS && !pd && !pre, "no fresh wake-up after ready with pd set");
         EN = 1'b0;
         #1 check_reset("EN falling after the fresh wake-up");
+
+        // VDDA lost once ready, and back
+        vdda_loss();
+
+        // VDDA lost during the precharge and while settling, and back
+        wake(17.0, 30);
+        repeat (2) @(posedge CLK);
+        EN = 1'b1;
+        repeat (20) @(posedge CLK);
+        #1 check(pre && LOS, "no precharge 20 cycles after EN");
+        vdda_up = 1'b0;
+        repeat (N_PRECHARGE + 5) @(posedge CLK);
+        #1 check(pre && LOS, "precharge ended with VDDA lost during it");
+        vdda_up = 1'b1;
+        repeat (N_PRECHARGE + 2 + 30) @(posedge CLK);
+        #1 check(!pre && LOS, "not settling after VDDA returned in precharge");
+        vdda_up = 1'b0;
+        repeat (3) @(posedge CLK);
+        #1 check(pre && LOS, "no precharge after VDDA loss while settling");
+        vdda_up = 1'b1;
+        repeat (N_PRECHARGE + 2 + N_SETTLE + 2) @(posedge CLK);
+        #1 check(!pre && !pd && LOS === ~signal, "not ready after VDDA loss while settling");
+        EN = 1'b0;
+        #1 check_reset("EN falling after the VDDA losses");
 
         // EN falling with the clock stopped
         wake(5.0, -1);
