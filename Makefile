@@ -12,7 +12,8 @@ SWEEP_RUN := build/signoff/sweep
 RISING := 0.044,0.0455,0.047,0.0485
 FALLING := 0.03,0.031,0.032,0.033
 
-.PHONY: all seq layout layout-image sweep test unit signoff cases prbs cputime crossings mismatch clean
+.PHONY: all seq layout layout-image sweep test unit signoff cases prbs cputime crossings mismatch clean \
+	model-params model-frequency model-prbs model-record
 
 all: sweep
 
@@ -108,3 +109,22 @@ prbs:
 
 clean:
 	rm -rf build
+
+# model records too long for CI, on the parameters of the model bench's block runs at tt (not in CI)
+MODEL_RUNS := build/model
+MODEL_BENCH := $(MODEL_RUNS)/bench/spec/model/tt
+
+model-params: seq layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(MODEL_RUNS)/bench
+
+$(MODEL_BENCH)/model.params:
+	$(MAKE) model-params
+
+model-frequency: $(MODEL_BENCH)/model.params
+	$(PYTHON) scripts/model_records.py frequency $(MODEL_BENCH) --out $(MODEL_RUNS)/frequency
+
+model-prbs: $(MODEL_BENCH)/model.params
+	$(PYTHON) scripts/model_records.py prbs $(MODEL_BENCH) --out $(MODEL_RUNS)/prbs
+
+model-record: $(MODEL_BENCH)/model.params
+	$(PYTHON) scripts/model_records.py record $(MODEL_BENCH) --out $(MODEL_RUNS)/record

@@ -25,8 +25,12 @@ def gate_nets(netlist):
     """Signal squarer gates: flattened names in the extracted core, hierarchical in the schematic."""
     text = Path(netlist).read_text()
     join = "_" if "xsqp_gn" in text else "."
-    return {f"GATE_{side.upper()}_{end}": f"xcore.{squarer}{join}g{side}"
-            for side in "np" for end, squarer in (("P", "xsqp"), ("N", "xsqn"))}
+    nets = {}
+    for side in "np":
+        for end, squarer, replica in (("P", "xsqp", "xqa"), ("N", "xsqn", "xqb")):
+            nets[f"GATE_R_{side.upper()}_{end}"] = f"xcore.{replica}{join}g{side}"
+            nets[f"GATE_{side.upper()}_{end}"] = f"xcore.{squarer}{join}g{side}"
+    return nets
 
 
 def block_runs(folder, vdd):
@@ -53,6 +57,7 @@ def block_runs(folder, vdd):
         "va_rest": figures["va_rest"], "vr_rest": vr_rest,
         "law_n2": law_n2, "law_n4": law_n4, "law_p2": law_p2, "law_p4": law_p4, "law_span": LAW_SPAN,
         "beta_n": figures["beta_n"], "beta_p": figures["beta_p"],
+        "feed_n": figures["feed_n"], "feed_p": figures["feed_p"],
         "tap_n_clear": figures["tap_n_clear"], "tap_p_clear": figures["tap_p_clear"],
         "tap_n_set": figures["tap_n_set"], "tap_p_set": figures["tap_p_set"],
         "tau_average": tau, "trip_rise": trip_rise, "trip_fall": trip_fall,
@@ -86,10 +91,13 @@ def main():
     print(f"model_set_mv = {1000 * set_level:.4f}")
     print(f"transistor_set_mv = {1000 * transistor_set:.4f}")
     print(f"model_runs = {runs}")
+    print(f"reference_mv = {1000 * extra['reference']:.4f}")
     print(f"averager_kohm = {extra['resistance'] / 1000:.4f}")
     print(f"tau_average_us = {1e6 * params['tau_average']:.4f}")
     print(f"beta_n = {params['beta_n']:.4f}")
     print(f"beta_p = {params['beta_p']:.4f}")
+    print(f"feed_n = {params['feed_n']:.5f}")
+    print(f"feed_p = {params['feed_p']:.5f}")
     print(f"law_n2 = {params['law_n2']:.4f}")
     print(f"law_p2 = {params['law_p2']:.4f}")
     print(f"replica_clear_mv = {1000 * (extra['vr_clear'] - params['vr_rest']):.4f}")

@@ -84,14 +84,19 @@ dc vrefp 0 0.1 0.005
 wrdata law_p.txt v(vr)
 alter vrefn dc=$reference
 
-* coupling from the pins to the signal squarer gates, and the averager seen from V_a
+* coupling from the pins to the signal squarer gates and, through the common mode, to the replica
+* gates, and the averager seen from V_a
 ac lin 1 62.5e6 62.5e6
 let pins = mag(v(inp) - v(inn))
 let beta_n = mag(v(GATE_N_P) - v(GATE_N_N))/pins
 let beta_p = mag(v(GATE_P_P) - v(GATE_P_N))/pins
 echo "pin_ratio = $&pins"
 echo "beta_n = $&beta_n"
+let feed_n = 0.5*mag(v(GATE_R_N_P) + v(GATE_R_N_N))/pins
+let feed_p = 0.5*mag(v(GATE_R_P_P) + v(GATE_R_P_N))/pins
 echo "beta_p = $&beta_p"
+echo "feed_n = $&feed_n"
+echo "feed_p = $&feed_p"
 alter vap acmag=0
 alter van acmag=0
 alter iprobe acmag=1

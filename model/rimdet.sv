@@ -21,7 +21,7 @@ module rimdet (
     // parameters, SI units
     real va_rest, vr_rest;
     real law_n2, law_n4, law_p2, law_p4, law_span;
-    real beta_n, beta_p;
+    real beta_n, beta_p, feed_n, feed_p;
     real tap_n_clear, tap_p_clear, tap_n_set, tap_p_set;
     real tau_average;
     real trip_rise, trip_fall;
@@ -29,7 +29,7 @@ module rimdet (
     real vdda_min, vddd_min, ibias_min;
     real step;
 
-    localparam int COUNT = 22;
+    localparam int COUNT = 24;
 
     // parameter file
     task automatic read_params();
@@ -61,6 +61,8 @@ module rimdet (
         names[19] = "vddd_min";
         names[20] = "ibias_min";
         names[21] = "step";
+        names[22] = "feed_n";
+        names[23] = "feed_p";
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "rimdet: no +params=FILE");
         file = $fopen(path, "r");
@@ -110,6 +112,8 @@ module rimdet (
         vddd_min = values[19];
         ibias_min = values[20];
         step = values[21];
+        feed_n = values[22];
+        feed_p = values[23];
         if (tau_average <= 0 || return_tau <= 0 || step <= 0 || law_span <= 0)
             $fatal(1, "rimdet: %s: time constants, step and law span must be positive", path);
     endtask
@@ -168,9 +172,13 @@ module rimdet (
             end else begin
                 drive = va_rest + law(beta_n * (INP - INN), law_n2, law_n4)
                         + law(beta_p * (INP - INN), law_p2, law_p4);
+                // Any share of the pin difference on the replica gates moves both replica
+                // gates together, which adds the law of twice that share to V_r.
                 reference = vr_rest
                         + law((clear_tap ? tap_n_clear : tap_n_set) * (REFNP - REFNM), law_n2, law_n4)
-                        + law((clear_tap ? tap_p_clear : tap_p_set) * (REFPP - REFPM), law_p2, law_p4);
+                        + law((clear_tap ? tap_p_clear : tap_p_set) * (REFPP - REFPM), law_p2, law_p4)
+                        + law(2.0 * feed_n * (INP - INN), law_n2, law_n4)
+                        + law(2.0 * feed_p * (INP - INN), law_p2, law_p4);
                 va = va + (drive - va) * decay;
                 vr = vr + (reference - vr) * decay;
                 // The gates, shifted by a large signal, hold V_a up after it and return slowly.

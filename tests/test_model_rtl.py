@@ -25,8 +25,9 @@ def model(image, params=CASES / "model_params.txt"):
     return model_sim.Model(image, params, SUPPLY, REFERENCE)
 
 
-def expected_clear():
-    """Sine amplitude at which the averaged law of the case's parameters passes V_r by the rising trip."""
+def expected_clear(feed=0.0):
+    """Sine amplitude at which the averaged law of the case's parameters passes V_r by the rising trip,
+    with a share feed of the pin difference on both replica gates."""
     values = model_fit.read_figures((CASES / "model_params.txt").read_text())
 
     def mean_square_law(amplitude, beta, c2, c4):
@@ -40,14 +41,25 @@ def expected_clear():
     for _ in range(60):
         middle = 0.5 * (low + high)
         total = (mean_square_law(middle, values["beta_n"], values["law_n2"], values["law_n4"])
-                 + mean_square_law(middle, values["beta_p"], values["law_p2"], values["law_p4"]))
+                 + mean_square_law(middle, values["beta_p"], values["law_p2"], values["law_p4"])
+                 - mean_square_law(middle, 2 * feed, values["law_n2"], values["law_n4"])
+                 - mean_square_law(middle, 2 * feed, values["law_p2"], values["law_p4"]))
         low, high = (middle, high) if total < target else (low, middle)
     return low
 
 
 def test_clear_level_known_answer(image):
     level = model_fit.clear_level(model(image).clears, 0.02, 0.1, 10)
-    assert level == pytest.approx(expected_clear(), rel=0.01)
+    assert level == pytest.approx(expected_clear(), rel=0.005)
+
+
+def test_replica_share_of_the_signal_raises_the_clear_level(image, tmp_path):
+    text = (CASES / "model_params.txt").read_text()
+    path = tmp_path / "model.params"
+    path.write_text(text.replace("feed_n = 0\n", "feed_n = 0.2\n").replace("feed_p = 0\n", "feed_p = 0.2\n"))
+    level = model_fit.clear_level(model(image, path).clears, 0.02, 0.1, 10)
+    assert level == pytest.approx(expected_clear(0.2), rel=0.01)
+    assert level > 1.1 * expected_clear()
 
 
 def test_hysteresis_from_the_set_tap(image):
