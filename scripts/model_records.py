@@ -54,6 +54,7 @@ def record(model, folder):
     clear, set_level = levels(model, pattern=pattern)
     above, below = clear * 10 ** (3 / 20), set_level * 10 ** (-3 / 20)
     cases = [("3 dB above clear", above, 0.0, 0), ("3 dB below set", below, above, 1)]
+    held = True
     for name, amplitude, first, expected in cases:
         figures = model.run(amplitude, first=first, first_time=6e-6 if first else 0.0, dwell=RECORD,
                             settle=10e-6, pattern=pattern)
@@ -62,6 +63,9 @@ def record(model, folder):
               f"edges = {figures['edges']:.0f}, los_high_share = {share:.4f}")
         if figures["edges"] or figures["los"] != expected:
             print(f"{name}: LOS left its expected level")
+            held = False
+    if not held:
+        raise MeasurementError("LOS left its expected level in the long record")
 
 
 def main(arguments):
