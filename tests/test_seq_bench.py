@@ -24,8 +24,8 @@ def test_parameters_known_answer(tmp_path):
 
 
 def test_committed_parameters_read():
-    names = [name for name, _ in seq_bench.read_parameters(seq_bench.PARAMETERS)]
-    assert "tau_s" in names
+    parameters = dict(seq_bench.read_parameters(seq_bench.PARAMETERS))
+    assert 0.2e-6 < parameters["tau_average"] < 1e-6
 
 
 def test_parameters_garbled_missing_or_repeated(tmp_path):
