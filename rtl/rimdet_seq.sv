@@ -1,19 +1,13 @@
 // Wake-up sequencer for RIMDET.
 //
 // EN resets every register asynchronously, which powers the analog blocks
-// down and holds LOS set without needing a clock. Once EN has passed a
-// two-flop synchroniser, the blocks power up with their nodes precharged for
-// N_PRECHARGE cycles, then settle for N_SETTLE cycles, and only then may the
-// comparator's signal output reach LOS, through gates alone so that LOS
-// follows it without waiting for CLK. The clock is gated off once the
-// sequence is done, and EN falling starts it again.
-//
-// ack is the power-up control read back from the VDDA side: high once VDDA
-// is up and the blocks are powered. The precharge counts only while it is
-// high, and its loss in any later phase counts as not done, which sets LOS,
-// starts the clock and sends the blocks back into a full precharge. So a
-// VDDA that comes up late, or drops and returns, under a finished sequence
-// always starts with a precharge.
+// down and holds LOS set without a clock. Once EN has passed a synchroniser,
+// the blocks are precharged for N_PRECHARGE cycles and settle for N_SETTLE,
+// and then the comparator's signal reaches LOS through gates alone and the
+// clock is gated off. ack, the power-up control read back from VDDA, must be
+// high for the precharge to count and for the sequence to stay done: a VDDA
+// that is late or drops under EN sets LOS and gets the long N_RESTART
+// precharge once it is back, so that its ramp ends inside the precharge.
 
 module rimdet_seq (
     input  logic EN,
@@ -28,13 +22,16 @@ module rimdet_seq (
     // Phase lengths in CLK cycles (25 MHz)
     localparam int N_PRECHARGE = 44;
     localparam int N_SETTLE    = 62;
+    localparam int N_RESTART   = 200;   // 8 us: a linear VDDA ramp from zero of up to 15 us ends inside it
 
-    localparam int COUNT_BITS = $clog2(N_PRECHARGE > N_SETTLE ? N_PRECHARGE : N_SETTLE);
+    localparam int COUNT_BITS = $clog2(N_RESTART);
 
     logic                  en_meta;
     logic                  en_sync;
     logic                  ack_meta;
     logic                  ack_sync;
+    logic                  waiting;
+    logic                  late;
     logic                  pd_q;
     logic                  pre_q;
     logic                  ready;
@@ -90,21 +87,30 @@ module rimdet_seq (
             pre_q <= 1'b0;
             ready <= 1'b0;
             count <= '0;
+            waiting <= 1'b0;
+            late  <= 1'b0;
         end else if (en_sync) begin
+            waiting <= pre_q & ~ack_sync;
             if (pd_q) begin
                 pd_q  <= 1'b0;
                 pre_q <= 1'b1;
                 ready <= 1'b0;
                 count <= '0;
+                late  <= 1'b0;
             end else if (pre_q) begin
                 // The precharge counts only with VDDA up, and starts again
-                // from zero if VDDA goes.
+                // from zero if VDDA goes, or if ready shows a state left by a
+                // supply ramp. VDDA that is still away once the synchroniser
+                // has caught up is late, and gets the long precharge so that
+                // the ramp ends inside it.
                 ready <= 1'b0;
-                if (!ack_sync) begin
+                if (!ack_sync || ready) begin
                     count <= '0;
-                end else if (count == COUNT_BITS'(N_PRECHARGE - 1)) begin
+                    if (waiting & ~ack_meta) late <= 1'b1;
+                end else if (count == COUNT_BITS'((late ? N_RESTART : N_PRECHARGE) - 1)) begin
                     pre_q <= 1'b0;
                     count <= '0;
+                    late  <= 1'b0;
                 end else begin
                     count <= count + 1'b1;
                 end
@@ -113,6 +119,7 @@ module rimdet_seq (
                 pre_q <= 1'b1;
                 ready <= 1'b0;
                 count <= '0;
+                late  <= 1'b1;
             end else if (!ready) begin
                 if (count == COUNT_BITS'(N_SETTLE - 1)) begin
                     ready <= 1'b1;

@@ -6,6 +6,7 @@ module tb_rimdet_model;
     localparam real PERIOD      = 40.0;
     localparam int  N_PRECHARGE = 44;
     localparam int  N_SETTLE    = 62;
+    localparam int  N_RESTART   = 200;
 
     // CLK edges counted from EN rising
     // pd falls on the third edge, after the EN synchroniser. The ack synchroniser adds two edges
@@ -13,6 +14,7 @@ module tb_rimdet_model;
     localparam int PD_EDGE    = 3;
     localparam int PRECHARGE  = N_PRECHARGE + 2;
     localparam int READY_EDGE = PD_EDGE + PRECHARGE + N_SETTLE;
+    localparam int RESTART    = N_RESTART + 2;
 
     // Input levels
     // The specification puts the clear level at 45 mV within 3 dB and the set level 2 to 6 dB below
@@ -312,7 +314,7 @@ module tb_rimdet_model;
     endtask
 
     // VDDA lost and back
-    // ack must rise again before the precharge counts, and then a full precharge follows.
+    // ack must rise again before the precharge counts, and then the long precharge follows.
     task automatic vdda_return(input string name, input real duration);
         int edges;
         edges = 0;
@@ -320,7 +322,7 @@ module tb_rimdet_model;
             ramp_vdda(VDDA_UP, duration);
             begin
                 wait (dut.ack === 1'b1);
-                while (pre === 1'b1 && edges < 200) begin
+                while (pre === 1'b1 && edges < 2 * RESTART) begin
                     @(posedge CLK);
                     edges++;
                     #1;
@@ -328,7 +330,7 @@ module tb_rimdet_model;
                 end
             end
         join
-        check(edges == PRECHARGE, $sformatf("%s: precharge after ack returned lasted %0d cycles", name, edges));
+        check(edges == RESTART, $sformatf("%s: precharge after ack returned lasted %0d cycles", name, edges));
         settle(name);
     endtask
 

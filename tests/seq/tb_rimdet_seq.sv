@@ -6,6 +6,7 @@ module tb_rimdet_seq;
     localparam real PERIOD      = 40.0;
     localparam int  N_PRECHARGE = 44;
     localparam int  N_SETTLE    = 62;
+    localparam int  N_RESTART   = 200;
 
     logic EN;
     logic CLK = 1'b0;
@@ -144,12 +145,12 @@ module tb_rimdet_seq;
         @(negedge CLK);
         vdda_up = 1'b1;
         edges = 0;
-        while (pre && edges < 200) begin
+        while (pre && edges < 400) begin
             @(posedge CLK);
             edges++;
             #1 check(LOS, "LOS cleared in the precharge after VDDA returned");
         end
-        check(edges == N_PRECHARGE + 2,
+        check(edges == N_RESTART + 2,
               $sformatf("precharge after VDDA returned lasted %0d cycles", edges));
         repeat (N_SETTLE - 1) begin
             @(posedge CLK);
@@ -222,13 +223,13 @@ module tb_rimdet_seq;
         repeat (N_PRECHARGE + 5) @(posedge CLK);
         #1 check(pre && LOS, "precharge ended with VDDA lost during it");
         vdda_up = 1'b1;
-        repeat (N_PRECHARGE + 2 + 30) @(posedge CLK);
+        repeat (N_RESTART + 2 + 30) @(posedge CLK);
         #1 check(!pre && LOS, "not settling after VDDA returned in precharge");
         vdda_up = 1'b0;
         repeat (3) @(posedge CLK);
         #1 check(pre && LOS, "no precharge after VDDA loss while settling");
         vdda_up = 1'b1;
-        repeat (N_PRECHARGE + 2 + N_SETTLE + 2) @(posedge CLK);
+        repeat (N_RESTART + 2 + N_SETTLE + 2) @(posedge CLK);
         #1 check(!pre && !pd && LOS === ~signal, "not ready after VDDA loss while settling");
         EN = 1'b0;
         #1 check_reset("EN falling after the VDDA losses");
