@@ -13,7 +13,7 @@ RISING := 0.044,0.0455,0.047,0.0485
 FALLING := 0.03,0.031,0.032,0.033
 
 .PHONY: all seq layout layout-image sweep test unit signoff cases prbs cputime crossings mismatch clean \
-	model-params model-frequency model-prbs model-record
+	model-params model-frequency model-prbs model-record seq-flow
 
 all: sweep
 
@@ -128,3 +128,7 @@ model-prbs: $(MODEL_BENCH)/model.params
 
 model-record: $(MODEL_BENCH)/model.params
 	$(PYTHON) scripts/model_records.py record $(MODEL_BENCH) --out $(MODEL_RUNS)/record
+
+# sequencer through the stock OpenROAD flow, with the bench's slow and fast timing
+seq-flow:
+	$(PYTHON) benches/seq_flow.py --out build/seq_flow

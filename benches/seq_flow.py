@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Sequencer through the stock OpenROAD flow on sky130hd, timed at its slow and fast corners."""
 
+import argparse
 import json
 import math
 import os
@@ -121,7 +122,8 @@ def existing(path):
 
 
 def time_corner(library, results, log):
-    """One OpenSTA session for one corner, with that corner's library alone."""
+    """One OpenSTA session for one corner, with that corner's library alone. Both corners read the
+    flow's one SPEF, which OpenRCX extracts with the platform's nominal rules."""
     environment = dict(os.environ,
                        SEQ_LIB=str(existing(library)),
                        SEQ_NETLIST=str(existing(results / "6_final.v")),
@@ -135,14 +137,17 @@ def time_corner(library, results, log):
     return corner_slacks(result.stdout + result.stderr)
 
 
-def folder():
-    return Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="seq_flow_")).resolve()
+def folder(out):
+    return Path(out or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="seq_flow_")).resolve()
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR, or a new temporary folder)")
+    arguments = parser.parse_args()
     start = time.monotonic()
     flow_home = tools()
-    work = folder()
+    work = folder(arguments.out)
     flow_work = work / "flow"
     if flow_work.exists():
         shutil.rmtree(flow_work)

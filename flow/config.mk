@@ -39,4 +39,3 @@ export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/tie_padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/tie_padding.tcl
 export PRE_CTS_TCL = $(FLOW_DIR)/tie_padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/tie_padding.tcl
-export PRE_FILLCELL_TCL = $(FLOW_DIR)/tie_padding.tcl
