@@ -7,7 +7,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks CLK]
 set_clock_transition 0.15 [get_clocks CLK]
 
 # Clock gate
-# OpenSTA times the dlxtn_1 latch as a latch and infers the gating check on the and2 after it. The
+# OpenSTA times the enable latch as a latch and infers the gating check on the AND gate after it. The
 # margins make sure that run settles while CLK is low, well clear of the edge that opens the gate.
 set_clock_gating_check -setup 0.2 -hold 0.1
 
