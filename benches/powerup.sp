@@ -94,7 +94,8 @@ echo "pulses_held = $&pulses_held"
 echo "sequencer_done_before_vdda = $&done"
 echo "precharged_on_return = $&precharged"
 echo "sequencer_done_at_end = $&redone"
-echo "second_wakeup_done_us = $&redone_at"
+let redone_us = 1e6*redone_at
+echo "second_wakeup_done_us = $&redone_us"
 echo "comparator_biased = $&biased"
 echo "ramp_clears = $&ramp_count"
 echo "ramp_lowest_los_v = $&ramp_lowest"

@@ -360,18 +360,20 @@ failing case, its severity, the fix, and the test or run that covers it with its
        low-VT devices are not needed there.
      - Operating points of the ``bias`` circuit (commit af3d6bf).
    * - 34
-     - Late VDDA start. With VDDD and EN up and the wake-up done, VDDA rising later starts the analog
-       blocks without precharge. The squarer mirrors come up on their own small currents at different
-       times, and about 13 us after the ramp at ss_cold V_r led V_a by only 1.82 mV. With the short
-       comparator fingers of fault 30 V_a passes V_r by 2.3 mV there and LOS clears once.
+     - Late VDDA. With VDDD and EN up, a VDDA that comes up late, or drops and comes back, starts the
+       analog blocks without a precharge while the sequencer stays done. The squarer mirrors come up on
+       their own small currents at different times, and with the short comparator fingers of fault 30
+       V_a passed V_r by 2.3 mV at ss_cold and LOS cleared once.
      - minor
-     - None yet. The case lies outside the supply order (EN low until both supplies are up). Input
-       fingers of 17/3.75, between the two, still let V_a pass V_r by 1.66 mV (attempt 1, not taken). A
-       fix needs the blocks to start with a precharge when VDDA rises under a finished sequence. The row
-       stays pending.
-     - ``powerup`` prints ``ramp_least_margin_mv``. With the long fingers: 7.79, 1.82 and 11.41 mV at tt, ss_cold and ff_hot (commit
-       e3aeb33). In the clean-clone run of commit 5595efd: 4.36, -2.32 and 4.72 mV, so
-       ``late_vdda_holds_los`` misses at ss_cold. Open and listed.
+     - The sequencer reads the power-up control back from VDDA (ack). Its loss sets LOS and starts the
+       gated clock at once and sends the blocks back into precharge, and the precharge counts only with
+       ack high. A precharge that follows a late or returning VDDA lasts 200 cycles (8 us), because one
+       that ends while VDDA is still rising leaves the PMOS squarer gates behind and is worse than none
+       (attempts 2 and 3 in ``doc/attempts``). The sequencer grew from 49 to 78 kit cells.
+     - ``powerup`` now loses VDDA once the wake-up is done and ramps it back over 10 us with EN high.
+       LOS held at every corner, with V_r leading V_a by 23.3, 35.1 and 13.9 mV at tt, ss_cold and
+       ff_hot once the second wake-up is done (single ``signoff sim`` runs, extracted core, commit
+       342f72f). The sequencer's own benches cover the read-back (``tests/seq``).
    * - 35
      - CI time with the new rows. The six fail-safe jobs add about 18 CPU minutes to a run that already
        took 28 to 33 minutes on 8 cores.

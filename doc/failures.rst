@@ -331,3 +331,13 @@ Short comparator fingers cost the late VDDA start its lead
    60 mV/us and V_a catches up. The short fingers stay, because the response at the hot, slow crossings
    needs them, and the row ``late_vdda_holds_los`` is pending at ss_cold. With the series squarer mirror
    of the third set-margin attempt as well the run gave -2.41 mV, so the mirror is not the cause.
+
+A precharge at a low VDDA made the late VDDA start worse
+   With the power-up control read back from VDDA (ack), the sequencer restarted a 44-cycle precharge
+   once VDDA came back. The standard cell reads ack high once VDDA passes about 0.85 V, so on a 10 us
+   ramp the precharge ran between 0.85 and 1.16 V, where the squarers carry almost nothing, and ended
+   with the PMOS squarer gates set to the bias of that VDDA. As VDDA rose on to 1.8 V those gates
+   stayed behind on Cc, both pairs ran far into their PMOS halves, V_a and V_r reached about 1.7 V, and
+   the comparator saw V_a above V_r on the way (LOS cleared at tt and ff_hot, extracted core, working
+   tree of commit 7b532c4). A precharge that follows a late VDDA now lasts 200 cycles, so that the ramp
+   ends inside it (``doc/attempts/late_vdda_holds_los-2.txt`` and ``-3.txt``).
