@@ -3,11 +3,12 @@
 // EN resets every register asynchronously, which powers the analog blocks
 // down and holds LOS set without a clock. Once EN has passed a synchroniser,
 // the blocks are precharged for N_PRECHARGE cycles and settle for N_SETTLE,
-// and then the comparator's signal reaches LOS through gates alone and the
-// clock is gated off. ack, the power-up control read back from VDDA, must be
-// high for the precharge to count and for the sequence to stay done: a VDDA
-// that is late or drops under EN sets LOS and gets the long N_RESTART
-// precharge once it is back, so that its ramp ends inside the precharge.
+// and then the comparator's signal reaches LOS through gates alone. The
+// clock is gated off then and while EN is low. ack, the power-up control
+// read back from VDDA, must be high for the precharge to count and for the
+// sequence to stay done: a VDDA that is late or drops under EN sets LOS and
+// gets the long N_RESTART precharge once it is back, so that its ramp ends
+// inside the precharge.
 
 module rimdet_seq (
     input  logic EN,
@@ -49,8 +50,10 @@ module rimdet_seq (
 
     // Clock gate
     // The enable is latched while CLK is low, so gclk never sees a runt pulse.
+    // The clock also stops while EN holds the flops in reset, which keeps
+    // VDDD quiet in power-down.
     always_latch begin
-        if (!CLK) run = ~done;
+        if (!CLK) run = EN & ~done;
     end
     assign gclk = CLK & run;
 

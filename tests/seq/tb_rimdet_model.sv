@@ -237,7 +237,7 @@ module tb_rimdet_model;
         gclk_edges = 0;
         repeat (3) @(posedge CLK);
         #1 check_reset({name, ": EN low"});
-        check(gclk_edges >= 2, {name, ": gated clock not running after EN fell"});
+        check(gclk_edges == 0, $sformatf("%s: %0d gated clock edges with EN low", name, gclk_edges));
     endtask
 
     // Input changes with CLK stopped
