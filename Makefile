@@ -13,7 +13,8 @@ RISING := 0.044,0.0455,0.047,0.0485
 FALLING := 0.03,0.031,0.032,0.033
 
 .PHONY: all seq layout layout-image sweep test unit signoff cases prbs cputime crossings mismatch clean \
-	model-params model-frequency model-prbs model-record
+	model-params model-frequency model-prbs model-record \
+	datasheet-plots datasheet-run-name datasheet-table datasheet-levels datasheet-mismatch datasheet-waves datasheet-loop
 
 all: sweep
 
@@ -128,3 +129,67 @@ model-prbs: $(MODEL_BENCH)/model.params
 
 model-record: $(MODEL_BENCH)/model.params
 	$(PYTHON) scripts/model_records.py record $(MODEL_BENCH) --out $(MODEL_RUNS)/record
+
+# datasheet curves and table (not in CI)
+# DATASHEET_SPEC is the spec folder of a whole signoff run, which the table and the mismatch plot read;
+# DATASHEET_RUN names that run in the document, for example "the clean-clone run of commit 5595efd".
+DATASHEET_RUNS := build/datasheet
+DATASHEET_SPEC ?= build/signoff/rimdet/spec
+DATASHEET_RUN ?=
+DATASHEET_JOBS ?= 3
+DATASHEET_COMMIT = $$(git describe --always --dirty)
+DATASHEET_CORNERS := tt_m40c tt_0c tt tt_85c tt_125c tt_1v62 tt_1v98
+DATASHEET_RISING := 0.045,0.046,0.047,0.048
+DATASHEET_FALLING := 0.031,0.032,0.033,0.034
+
+datasheet-plots: datasheet-levels datasheet-mismatch datasheet-waves datasheet-loop
+
+datasheet-run-name:
+	@test -n "$(DATASHEET_RUN)" || { echo "set DATASHEET_RUN to the run that $(DATASHEET_SPEC) comes from"; exit 1; }
+
+datasheet-table: datasheet-run-name
+	$(PYTHON) scripts/datasheet_table.py $(DATASHEET_SPEC) --run "$(DATASHEET_RUN)" --write doc/datasheet.rst
+
+# static levels at tt over temperature and supply, from the crossings configuration
+datasheet-levels: layout
+	mkdir -p $(DATASHEET_RUNS)
+	for corner in $(DATASHEET_CORNERS); do echo $$corner; done | \
+		xargs -P $(DATASHEET_JOBS) -n 1 sh -c 'signoff sim $(CROSSINGS) threshold --corner $$0 --samples 0 -j 1 \
+			--out $(DATASHEET_RUNS)/threshold-$$0 > $(DATASHEET_RUNS)/threshold-$$0.txt 2>&1 || echo "$$0 failed"' \
+		> $(DATASHEET_RUNS)/threshold-failed.txt
+	cat $(DATASHEET_RUNS)/threshold-failed.txt
+	test ! -s $(DATASHEET_RUNS)/threshold-failed.txt
+	$(PYTHON) scripts/plot_levels.py doc/datasheet_levels.png \
+		$(foreach corner,$(DATASHEET_CORNERS),$(DATASHEET_RUNS)/threshold-$(corner).txt) --config $(CROSSINGS) \
+		--caption "threshold bench, tt devices and passives, no mismatch, extracted core, other blocks schematic, commit $(DATASHEET_COMMIT)"
+
+datasheet-mismatch: datasheet-run-name
+	$(PYTHON) scripts/plot_mismatch.py doc/datasheet_mismatch.png $(DATASHEET_SPEC) \
+		--caption "threshold samples of $(DATASHEET_RUN), extracted core, other blocks on the schematic"
+
+# waveforms of a by-hand deck on the models and cells of a nobias run, with the levels of the tt threshold run
+$(DATASHEET_RUNS)/threshold-tt.txt: layout
+	mkdir -p $(DATASHEET_RUNS)
+	signoff sim $(CROSSINGS) threshold --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/threshold-tt > $@.part 2>&1
+	mv $@.part $@
+
+datasheet-waves: seq layout $(DATASHEET_RUNS)/threshold-tt.txt
+	signoff sim $(CONFIG) nobias --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/nobias > $(DATASHEET_RUNS)/nobias.txt 2>&1
+	$(PYTHON) scripts/datasheet_wave.py $(DATASHEET_RUNS)/nobias $(DATASHEET_RUNS)/threshold-tt.txt \
+		--out $(DATASHEET_RUNS)/wave | tee $(DATASHEET_RUNS)/wave.txt
+	$(PYTHON) scripts/plot_waves.py doc/datasheet_waves.png $(DATASHEET_RUNS)/wave/response_wave.txt \
+		--caption "benches/response_wave.sp at tt, extracted core, other blocks and logic on the schematic, commit $(DATASHEET_COMMIT)"
+
+# LOS loop of the whole circuit at tt, each branch's runs one after another, both branches side by side
+datasheet-loop: seq layout $(DATASHEET_RUNS)/threshold-tt.txt
+	mkdir -p $(DATASHEET_RUNS)/sweep
+	signoff sim $(CONFIG) sweep --corner tt --at branch=0 --at amplitude=$(DATASHEET_RISING) -j 1 \
+		--out $(DATASHEET_RUNS)/sweep/rising > $(DATASHEET_RUNS)/sweep/rising.txt 2>&1 & rising=$$!; \
+	signoff sim $(CONFIG) sweep --corner tt --at branch=1 --at amplitude=$(DATASHEET_FALLING) -j 1 \
+		--out $(DATASHEET_RUNS)/sweep/falling > $(DATASHEET_RUNS)/sweep/falling.txt 2>&1; falling=$$?; \
+	wait $$rising; rising=$$?; \
+	cat $(DATASHEET_RUNS)/sweep/rising.txt $(DATASHEET_RUNS)/sweep/falling.txt; \
+	test $$rising$$falling = 00
+	$(PYTHON) scripts/plot_loop.py doc/datasheet_loop.png $(DATASHEET_RUNS)/sweep/rising.txt \
+		$(DATASHEET_RUNS)/sweep/falling.txt --levels $(DATASHEET_RUNS)/threshold-tt.txt \
+		--caption "sweep bench at tt, extracted core, other blocks and logic on the schematic, commit $(DATASHEET_COMMIT)"
