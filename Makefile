@@ -140,7 +140,7 @@ DATASHEET_JOBS ?= 3
 DATASHEET_COMMIT = $$(git describe --always --dirty)
 DATASHEET_CORNERS := tt_m40c tt_0c tt tt_85c tt_125c tt_1v62 tt_1v98
 DATASHEET_RISING := 0.045,0.046,0.047,0.048
-DATASHEET_FALLING := 0.031,0.032,0.033,0.034
+DATASHEET_FALLING := 0.031,0.032,0.033,0.034,0.036,0.039,0.042
 
 datasheet-plots: datasheet-levels datasheet-mismatch datasheet-waves datasheet-loop
 
@@ -180,12 +180,12 @@ datasheet-waves: seq layout $(DATASHEET_RUNS)/threshold-tt.txt
 	$(PYTHON) scripts/plot_waves.py doc/datasheet_waves.png $(DATASHEET_RUNS)/wave/response_wave.txt \
 		--caption "benches/response_wave.sp at tt, extracted core, other blocks and logic on the schematic, commit $(DATASHEET_COMMIT)"
 
-# LOS loop of the whole circuit at tt, each branch's runs one after another, both branches side by side
+# LOS loop of the whole circuit at tt, the rising branch on one core and the falling branch on two
 datasheet-loop: seq layout $(DATASHEET_RUNS)/threshold-tt.txt
 	mkdir -p $(DATASHEET_RUNS)/sweep
 	signoff sim $(CONFIG) sweep --corner tt --at branch=0 --at amplitude=$(DATASHEET_RISING) -j 1 \
 		--out $(DATASHEET_RUNS)/sweep/rising > $(DATASHEET_RUNS)/sweep/rising.txt 2>&1 & rising=$$!; \
-	signoff sim $(CONFIG) sweep --corner tt --at branch=1 --at amplitude=$(DATASHEET_FALLING) -j 1 \
+	signoff sim $(CONFIG) sweep --corner tt --at branch=1 --at amplitude=$(DATASHEET_FALLING) -j 2 \
 		--out $(DATASHEET_RUNS)/sweep/falling > $(DATASHEET_RUNS)/sweep/falling.txt 2>&1; falling=$$?; \
 	wait $$rising; rising=$$?; \
 	cat $(DATASHEET_RUNS)/sweep/rising.txt $(DATASHEET_RUNS)/sweep/falling.txt; \

@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -34,9 +35,9 @@ def plot(runs, static, caption, target):
     axes.set_xlabel("62.5 MHz sine at the pins, mV peak differential", fontsize=8)
     axes.set_ylabel("LOS 4.5 us after the step", fontsize=8)
     axes.tick_params(labelsize=8)
-    axes.set_title(caption, fontsize=8)
+    axes.set_title(textwrap.fill(caption, 90), fontsize=8)
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="center left", fontsize=7)
+    axes.legend(loc="lower left", fontsize=7)
     figure.tight_layout()
     figure.savefig(target)
 

@@ -66,10 +66,11 @@ def plot(waves, caption, target):
         top.plot(time, [1000 * value for value in part["v(xdut.vr)"]], color="tab:blue", linewidth=1, label="V_r")
         top.set_title(title, fontsize=8)
         top.set_ylabel("mV", fontsize=8)
-        bottom.plot(time, part["v(los)"], color="black", linewidth=1.2, label="LOS")
-        bottom.plot(time, [value - 2.2 for value in part["v(xdut.pre)"]], color="tab:purple", linewidth=1,
-                    label="pre (VDDA)")
-        bottom.plot(time, [value - 4.4 for value in part["v(en)"]], color="tab:gray", linewidth=1, label="EN")
+        for name, label, colour, offset in (("v(los)", "LOS", "black", 0), ("v(xdut.pre)", "pre (VDDA)", "tab:purple", -2.2),
+                                            ("v(en)", "EN", "tab:gray", -4.4)):
+            bottom.plot(time, [value + offset for value in part[name]], color=colour, linewidth=1.1)
+            bottom.text(time[0], offset + 1.95, label, fontsize=7, color=colour, va="bottom")
+        bottom.set_ylim(-4.6, 2.6)
         amplitude = top.twinx()
         amplitude.plot(time, [1000 * value for value in part["v(sineamp)"]], color="tab:green", linewidth=1,
                        linestyle="--")
@@ -82,7 +83,6 @@ def plot(waves, caption, target):
             axes.grid(True, alpha=0.3)
             axes.tick_params(labelsize=7)
     panels[0][0].legend(fontsize=7, loc="upper left")
-    panels[1][0].legend(fontsize=6, loc="center right", ncol=1)
     figure.suptitle(caption, fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
