@@ -185,6 +185,8 @@ runs VDDA at 1.98 V with VDDD at 1.62 V.
 | LOS held and blocks down through five short EN pulses (1 = held) | 1 | 1 | 1 | 1 |
 | LOS clearings with a 15 mV PRBS7 | 0 | 0 | 0 | 0 (stretch) |
 
+`doc/datasheet.rst` gives these rows with their minimum, typical and maximum, and the curves, for the chip team.
+
 The same run passes `signoff/rimdet_core.toml` (DRC, LVS and the core's own row). Over the 20 samples
 the hysteresis runs from 2.14 to 4.80 dB at ff_hot, 2.32 to 4.21 dB at tt and 2.42 to 3.89 dB at
 ss_cold. The specification holds the hysteresis at every corner, not over mismatch.
