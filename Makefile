@@ -165,7 +165,7 @@ datasheet-levels: layout
 
 datasheet-mismatch: datasheet-run-name
 	$(PYTHON) scripts/plot_mismatch.py doc/datasheet_mismatch.png $(DATASHEET_SPEC) \
-		--caption "threshold samples of $(DATASHEET_RUN), extracted core, other blocks on the schematic"
+		--caption "threshold samples of $(DATASHEET_RUN), extracted core, other blocks schematic"
 
 # waveforms of a by-hand deck on the models and cells of a nobias run, with the levels of the tt threshold run
 $(DATASHEET_RUNS)/threshold-tt.txt: layout
@@ -176,9 +176,10 @@ $(DATASHEET_RUNS)/threshold-tt.txt: layout
 datasheet-waves: seq layout $(DATASHEET_RUNS)/threshold-tt.txt
 	signoff sim $(CONFIG) nobias --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/nobias > $(DATASHEET_RUNS)/nobias.txt 2>&1
 	$(PYTHON) scripts/datasheet_wave.py $(DATASHEET_RUNS)/nobias $(DATASHEET_RUNS)/threshold-tt.txt \
-		--out $(DATASHEET_RUNS)/wave | tee $(DATASHEET_RUNS)/wave.txt
+		--out $(DATASHEET_RUNS)/wave > $(DATASHEET_RUNS)/wave.txt
+	cat $(DATASHEET_RUNS)/wave.txt
 	$(PYTHON) scripts/plot_waves.py doc/datasheet_waves.png $(DATASHEET_RUNS)/wave/response_wave.txt \
-		--caption "benches/response_wave.sp at tt, extracted core, other blocks and logic on the schematic, commit $(DATASHEET_COMMIT)"
+		--caption "benches/response_wave.sp at tt, commit $(DATASHEET_COMMIT), extracted core, other blocks schematic, logic as kit cells"
 
 # LOS loop of the whole circuit at tt, the rising branch on one core and the falling branch on two
 datasheet-loop: seq layout $(DATASHEET_RUNS)/threshold-tt.txt
@@ -192,4 +193,4 @@ datasheet-loop: seq layout $(DATASHEET_RUNS)/threshold-tt.txt
 	test $$rising$$falling = 00
 	$(PYTHON) scripts/plot_loop.py doc/datasheet_loop.png $(DATASHEET_RUNS)/sweep/rising.txt \
 		$(DATASHEET_RUNS)/sweep/falling.txt --levels $(DATASHEET_RUNS)/threshold-tt.txt \
-		--caption "sweep bench at tt, extracted core, other blocks and logic on the schematic, commit $(DATASHEET_COMMIT)"
+		--caption "sweep bench at tt, commit $(DATASHEET_COMMIT), extracted core, other blocks schematic, logic as kit cells"
