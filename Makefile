@@ -175,7 +175,7 @@ $(DATASHEET_RUNS)/threshold-tt.txt: layout
 
 datasheet-waves: seq layout $(DATASHEET_RUNS)/threshold-tt.txt
 	signoff sim $(CONFIG) nobias --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/nobias > $(DATASHEET_RUNS)/nobias.txt 2>&1
-	$(PYTHON) scripts/datasheet_wave.py $(DATASHEET_RUNS)/nobias $(DATASHEET_RUNS)/threshold-tt.txt \
+	$(PYTHON) scripts/datasheet_wave.py $(DATASHEET_RUNS)/nobias --levels $(DATASHEET_RUNS)/threshold-tt.txt \
 		--out $(DATASHEET_RUNS)/wave > $(DATASHEET_RUNS)/wave.txt
 	cat $(DATASHEET_RUNS)/wave.txt
 	$(PYTHON) scripts/plot_waves.py doc/datasheet_waves.png $(DATASHEET_RUNS)/wave/response_wave.txt \

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs benches/response_wave.sp by hand on the models and cells of a signoff run of a whole-circuit deck."""
+"""Runs a by-hand wave deck on the models and cells of a signoff run of a whole-circuit deck."""
 
 import argparse
 import os
@@ -13,7 +13,12 @@ import bench_run  # noqa: E402
 from levels import MeasurementError  # noqa: E402
 from plot_sweep import read_lines  # noqa: E402
 
-FIGURES = ["wake_us", "down_us", "up_us", "analog_on_ua", "digital_on_ua", "analog_off_ua", "digital_off_ua"]
+# figures that each deck must print
+FIGURES = {
+    "response_wave.sp": ["wake_us", "down_us", "up_us", "analog_on_ua", "digital_on_ua", "analog_off_ua",
+                         "digital_off_ua"],
+    "settle_wave.sp": ["los_before", "los", "pin_mv", "va_before_mv", "vr_before_mv", "va_less_vr_mv"],
+}
 
 
 def header_lines(run_deck):
@@ -40,10 +45,21 @@ def step_levels(path):
     return 1e-3 * set_level * 10 ** (-3 / 20) / ratio, 1e-3 * clear * 10 ** (3 / 20) / ratio
 
 
+def parameter(text):
+    name, equals, value = text.partition("=")
+    try:
+        return name, float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not NAME=NUMBER: {text}") from None
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="signoff sim --out folder of a whole-circuit deck bench, such as nobias")
-    parser.add_argument("levels", help="output of signoff sim for the threshold bench at the same corner")
+    parser.add_argument("--levels", help="output of signoff sim for the threshold bench at the same corner, "
+                                         "which sets the steps of response_wave.sp")
+    parser.add_argument("--deck", default="response_wave.sp", choices=sorted(FIGURES))
+    parser.add_argument("--param", type=parameter, action="append", default=[], help="NAME=NUMBER for a .param")
     parser.add_argument("--bench", default="nobias")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", required=True)
@@ -52,8 +68,12 @@ def main(argv):
     run = Path(options.run).resolve()
     deck_folder = run / "spec" / options.bench / options.corner
     out = Path(options.out).resolve()
+    values = dict(options.param)
     try:
-        low, high = step_levels(options.levels)
+        if options.deck == "response_wave.sp":
+            if not options.levels:
+                raise MeasurementError("response_wave.sp needs --levels")
+            values["low"], values["high"] = step_levels(options.levels)
         header = header_lines(deck_folder / "run.sp")
         cells = deck_folder / "cells.spice"
         if not cells.is_file() or not (run / "spice" / ".spiceinit").is_file():
@@ -65,19 +85,20 @@ def main(argv):
         os.environ["SPICE_USERINIT_DIR"] = str(run / "spice")
         os.environ["SIGNOFF_HEADER"] = str(out / "header.spice")
         os.environ["SIGNOFF_NETLIST"] = str(cells)
-        figures = bench_run.simulate("response_wave.sp", out, low=low, high=high)
+        figures = bench_run.simulate(options.deck, out, **values)
 
-        missing = [name for name in FIGURES if name not in figures]
+        missing = [name for name in FIGURES[options.deck] if name not in figures]
         if missing:
             raise MeasurementError(f"{out}: no {', '.join(missing)} in the log")
-        if not (out / "response_wave.txt").is_file():
-            raise MeasurementError(f"{out}: no response_wave.txt")
+        waves = out / options.deck.replace(".sp", ".txt")
+        if not waves.is_file():
+            raise MeasurementError(f"{out}: no {waves.name}")
     except MeasurementError as error:
         sys.exit(f"datasheet_wave: {error}")
 
-    print(f"low_mv = {1000 * low:.4f}")
-    print(f"high_mv = {1000 * high:.4f}")
-    for name in FIGURES:
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    for name in FIGURES[options.deck]:
         print(f"{name} = {figures[name]:.4f}")
 
 

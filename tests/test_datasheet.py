@@ -212,3 +212,17 @@ def test_waves_garbled_or_short_fail(tmp_path):
         result = script("plot_waves.py", tmp_path / "waves.png", path, "--caption", "x")
         assert result.returncode != 0
     assert not (tmp_path / "waves.png").exists()
+
+
+def test_wave_parameters():
+    import argparse
+
+    assert datasheet_wave.parameter("amplitude=0.036") == ("amplitude", 0.036)
+    with pytest.raises(argparse.ArgumentTypeError):
+        datasheet_wave.parameter("amplitude=36mV")
+
+
+def test_response_wave_without_levels_fails(tmp_path):
+    result = script("datasheet_wave.py", tmp_path, "--out", tmp_path / "wave")
+    assert result.returncode != 0
+    assert "--levels" in result.stderr
