@@ -14,7 +14,8 @@ FALLING := 0.03,0.031,0.032,0.033
 
 .PHONY: all seq layout layout-image sweep test unit signoff cases prbs cputime crossings mismatch clean \
 	model-params model-frequency model-prbs model-record \
-	datasheet-plots datasheet-run-name datasheet-table datasheet-levels datasheet-mismatch datasheet-waves datasheet-loop
+	datasheet-plots datasheet-run-name datasheet-table datasheet-levels datasheet-mismatch datasheet-waves datasheet-loop \
+	datasheet-settle
 
 all: sweep
 
@@ -168,7 +169,7 @@ datasheet-mismatch: datasheet-run-name
 		--caption "threshold samples of $(DATASHEET_RUN), extracted core, other blocks schematic"
 
 # waveforms of a by-hand deck on the models and cells of a nobias run, with the levels of the tt threshold run
-$(DATASHEET_RUNS)/threshold-tt.txt: layout
+$(DATASHEET_RUNS)/threshold-tt.txt: | layout
 	mkdir -p $(DATASHEET_RUNS)
 	signoff sim $(CROSSINGS) threshold --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/threshold-tt > $@.part 2>&1
 	mv $@.part $@
@@ -194,3 +195,17 @@ datasheet-loop: seq layout $(DATASHEET_RUNS)/threshold-tt.txt
 	$(PYTHON) scripts/plot_loop.py doc/datasheet_loop.png $(DATASHEET_RUNS)/sweep/rising.txt \
 		$(DATASHEET_RUNS)/sweep/falling.txt --levels $(DATASHEET_RUNS)/threshold-tt.txt \
 		--caption "sweep bench at tt, commit $(DATASHEET_COMMIT), extracted core, other blocks schematic, logic as kit cells"
+
+# the loop's falling branch with the step 25 us after EN, once the macro has settled, on the nobias run's cells
+DATASHEET_SETTLE := 0.033 0.034 0.036
+
+datasheet-settle: $(DATASHEET_RUNS)/threshold-tt.txt
+	test -f $(DATASHEET_RUNS)/nobias/spec/nobias/tt/run.sp || \
+		signoff sim $(CONFIG) nobias --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/nobias > $(DATASHEET_RUNS)/nobias.txt 2>&1
+	for amplitude in $(DATASHEET_SETTLE); do echo $$amplitude; done | \
+		xargs -P $(DATASHEET_JOBS) -n 1 sh -c '$(PYTHON) scripts/datasheet_wave.py $(DATASHEET_RUNS)/nobias --deck settle_wave.sp \
+			--param amplitude=$$0 --out $(DATASHEET_RUNS)/settle-$$0 > $(DATASHEET_RUNS)/settle-$$0.txt 2>&1 || echo "$$0 failed"' \
+		> $(DATASHEET_RUNS)/settle-failed.txt
+	for amplitude in $(DATASHEET_SETTLE); do cat $(DATASHEET_RUNS)/settle-$$amplitude.txt; done
+	cat $(DATASHEET_RUNS)/settle-failed.txt
+	test ! -s $(DATASHEET_RUNS)/settle-failed.txt

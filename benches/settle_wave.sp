@@ -39,9 +39,10 @@ tran 1n $&read 0 1n
 let half = v(vddd)[0]/2
 let before_at = read - 4.6u
 meas tran before find v(los) at=$&before_at
-meas tran after find v(los) at=$&read
 let los_before = before gt half
-let los = after gt half
+
+* The last point is the read, where a find measure can miss by a rounding step.
+let los = v(los)[length(time) - 1] gt half
 
 * amplitude at the pins over the last 32 periods
 let vdiff = v(inp) - v(inn)

@@ -50,6 +50,10 @@ transistors.
    * - R5
      - ``signoff sim signoff/rimdet.toml load`` and ``dcstep`` at single corners, commit c26d2c1
      - extracted core, other blocks schematic
+   * - R6
+     - The by-hand deck ``benches/settle_wave.sp`` at tt, the sweep's falling branch stepped 25 us after
+       EN, commit c26d2c1 (``make datasheet-settle``)
+     - extracted core, other blocks schematic
    * - M1
      - The real-number model (``model/rimdet.sv``) on the parameters of the ``model`` bench at tt,
        commit 7e2b080, see the model document
@@ -60,8 +64,9 @@ transistors.
      - extracted core, other blocks schematic
 
 The circuit of commit c26d2c1 differs from that of 5595efd only in the sequencer, which now reads VDDA
-back (see Power-up). Runs R2 and R4 do not contain the sequencer. R2 gives a clear level at tt of
-46.063 mV, the same as R1.
+back (see Power-up). R2 and the ``load`` runs of R5 do not contain the sequencer, and R2 gives a clear
+level at tt of 46.063 mV, the same as R1. R3, R4, R6 and the ``dcstep`` runs of R5 run the whole
+circuit with the present sequencer.
 
 Pins
 ----
@@ -421,13 +426,14 @@ the rising branch LOS is set before the step, and on the falling branch it has b
 In R4, LOS clears between 45.54 and 46.51 mV on the rising branch, which brackets the static clear
 level of 46.06 mV. On the falling branch it sets between 34.88 and 37.79 mV, 2.9 to 5.8 mV above the
 static set level of 31.98 mV, so the loop in this run is only 1.6 to 2.5 dB wide against the static
-3.17 dB. The macro has not settled in these runs when LOS is read. At 9 us after EN, V_a is still
-rising by about 1 mV/us, and V_r at either tap sits 4 to 5 mV below the operating-point levels of the
-``threshold`` and ``bias`` benches (R1). We have not traced the cause further. The static levels, the
-``hysteresis`` row and the mismatch figures all describe a settled macro, so in the first microseconds
-after a wake-up the set level can be higher than the table gives. A chip that needs the full
-hysteresis within about 10 us of EN rising should count on no more than about 1.6 dB until this is
-resolved.
+3.17 dB. The falling branch steps 0.4 us after LOS has cleared from the wake-up, and the macro has not
+settled by then. With a 90 mV sine, V_a is 578.5 mV at 5 us after EN, 590.4 mV at 12 us and still
+rising at 594.1 mV at 25 us, and V_r at the set tap rises from 511.0 mV at 8 us to 514.8 mV at 25 us
+(R3, R6). R6 repeats the falling branch with the step at 25 us instead. LOS then stays cleared at
+31.95, 32.92 and 34.85 mV, with V_a 0.14, 0.85 and 2.37 mV above V_r at the read, so the settled
+set level agrees with the static one to well under 1 mV. We have not traced which nodes settle this
+slowly. Until that is done, a chip should count on the full hysteresis only from about 25 us after EN
+rises, and on about 1.6 dB before that.
 
 .. figure:: datasheet_levels.png
 
@@ -710,4 +716,4 @@ Estimates and what was not simulated
   and at typical devices in R2, not at every combination of the ranges.
 - The figures of X1 for the loss after a full swing were taken with an earlier comparator.
 - The static levels, the hysteresis and the mismatch figures describe a settled macro. The sweep of R4
-  shows a narrower loop shortly after a wake-up (see Levels and hysteresis).
+  shows a narrower loop in the first 10 us after a wake-up (see Levels and hysteresis).
