@@ -382,3 +382,30 @@ failing case, its severity, the fix, and the test or run that covers it with its
      - The clean-clone run of commit 5595efd took 34.5 minutes on 8 cores. The longest job, ``wakeup``
        at ss_cold, took 15.1 minutes against signoff's 30-minute time-out. Open and listed
        (``doc/cputime.rst``).
+   * - 36
+     - A replica that moves with the signal. ``threshold`` finds the comparator's trips with no signal,
+       so a slip that puts part of the input on the replica gates (the common-mode divider returned to
+       INP) moves its clear level by only 0.1 dB, while the whole circuit's clear level moves by more.
+     - minor
+     - The model takes the replica gates' share of the signal (feed) from an AC run, so ``model_agreement``
+       sees the slip. It is planted as the fault ``divider_to_inp``.
+     - ``model`` on a patched copy: 1.54, 1.21 and 1.91 dB against 1 dB at tt, ss_cold and ff_hot, and
+       0.26, 0.25 and 0.25 dB without it (single ``signoff sim`` runs, extracted core, commit 7e2b080).
+   * - 37
+     - The loop is narrow just after a wake-up. With a 90 mV sine through the wake-up and a step down
+       at 5 us, LOS sets between 34.9 and 37.8 mV against a static 32.0 mV, 1.6 to 2.5 dB below the
+       clear level, because V_a and V_r still settle for about 20 us after the wake-up (V_a 578.5 mV at
+       5 us and 594.1 mV at 25 us).
+     - minor
+     - None yet, and the nodes that settle slowly are not traced. With the step at 25 us the set level
+       agrees with the static one. The datasheet says to count on the full hysteresis from about 25 us
+       after EN. Listed as open.
+     - By-hand decks of the datasheet at tt (``sweep`` and ``benches/settle_wave.sp``, extracted core,
+       commit c26d2c1, ``doc/datasheet.rst``).
+   * - 38
+     - VDDD in power-down. The sequencer's clock ran while EN held it in reset, and VDDD drew 4.56 uA at
+       tt with CLK running (by-hand deck of the datasheet, commit c26d2c1).
+     - minor
+     - The clock gate's latch takes EN with not done, so the clock stops while EN is low.
+     - ``seq_bench`` counts the gated clock's edges with EN low (none allowed). The VDDD current in
+       power-down with the gated clock has not been rerun.

@@ -62,11 +62,15 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
   the sequencer's registers. If a supply ramp with EN high leaves `ready` set together with pd or pre,
   the sequencer does not count that as done: LOS stays high, the gated clock keeps running and a full
   wake-up follows.
+- The sequencer reads the power-up control back from VDDA (`pdb`, as its input `ack`). If VDDA is late
+  or drops while EN is high, LOS sets at once, the blocks go back into precharge, and once VDDA is back
+  the precharge lasts 200 clocks (8 us) instead of 44, so that a ramp of up to about 15 us from zero
+  ends inside it. A VDDA ramp slower than that finishes after the precharge and is not simulated.
 - The comparator's output is high for a signal present. With VDDA absent it reads low, so LOS is set.
 - VDDD must be present whenever VDDA is. Without VDDD the shifters' latches hold whatever state they
   happen to take, so the analog blocks may be powered.
-- The sequencer's clock is gated off once the wake-up is done and runs again after EN falls, so only
-  the clock gate's input stage switches with CLK while the macro runs.
+- The sequencer's clock is gated off once the wake-up is done and while EN is low, so only the clock
+  gate's input stage switches with CLK while the macro runs or sleeps.
 
 ## Reference, bias and input limits
 
@@ -99,7 +103,7 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
 | Core | `spice/rimdet_core.spice` | The signal squarer pair and the replica pair at plus and minus Vr/2, each pair's outputs summed straight into its averaging load. The block that matching sizes, drawn in common centroid |
 | Averager | `spice/rimdet_averager.spice` | Matched 200 kohm loads R_a and R_r to VSSA, 2.85 um wide for matching. The comparator's inputs, 1.8 pF at tt and 2.0 pF hot, set the time constant, about 0.4 us. Held at zero in power-down and precharge |
 | Comparator | `spice/rimdet_comparator.spice` | PMOS-input two-stage comparator with a sub-millivolt cross-coupled hysteresis, V_a on + and V_r on -, so its output `signal` is high for a signal present |
-| Sequencer | `rtl/rimdet_seq.sv` | EN synchroniser, precharge for 44 clocks, settle for 62, then done about 4.3 us after EN, and the clock gated off. `LOS = !done \| !signal` |
+| Sequencer | `rtl/rimdet_seq.sv` | EN and VDDA read-back synchronisers, precharge for 44 clocks (200 after a late VDDA), settle for 62, then done about 4.4 us after EN, and the clock gated off. `LOS = !done \| !signal`. 78 kit cells |
 | Level shifter | `spice/rimdet_shift.spice` | Cross-coupled latch from VDDD to VDDA with rail-to-rail drivers, one for each of pd, pre and LOS |
 | Top | `spice/rimdet.spice` | The macro with its pins and estimated wire loads |
 
@@ -216,8 +220,9 @@ cores shared with other jobs.
 
 ## Running it
 
-The project needs ngspice, Yosys with `read_slang`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the
-packages in `requirements.txt`, and `signoff`, the sign-off tool of this workplace. `signoff` judges every
+The project needs ngspice, Yosys with `read_slang`, Icarus Verilog, OpenROAD-flow-scripts under
+`$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and
+`signoff`, the sign-off tool of this workplace. `signoff` judges every
 row of the specification over the corners. Only its last line `SIGNOFF PASS` means signed off;
 `SIGNOFF OPEN` means every failure is still listed in `signoff/pending`.
 
@@ -228,6 +233,9 @@ row of the specification over the corners. Only its last line `SIGNOFF PASS` mea
 | `make test` | The measurement tests, then `signoff run` of `signoff/rimdet_core.toml` and `signoff/rimdet.toml` |
 | `make layout` | Draws the core to `build/layout/rimdet_core.gds` |
 | `make seq` | Synthesises the sequencer and writes its SPICE netlist |
+| `make seq-flow` | The sequencer through the stock OpenROAD flow, as the `seq_flow` bench runs it |
+| `make model-record` | The model's long records (clear level against frequency, PRBS7 against the sine, a long PRBS7), `doc/model.rst` |
+| `make datasheet-plots` | The datasheet's curves; `make datasheet-table DATASHEET_RUN=...` types its table from a run's values |
 | `signoff sim signoff/rimdet.toml BENCH --corner tt` | One bench at one corner, while designing |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`, then prints the open items.
@@ -248,7 +256,11 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`, the
 | `load` | deck | Extractor, core, averager and comparator, active, with the pins held at the common mode. The AC admittance of each pin gives its capacitance at 62.5 MHz and 1 MHz, and a differential drive gives the differential resistance at 62.5 MHz. It has no row |
 | `nobias` | deck | Whole circuit with no current into IBIAS and a 90 mV sine: LOS must stay set once the wake-up is done (row `no_bias_holds_los`) |
 | `dcstep` | deck | Whole circuit after wake-up with a differential DC step at the source: how long LOS clears. No row |
-| `powerup` | deck | Whole circuit with VDDA ramping after VDDD and EN are up and the wake-up is done, then one-period EN pulses at five CLK phases: LOS must stay set and the blocks powered down (rows `late_vdda_holds_los` and `short_enable_stays_down`) |
+| `powerup` | deck | Whole circuit with VDDA lost once the wake-up is done and ramped back over 10 us with EN high, then one-period EN pulses at five CLK phases: LOS must stay set, VDDA's return must bring a precharge and a fresh wake-up, and the pulses must leave the blocks powered down (rows `late_vdda_holds_los` and `short_enable_stays_down`) |
+| `model` | command | The model's parameters from block runs of the extractor, ladder, core, averager and comparator at this corner, then the model's clear level from an amplitude search in Icarus against the transistors' from `threshold` (row `model_agreement`, `doc/model.rst`) |
+| `seq_bench` | command | Self-checking Icarus testbench of the sequencer around the model: reset at every CLK phase, exact counts, LOS following the input with CLK stopped, supply-ramp states and VDDA lost and back (row `sequencer_bench`) |
+| `seq_reset` | command | Icarus reset test around the model from an unknown state, EN falling with CLK stopped, running and at its edges, counting unknown outputs (row `sequencer_reset`) |
+| `seq_flow` | command | The sequencer through the stock OpenROAD flow for sky130hd (`flow/`), then OpenSTA at the slow and fast corners, each alone, with a 5 % derate (rows `sequencer_route`, `sequencer_setup_slack`, `sequencer_hold_slack`) |
 
 Inputs come through 50 ohm per side from a 62.5 MHz sine or a 125 Mb/s PRBS7 with 200 ps edges
 (`benches/prbs7.inc`, written by `scripts/prbs7.py`). Amplitudes in the figures are peak differential at
