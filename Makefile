@@ -196,7 +196,7 @@ datasheet-loop: seq layout $(DATASHEET_RUNS)/threshold-tt.txt
 	wait $$rising; rising=$$?; \
 	cat $(DATASHEET_RUNS)/sweep/rising.txt $(DATASHEET_RUNS)/sweep/falling.txt; \
 	test $$rising$$falling = 00
-	$(PYTHON) scripts/plot_loop.py doc/datasheet_loop.png $(DATASHEET_RUNS)/sweep/rising.txt \
+	$(PYTHON) scripts/plot_sweep.py doc/datasheet_loop.png $(DATASHEET_RUNS)/sweep/rising.txt \
 		$(DATASHEET_RUNS)/sweep/falling.txt --levels $(DATASHEET_RUNS)/threshold-tt.txt \
 		--caption "sweep bench at tt, commit $(DATASHEET_COMMIT), extracted core, other blocks schematic, logic as kit cells"
 

@@ -14,7 +14,7 @@ import tempfile
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from seq_bench import ROOT, BenchError, run
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "rimdet_seq.sdc"
 CORNER_TIMING = ROOT / "flow" / "corner_timing.tcl"
@@ -23,10 +23,6 @@ CORNERS = ("slow", "fast")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DRC_ERRORS = "detailedroute__route__drc_errors"
 ANTENNA_NETS = "detailedroute__antenna__violating__nets"
-
-
-class BenchError(Exception):
-    pass
 
 
 # Report parsing
@@ -179,14 +175,6 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"seq_flow: {usage.ru_utime + usage.ru_stime:.0f} s CPU, {time.monotonic() - start:.0f} s wall, "
           f"in {work}", file=sys.stderr)
-
-
-def run(entry, name):
-    try:
-        entry()
-    except BenchError as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        sys.exit(1)
 
 
 if __name__ == "__main__":

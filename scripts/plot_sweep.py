@@ -4,6 +4,7 @@
 import argparse
 import math
 import sys
+import textwrap
 from collections import namedtuple
 
 sys.path.insert(0, __file__.rsplit("/", 1)[0])
@@ -93,13 +94,13 @@ def switch(runs, branch):
     return last_set, first_clear
 
 
-def plot(runs, static, commit, target):
+def plot(runs, static, caption, target):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(5.6, 3.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.0, 3.2), dpi=100)
     styles = {RISING: ("from no input (LOS set)", "tab:blue", "^", 0.03),
               FALLING: ("from 90 mV (LOS cleared)", "tab:red", "v", -0.03)}
     for branch, (label, colour, marker, offset) in styles.items():
@@ -111,15 +112,16 @@ def plot(runs, static, commit, target):
     if static:
         for level, name in zip(static, ("clear", "set")):
             axes.axvline(level, color="0.4", linestyle="--", linewidth=1)
-            axes.text(level, 0.72, f" static {name}\n {level:.1f} mV", fontsize=8, color="0.3")
+            axes.text(level, 0.55, f" static {name}\n {level:.1f} mV", fontsize=8, color="0.3")
     axes.set_yticks([0, 1])
     axes.set_yticklabels(["0 (signal)", "1 (loss)"])
     axes.set_ylim(-0.2, 1.2)
-    axes.set_xlabel("62.5 MHz sine at the pins, mV peak differential")
-    axes.set_ylabel("LOS 4.5 us after the step")
-    axes.set_title(f"RIMDET whole circuit, schematic, tt, {commit}", fontsize=10)
+    axes.set_xlabel("62.5 MHz sine at the pins, mV peak differential", fontsize=8)
+    axes.set_ylabel("LOS 4.5 us after the step", fontsize=8)
+    axes.tick_params(labelsize=8)
+    axes.set_title(textwrap.fill(caption, 90), fontsize=8)
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="center", bbox_to_anchor=(0.5, 0.38), fontsize=8)
+    axes.legend(loc="lower left", fontsize=7)
     figure.tight_layout()
     figure.savefig(target)
 
@@ -130,6 +132,7 @@ def main(argv):
     parser.add_argument("runs", nargs="+", help="output of signoff sim for the sweep bench")
     parser.add_argument("--levels", help="output of signoff sim for the threshold bench")
     parser.add_argument("--commit", default="uncommitted")
+    parser.add_argument("--caption", help="title; by default the main run's, with the commit")
     options = parser.parse_args(argv)
     try:
         runs = [run for path in options.runs for run in read_runs(path)]
@@ -142,7 +145,8 @@ def main(argv):
     if static:
         print(f"static_clear_mv = {static[0]:.2f}")
         print(f"static_set_mv = {static[1]:.2f}")
-    plot(runs, static, options.commit, options.target)
+    caption = options.caption or f"RIMDET whole circuit, extracted core, tt, {options.commit}"
+    plot(runs, static, caption, options.target)
 
 
 if __name__ == "__main__":
