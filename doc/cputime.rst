@@ -10,38 +10,50 @@ failed on it.
 Bench by bench
 --------------
 
-The table gives the wall minutes of each job in one ``signoff run`` of commit 5595efd in a clean clone
+The table gives the wall minutes of each job in one ``signoff run`` of commit b548963 in a clean clone
 with an empty HOME, on this 8-core machine, with the core drawn and extracted and the other blocks on
 the schematic. Each figure is the time between the first and the last file that the job wrote in its
 run folder. A job's wall time depends on how many others run beside it: ``wakeup`` runs up to four
-ngspice processes of its own, so from minute 12 to 26 about 17 processes shared the eight cores and
+ngspice processes of its own, so from minute 12 to 31 more processes than cores shared the machine and
 every job there took two to three times as long as alone. The figures show where the time went in
 this run rather than a fixed cost. The last column gives the minute at which the tt job started.
 
 ============================================  ======  =======  ======  =====
 Job                                           tt      ss_cold  ff_hot  start
 ============================================  ======  =======  ======  =====
-``detect`` (27.5 us)                          9.6     9.2      10.0    0.0
-``threshold``, 20 samples, summed             23.9    24.0     19.8    0.0
-``threshold``, longest sample                 1.5     1.4      1.2
-``threshold``, nominal                        1.1     1.5      1.2     11.5
-``response`` (threshold, then 22 us)          13.9    14.2     13.7    11.9
-``wakeup`` (threshold and 46 us in 7 runs)    14.9    15.1     14.2    12.5
-``supply`` (27 us)                            14.8    6.6      14.0    12.9
-``prbs`` (12 us)                              4.1     4.5      4.0     26.1
-``nobias`` (6 us)                             2.0     2.1      1.9     27.1
-``powerup`` (34.5 us)                         5.0     5.0      4.4     27.7
-``bias``, ``stability``                       0.1     0.1      0.1     25.8
+``detect`` (27.5 us)                          10.9    11.4     11.4    0.0
+``threshold``, 20 samples, summed             21.3    22.7     18.9    0.0
+``threshold``, longest sample                 1.2     1.3      1.3
+``threshold``, nominal                        1.3     1.5      1.2     11.6
+``response`` (threshold, then 22 us)          17.4    18.3     17.1    11.9
+``wakeup`` (threshold and 46 us in 7 runs)    18.8    19.3     18.2    12.4
+``supply`` (27 us)                            17.9    8.7      17.8    13.1
+``model`` (block runs and Icarus)             2.5     2.5      1.6     29.5
+``seq_bench``, ``seq_reset``                  0.1                      31.0
+``seq_flow`` (stock flow and two STA runs)    1.7                      31.1
+``prbs`` (12 us)                              5.0     4.8      4.6     31.1
+``nobias`` (6 us)                             2.2     2.7      2.4     32.0
+``powerup`` (VDDA lost and back, 34.5 us)     12.5    13.5     12.6    32.8
+``bias``, ``stability``                       0.1     0.1      0.1     29.3
 ============================================  ======  =======  ======  =====
 
-The whole ``.ci/run`` took 34.5 minutes, against 29.3 and 32.8 minutes in two runs of earlier circuits
-(commits b6ab6f3 and 77d7bba) without the fail-safe rows. Three things add to it. The six ``nobias`` and
-``powerup`` jobs add about 18 CPU minutes, and their rows come last, so they start after minute 27 and
-``powerup`` at ff_hot ends the run at minute 34. The comparator's input pair is now 48 fingers instead of
-16 (review fault 30), and single whole-circuit runs got up to about a fifth slower with it. And the 60
-threshold samples took 68 minutes of summed wall time against 40 before, in a run where every core was
-busy. The 30-minute aim is missed, and it stays on the pending list. The longest job, ``wakeup`` at
-ss_cold, took 15.1 minutes, about half of signoff's time-out for one command.
+The planted faults ran after the rows, 5.5 minutes in all, most of it ``divider_to_inp``, which reruns
+``model`` at three corners. The whole ``.ci/run`` took 55.7 minutes, against 34.5 minutes for commit
+5595efd. Three things add to it:
+
+- The sequencer grew from 49 to 78 kit cells (583 to 886 transistors) for the VDDA read-back and the
+  long precharge after a late VDDA (review fault 34), and then outnumbers the analog blocks' devices
+  about five to two. Every whole-circuit job got about a fifth slower: ``response`` at tt went from
+  13.9 to 17.4 minutes and ``wakeup`` from 14.9 to 18.8.
+- ``powerup`` now keeps the clock running through the 200-cycle precharge after VDDA's return, and
+  took 12.5 to 13.5 minutes instead of 5. Its row comes last, so it set the end of the rows at minute
+  47.7.
+- ``model``, the sequencer's benches and the flow add about 10 CPU minutes, and the faults 5.5 minutes
+  of wall time at the end.
+
+The 30-minute aim is missed by far, and it stays on the pending list. Every single job stays well
+inside signoff's 30-minute time-out for one command; the longest, ``wakeup`` at ss_cold, took 19.3
+minutes.
 
 Signoff starts the jobs in the order of the rows, which the locked limits fix: ``detect`` first, then
 the 63 threshold jobs, and the other whole-circuit benches after them. Listing the benches in another

@@ -34,7 +34,7 @@ transistors.
      - What was run
      - Netlist
    * - R1
-     - ``signoff run signoff/rimdet.toml`` of commit 5595efd in a clean clone, the run of the README's
+     - ``signoff run signoff/rimdet.toml`` of commit b548963 in a clean clone, the run of the README's
        results, 20 fixed-seed mismatch samples for the sampled rows
      - extracted core, other blocks schematic
    * - R2
@@ -42,7 +42,7 @@ transistors.
        mismatch, commit c26d2c1 (``make datasheet-levels``)
      - extracted core, other blocks schematic
    * - R3
-     - The by-hand deck ``benches/response_wave.sp`` at tt, commit c26d2c1 (``make datasheet-waves``)
+     - The by-hand deck ``benches/response_wave.sp`` at tt, commit cafd8bc (``make datasheet-waves``)
      - extracted core, other blocks schematic
    * - R4
      - The ``sweep`` bench at tt, commit c26d2c1 (``make datasheet-loop``)
@@ -63,10 +63,11 @@ transistors.
        the crossings document (commits ccedec9, 4e49635 and ee9cc03)
      - extracted core, other blocks schematic
 
-The circuit of commit c26d2c1 differs from that of 5595efd only in the sequencer, which now reads VDDA
-back (see Power-up). R2 and the ``load`` runs of R5 do not contain the sequencer, and R2 gives a clear
-level at tt of 46.063 mV, the same as R1. R3, R4, R6 and the ``dcstep`` runs of R5 run the whole
-circuit with the present sequencer.
+The circuit of commit c26d2c1 differs from that of b548963 only in the sequencer. At c26d2c1 it already
+read VDDA back, but it still precharged for 44 cycles after a late VDDA and ran its clock while EN was
+low. R2 and the ``load`` runs of R5 do not contain the sequencer, and R2 gives a clear level at tt of
+46.063 mV, the same as R1. R4, R6 and the ``dcstep`` runs of R5 run the whole circuit with the
+sequencer of c26d2c1, whose wake-up matches the present one.
 
 Pins
 ----
@@ -159,7 +160,7 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
 ``spec/values.csv``.
 
 .. begin of the table written by scripts/datasheet_table.py
-.. Generated from R1, the clean-clone run of commit 5595efd, spec/values.csv. Do not edit by hand.
+.. Generated from the clean-clone run of commit b548963, spec/values.csv. Do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -208,17 +209,17 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
    * - ``response_time``
      - LOS response to a step from 3 dB below set to 3 dB above clear, and back (worse of the two)
      - at most 3
-     - 1.802 (ss_cold)
-     - 1.812
+     - 1.805 (ss_cold)
+     - 1.813
      - 1.889 (ff_hot)
      - us
      - extracted core, no mismatch, met
    * - ``wakeup_time``
      - Wake-up from enable to a valid output
      - at most 5
-     - 4.325 (every corner)
-     - 4.325
-     - 4.325 (every corner)
+     - 4.445 (every corner)
+     - 4.445
+     - 4.445 (every corner)
      - us
      - extracted core, no mismatch, met
    * - ``wakeup_no_false_clear``
@@ -256,51 +257,51 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
    * - ``model_agreement``
      - Model clear threshold against the transistors, magnitude of the difference
      - at most 1
-     - 
-     - 
-     - 
+     - 0.2451 (ff_hot)
+     - 0.2636
+     - 0.2636 (tt)
      - dB
-     - not measured in this run, open
+     - model against the extracted core, no mismatch, met
    * - ``sequencer_bench``
      - Sequencer self-checking bench around the model, failed checks
      - at most 0 at tt
+     - 0 (tt)
+     - 0
+     - 0 (tt)
      - 
-     - 
-     - 
-     - 
-     - not measured in this run, open
+     - model and RTL, no mismatch, met
    * - ``sequencer_reset``
      - Sequencer reset test in Icarus, unknown outputs after reset
      - at most 0 at tt
+     - 0 (tt)
+     - 0
+     - 0 (tt)
      - 
-     - 
-     - 
-     - 
-     - not measured in this run, open
+     - RTL, no mismatch, met
    * - ``sequencer_route``
      - Sequencer through the stock flow, routing and DRC violations
      - at most 0 at tt
+     - 0 (tt)
+     - 0
+     - 0 (tt)
      - 
-     - 
-     - 
-     - 
-     - not measured in this run, open
+     - gate netlist, no mismatch, met
    * - ``sequencer_setup_slack``
      - Sequencer worst setup slack over the slow and fast corners, 5% derate
      - at least 0 at tt
-     - 
-     - 
-     - 
+     - 0.4681 (tt)
+     - 0.4681
+     - 0.4681 (tt)
      - ns
-     - not measured in this run, open
+     - gate netlist, no mismatch, met
    * - ``sequencer_hold_slack``
      - Sequencer worst hold slack over the slow and fast corners, 5% derate
      - at least 0 at tt
-     - 
-     - 
-     - 
+     - 0.1604 (tt)
+     - 0.1604
+     - 0.1604 (tt)
      - ns
-     - not measured in this run, open
+     - gate netlist, no mismatch, met
    * - ``threshold_spread``
      - Clear threshold within 1.5 dB of 45 mV at every corner, no mismatch
      - 37.87 to 53.48 (stretch)
@@ -368,9 +369,9 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
    * - ``full_swing_loss_time``
      - LOS sets within the response limit after a 400 mV peak differential sine stops
      - at most 3
-     - 3.523 (ff_hot)
-     - 3.647
-     - 4.347 (ss_cold)
+     - 3.544 (ff_hot)
+     - 3.603
+     - 4.383 (ss_cold)
      - us
      - extracted core, no mismatch, missed, open
    * - ``one_edge_per_crossing``
@@ -390,13 +391,13 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
      - 
      - extracted core, no mismatch, met
    * - ``late_vdda_holds_los``
-     - VDDA ramping up after the wake-up is done on VDDD, no input: LOS never clears (1 = held)
+     - VDDA lost once the wake-up is done and ramping back with EN high, no input: LOS never clears, and VDDA's return brings a precharge and a fresh wake-up (1 = held)
      - at least 1
-     - 0 (ss_cold)
+     - 1 (every corner)
      - 1
-     - 1 (ff_hot, tt)
+     - 1 (every corner)
      - 
-     - extracted core, no mismatch, missed, open
+     - extracted core, no mismatch, met
    * - ``short_enable_stays_down``
      - One-period EN pulses at five CLK phases: LOS never clears and the blocks stay powered down (1 = held)
      - at least 1
@@ -404,14 +405,12 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
      - 1
      - 1 (every corner)
      - 
-     - extracted core, no mismatch, met
+     - schematic, no mismatch, met
 
 .. end of the table written by scripts/datasheet_table.py
 
-The rows that R1 did not measure are the model's agreement with the transistors and the sequencer's
-bench, reset test and flow. The model and the sequencer's bench and reset test have been built since
-commit 5595efd. The model's clear level agrees with the transistors' to within 0.27 dB at the three
-corners (M1).
+The model's clear level agrees with the transistors' to within 0.27 dB at the three corners, and the
+sequencer's bench, reset test and flow rows sit at one corner because they do not depend on it (R1).
 
 Levels and hysteresis
 ---------------------
@@ -449,7 +448,7 @@ VDDD does not enter these levels, because the sequencer only gates LOS.
 .. figure:: datasheet_mismatch.png
 
    Clear level and no-input set margin over the 20 mismatch samples at each corner (threshold samples of
-   R1, clean-clone run of commit 5595efd, extracted core).
+   R1, clean-clone run of commit b548963, extracted core).
 
 Mismatch between the signal and replica sides is the largest error. Over 20 samples the clear level has
 a sigma of 2.54 mV at tt, 2.13 mV at ss_cold and 3.41 mV at ff_hot (R1). The right-hand plots give the
@@ -505,8 +504,7 @@ Supply current
 --------------
 
 The ``supply`` bench measures both supplies with the macro running, idle and with the largest input,
-and VDDA 8 to 10 us after EN falls (R1). R3 adds VDDD in power-down at tt with CLK running, since the
-sequencer ungates its clock while EN is low.
+and VDDA 8 to 10 us after EN falls (R1). R3 adds VDDD in power-down at tt with CLK running at the pin.
 
 .. list-table::
    :header-rows: 1
@@ -537,14 +535,14 @@ sequencer ungates its clock while EN is low.
      - 0.31
      - 0.097
    * - VDDD, power-down, CLK running
-     - 4.56
+     - 0.16
      -
      -
 
-VDDD in power-down is 4.56 uA at tt with CLK running at 25 MHz (R3), against 0.16 uA on VDDA in the
-same run. It is the sequencer's clock, which runs ungated while EN is low. Stopping CLK while EN is
-low removes it, and the macro needs CLK again only from EN rising. The specification does not bound
-it.
+VDDD in power-down is 0.16 uA at tt with CLK running at 25 MHz at the pin (R3), the same as VDDA in
+that run. The sequencer gates its own clock off while EN is low, so only the clock gate's input stage
+switches. With the sequencer of commit c26d2c1, whose clock still ran in reset, it was 4.56 uA. The
+specification does not bound it.
 
 The bench raises EN at 0.2 us and averages the running currents from 5 to 7 us and from 9.5 to 11 us.
 The sequencer has gated its clock off by then, but the bench's clock runs at the pin until 6 us, so in
@@ -566,10 +564,10 @@ to rail on VDDA. The rules for the chip are:
 - VDDD must be present whenever VDDA is. Without VDDD the level shifters' latches keep whatever state
   they take, and the analog blocks may be powered.
 - REF and IBIAS must be driven before EN rises.
-- CLK must run from EN rising until the wake-up is done, 4.33 us later at every corner in R1 and
-  4.40 us with the present sequencer (R3, tt). The
+- CLK must run from EN rising until the wake-up is done, 4.45 us later at every corner (R1). The
   sequencer then gates its clock off, and LOS follows the comparator through gates alone. We advise
-  leaving CLK running, because the sequencer needs it again after a loss of VDDA (below).
+  leaving CLK running, because the sequencer needs it again after a loss of VDDA (below). While EN is
+  low the sequencer gates its clock off too.
 
 While EN is low, LOS is high, the analog blocks are off and every internal node is held. After EN rises
 the sequencer synchronises it, precharges the coupling capacitors and bias nets for 44 clock cycles and
@@ -578,13 +576,14 @@ or PRBS7 2 dB below the clear level, clears LOS during the wake-up at any corner
 ``wakeup_no_false_clear``). Five EN pulses of one clock period at different clock phases leave LOS set
 and the blocks powered down (R1, row ``short_enable_stays_down``).
 
-A VDDA that comes up after EN, with VDDD already up, is still an open item. In R1 the start at ss_cold
-let V_a pass V_r by 2.3 mV about 13 us after the ramp, and LOS cleared once with no input (row
-``late_vdda_holds_los``, missed at ss_cold and met at tt and ff_hot). Since then the sequencer reads
-back the VDDA side's power-up control. It holds LOS set and repeats a full precharge whenever VDDA is
-missing or returns, and it counts the precharge only with VDDA up. That sequencer has its own RTL
-testbench, but the whole-circuit ``powerup`` bench has not been through a clean-clone run with it, so this
-document does not claim the case is fixed. Until it is, the chip must follow the order above.
+The sequencer reads the VDDA side's power-up control back. If VDDA is late, or drops while EN is high,
+LOS sets at once and the blocks go back into precharge. Once VDDA is back the precharge lasts 200 clock
+cycles (8 us) instead of 44, so that a ramp from zero of up to about 15 us ends inside it, and a fresh
+settling and wake-up follow. With VDDA lost once the wake-up is done and ramped back over 10 us, LOS
+stayed set throughout at every corner, and after the fresh wake-up (21.2 to 22.2 us into the run) V_r
+led V_a by 23.4 mV at tt, 35.1 mV at ss_cold and 13.9 mV at ff_hot (R1, row ``late_vdda_holds_los``).
+A slower VDDA ramp ends after the precharge and was not simulated, so the chip should still follow the
+order above.
 
 REF and IBIAS
 -------------
@@ -607,12 +606,12 @@ Timing
 .. figure:: datasheet_waves.png
 
    V_a, V_r, LOS, the precharge control and EN through a wake-up with a 90 mV sine, a step to 3 dB below
-   the set level, a step to 3 dB above the clear level and EN falling (R3, tt, commit c26d2c1, extracted
+   the set level, a step to 3 dB above the clear level and EN falling (R3, tt, commit cafd8bc, extracted
    core).
 
-In R3, LOS clears 4.40 us after EN rises, where R1 gives 4.33 us. The 80 ns between them are the two
-clock cycles of the synchroniser that the newer sequencer puts on the VDDA read-back. The precharge
-control is high for 44 cycles, V_a and V_r then rise from zero, overshoot by 100 to 150 mV and settle,
+In R3, LOS clears 4.44 us after EN rises, and R1 gives 4.45 us at every corner. The precharge control
+is high for 46 cycles, the 44 of the count and two for the synchroniser on the VDDA read-back. V_a and
+V_r then rise from zero, overshoot by 100 to 150 mV and settle,
 and LOS is released once the 62 settle cycles are over. When LOS clears, the replica moves to its set
 tap and V_r comes down by about 11 mV (R2 gives 11.4 mV at tt), and it goes back up when LOS sets.
 V_r follows the tap through the replica gates' own bias network, not through the averager alone, so it

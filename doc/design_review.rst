@@ -379,9 +379,11 @@ failing case, its severity, the fix, and the test or run that covers it with its
        took 28 to 33 minutes on 8 cores.
      - minor
      - The decks were cut to their cases and stop the bench clock once the sequencer has gated it.
-     - The clean-clone run of commit 5595efd took 34.5 minutes on 8 cores. The longest job, ``wakeup``
-       at ss_cold, took 15.1 minutes against signoff's 30-minute time-out. Open and listed
-       (``doc/cputime.rst``).
+     - The clean-clone run of commit 5595efd took 34.5 minutes on 8 cores, and that of commit b548963,
+       with the larger sequencer of fault 34, the model, the sequencer's benches and flow, 55.7 minutes.
+       The longest job, ``wakeup`` at ss_cold, took 19.3 minutes against signoff's 30-minute time-out.
+       The EN pulses then moved out of ``powerup`` into their own short deck, ``enpulse``. Open and
+       listed (``doc/cputime.rst``).
    * - 36
      - A replica that moves with the signal. ``threshold`` finds the comparator's trips with no signal,
        so a slip that puts part of the input on the replica gates (the common-mode divider returned to
@@ -407,5 +409,5 @@ failing case, its severity, the fix, and the test or run that covers it with its
        tt with CLK running (by-hand deck of the datasheet, commit c26d2c1).
      - minor
      - The clock gate's latch takes EN with not done, so the clock stops while EN is low.
-     - ``seq_bench`` counts the gated clock's edges with EN low (none allowed). The VDDD current in
-       power-down with the gated clock has not been rerun.
+     - ``seq_bench`` counts the gated clock's edges with EN low (none allowed). The datasheet's by-hand
+       deck gives 0.16 uA on VDDD in power-down at tt with CLK running (commit cafd8bc).

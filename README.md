@@ -86,9 +86,9 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
   lets it decay. At the source a 30 mV step leaves LOS set, a 100 mV step clears it for 3.3 to 4.7 us
   over the corners and a 300 mV step for 6.7 us at tt (bench `dcstep`, schematic, commit d2a9166).
 - After the largest input (400 mV) stops, V_a has to fall from about 1.6 V to within 10 mV of its
-  resting level while the squarer gates and mirrors recover from the swing, so LOS sets 3.5 to 4.3 us
+  resting level while the squarer gates and mirrors recover from the swing, so LOS sets 3.5 to 4.4 us
   later over the corners (row `full_swing_loss_time`, 3 us, still open, clean-clone run of commit
-  5595efd). Three attempts are recorded in `doc/attempts`. The best, a quarter of Rb with a series
+  b548963). Three attempts are recorded in `doc/attempts`. The best, a quarter of Rb with a series
   clamp on V_a, reached 3.22 to 3.41 us on the extracted core with the earlier comparator and was taken
   out again, since the squarer mirrors still recover slowly. At the hot crossings with high passives it
   takes 5.5 to 5.7 us (`doc/crossings.rst`, with the earlier comparator).
@@ -158,8 +158,8 @@ extracted core. The core takes 338.9 x 270.8 um (91 803 um2). `make layout-image
 
 ## Results
 
-All figures below come from one `signoff run signoff/rimdet.toml` of commit 5595efd in a clean clone
-with an empty HOME (the run that `.ci/run` makes, 34.5 minutes on 8 cores). The core is drawn and
+All figures below come from one `signoff run signoff/rimdet.toml` of commit b548963 in a clean clone
+with an empty HOME (the run that `.ci/run` makes, 55.7 minutes on 8 cores). The core is drawn and
 extracted, and the other blocks are on the schematic with estimated wire loads. Levels are peak
 differential at the pins. The mismatch figures are over 20 fixed-seed samples. The fast, hot corner
 runs VDDA at 1.98 V with VDDD at 1.62 V.
@@ -178,16 +178,23 @@ runs VDDA at 1.98 V with VDDD at 1.62 V.
 | Detect decisions right (1 = all) | 1 | 1 | 1 | 1 |
 | Response, up / down (us) | 0.81 / 1.81 | 0.86 / 1.80 | 0.87 / 1.89 | 3 |
 | LOS edges in the response run | 2 | 2 | 2 | exactly 2 |
-| Wake-up to a valid output (us) | 4.33 | 4.33 | 4.33 | 5 |
+| Wake-up to a valid output (us) | 4.45 | 4.45 | 4.45 | 5 |
 | LOS clearings in wake-up, 2 dB below clear | 0 | 0 | 0 | 0 |
-| LOS setting after a 400 mV sine stops (us) | 3.65 | 4.35 | 3.52 | 3 (open) |
-| Active current, idle / 400 mV input (uA) | 32.1 / 47.6 | 28.6 / 40.5 | 34.9 / 46.3 | 200 at tt |
+| LOS setting after a 400 mV sine stops (us) | 3.60 | 4.38 | 3.54 | 3 (open) |
+| Active current, idle / 400 mV input (uA) | 32.1 / 47.6 | 28.7 / 40.5 | 34.9 / 46.3 | 200 at tt |
 | Power-down current, VDDA (uA) | 0.16 | 0.31 | 0.097 | 2 at ff_hot |
 | Phase margin of the precharge drivers (degrees) | 66.9 | 68.9 | 65.9 | at least 45 |
+| Model clear level against the transistors' (dB) | 0.26 | 0.25 | 0.25 | at most 1 |
 | LOS held with no IBIAS (1 = held) | 1 | 1 | 1 | 1 |
-| LOS held through a late VDDA start, least lead of V_r over V_a (mV) | 1, 4.36 | 0, -2.32 | 1, 4.72 | 1 (open at ss_cold) |
+| LOS held with VDDA lost and back under EN, lead of V_r over V_a after the fresh wake-up (mV) | 1, 23.4 | 1, 35.1 | 1, 13.9 | 1 |
 | LOS held and blocks down through five short EN pulses (1 = held) | 1 | 1 | 1 | 1 |
 | LOS clearings with a 15 mV PRBS7 | 0 | 0 | 0 | 0 (stretch) |
+
+The sequencer's rows sit at one corner: its Icarus bench around the model and its reset test found no
+failure and no unknown output, and the stock OpenROAD flow routed it with no violation, with 0.47 ns of
+setup slack (slow corner) and 0.16 ns of hold slack (fast corner) after a 5 % derate. The four planted
+faults (`swapped_tap_select`, `divider_to_inp`, `settle_off_by_one` and the core's `core_drain_short`)
+were each caught.
 
 `doc/datasheet.rst` gives these rows with their minimum, typical and maximum, and the curves, for the chip team.
 
@@ -198,13 +205,12 @@ ss_cold. The specification holds the hysteresis at every corner, not over mismat
 The response is also run outside CI at the hottest, slowest crossings that the specification's ranges
 allow (fs or ss devices, 125 C, 1.62 V, high resistors and capacitors), where LOS sets 2.28 and 2.38 us
 after the step down (single `signoff sim` runs at two of the crossings of `make crossings`, commit
-4e49635, `doc/crossings.rst`). The late VDDA start
-at ss_cold clears LOS once. That case lies outside the supply order above, and it is open with the
-no-input set margin at ff_hot.
+4e49635, `doc/crossings.rst`). The no-input set margin at ff_hot and the time LOS takes to set after the largest input are open, each
+after three recorded attempts.
 
-Rows that are not met yet, and the parts not built yet (the real-number model, the sequencer's own bench,
-reset test and flow, two of the four planted faults and the datasheet), are listed in
-`signoff/pending` with their reasons. `doc/design_review.rst` holds the review of the plan with each
+Rows that are not met yet are listed in `signoff/pending` with their reasons, with two open items of the
+project: the loop is narrower for about 20 us after a wake-up than once settled, and CI takes longer than
+its 30-minute aim (`doc/cputime.rst`). `doc/design_review.rst` holds the review of the plan with each
 fault's test and result, and `doc/failures.rst` the design failures met so far.
 
 ![LOS against amplitude](doc/los_sweep.png)
@@ -256,7 +262,8 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`, the
 | `load` | deck | Extractor, core, averager and comparator, active, with the pins held at the common mode. The AC admittance of each pin gives its capacitance at 62.5 MHz and 1 MHz, and a differential drive gives the differential resistance at 62.5 MHz. It has no row |
 | `nobias` | deck | Whole circuit with no current into IBIAS and a 90 mV sine: LOS must stay set once the wake-up is done (row `no_bias_holds_los`) |
 | `dcstep` | deck | Whole circuit after wake-up with a differential DC step at the source: how long LOS clears. No row |
-| `powerup` | deck | Whole circuit with VDDA lost once the wake-up is done and ramped back over 10 us with EN high, then one-period EN pulses at five CLK phases: LOS must stay set, VDDA's return must bring a precharge and a fresh wake-up, and the pulses must leave the blocks powered down (rows `late_vdda_holds_los` and `short_enable_stays_down`) |
+| `powerup` | deck | Whole circuit with VDDA lost once the wake-up is done and ramped back over 10 us with EN high: LOS must stay set, and VDDA's return must bring a precharge and a fresh wake-up (row `late_vdda_holds_los`) |
+| `enpulse` | deck | Whole circuit in power-down with one-period EN pulses at five CLK phases: LOS must stay set and the blocks powered down (row `short_enable_stays_down`) |
 | `model` | command | The model's parameters from block runs of the extractor, ladder, core, averager and comparator at this corner, then the model's clear level from an amplitude search in Icarus against the transistors' from `threshold` (row `model_agreement`, `doc/model.rst`) |
 | `seq_bench` | command | Self-checking Icarus testbench of the sequencer around the model: reset at every CLK phase, exact counts, LOS following the input with CLK stopped, supply-ramp states and VDDA lost and back (row `sequencer_bench`) |
 | `seq_reset` | command | Icarus reset test around the model from an unknown state, EN falling with CLK stopped, running and at its edges, counting unknown outputs (row `sequencer_reset`) |
