@@ -49,9 +49,12 @@ module rimdet_seq (
     assign done = ready & ~pd_q & ~pre_q & ack;
 
     // Clock gate
-    // The enable is latched while CLK is low, so gclk never sees a runt pulse.
-    // The clock also stops while EN holds the flops in reset, which keeps
-    // VDDD quiet in power-down.
+    // The enable is latched while CLK is low, so a change of done while CLK
+    // is high cannot cut a gclk pulse short. The clock also stops while EN
+    // holds the flops in reset, which keeps VDDD quiet in power-down. EN and
+    // ack reach the latch unsynchronised, and a change right at a rising CLK
+    // edge can leave a late or short gclk edge. Every flop it can reach then
+    // either holds or is a synchroniser's first stage.
     always_latch begin
         if (!CLK) run = EN & ~done;
     end
