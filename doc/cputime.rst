@@ -10,49 +10,51 @@ failed on it.
 Bench by bench
 --------------
 
-The table gives the wall minutes of each job in one ``signoff run`` of commit b548963 in a clean clone
+The table gives the wall minutes of each job in one ``signoff run`` of commit 1368a58 in a clean clone
 with an empty HOME, on this 8-core machine, with the core drawn and extracted and the other blocks on
 the schematic. Each figure is the time between the first and the last file that the job wrote in its
 run folder. A job's wall time depends on how many others run beside it: ``wakeup`` runs up to four
-ngspice processes of its own, so from minute 12 to 31 more processes than cores shared the machine and
+ngspice processes of its own, so from minute 12 to 33 more processes than cores shared the machine and
 every job there took two to three times as long as alone. The figures show where the time went in
 this run rather than a fixed cost. The last column gives the minute at which the tt job started.
 
 ============================================  ======  =======  ======  =====
 Job                                           tt      ss_cold  ff_hot  start
 ============================================  ======  =======  ======  =====
-``detect`` (27.5 us)                          10.9    11.4     11.4    0.0
+``detect`` (27.5 us)                          12.4    12.5     12.1    0.0
 ``threshold``, 20 samples, summed             21.3    22.7     18.9    0.0
-``threshold``, longest sample                 1.2     1.3      1.3
-``threshold``, nominal                        1.3     1.5      1.2     11.6
-``response`` (threshold, then 22 us)          17.4    18.3     17.1    11.9
-``wakeup`` (threshold and 46 us in 7 runs)    18.8    19.3     18.2    12.4
-``supply`` (27 us)                            17.9    8.7      17.8    13.1
-``model`` (block runs and Icarus)             2.5     2.5      1.6     29.5
-``seq_bench``, ``seq_reset``                  0.1                      31.0
-``seq_flow`` (stock flow and two STA runs)    1.7                      31.1
-``prbs`` (12 us)                              5.0     4.8      4.6     31.1
-``nobias`` (6 us)                             2.2     2.7      2.4     32.0
-``powerup`` (VDDA lost and back, 34.5 us)     12.5    13.5     12.6    32.8
-``bias``, ``stability``                       0.1     0.1      0.1     29.3
+``threshold``, nominal                        1.4     2.5      1.1     12.2
+``response`` (threshold, then 22 us)          18.8    18.8     18.3    12.5
+``wakeup`` (threshold and 46 us in 7 runs)    20.7    21.1     19.7    12.6
+``supply`` (27 us)                            19.0    8.6      18.7    13.6
+``model`` (block runs and Icarus)             2.3     2.6      2.1     31.2
+``seq_bench``, ``seq_reset``                  0.1                      32.6
+``seq_flow`` (stock flow and two STA runs)    1.6                      32.8
+``prbs`` (12 us)                              5.5     5.4      5.3     33.2
+``nobias`` (6 us)                             3.0     3.0      2.7     33.6
+``powerup`` (VDDA lost and back, 27 us)       11.8    12.1     10.6    34.3
+``enpulse`` (EN pulses, 2.5 us)               1.2     1.0      1.0     36.9
+``bias``, ``stability``                       0.1     0.1      0.1     30.9
 ============================================  ======  =======  ======  =====
 
-The planted faults ran after the rows, 5.5 minutes in all, most of it ``divider_to_inp``, which reruns
-``model`` at three corners. The whole ``.ci/run`` took 55.7 minutes, against 34.5 minutes for commit
-5595efd. Three things add to it:
+The rows ended at minute 48.7 and the planted faults ran after them, 5.8 minutes in all, most of it
+``divider_to_inp``, which reruns ``model`` at three corners. The whole ``.ci/run`` took 55.1 minutes,
+and that of commit b548963, with the EN pulses still inside a 34.5 us ``powerup``, 55.7 minutes,
+against 34.5 minutes for commit 5595efd. Three things add to it:
 
 - The sequencer grew from 49 to 78 kit cells (583 to 886 transistors) for the VDDA read-back and the
   long precharge after a late VDDA (review fault 34), and then outnumbers the analog blocks' devices
-  about five to two. Every whole-circuit job got about a fifth slower: ``response`` at tt went from
-  13.9 to 17.4 minutes and ``wakeup`` from 14.9 to 18.8.
-- ``powerup`` now keeps the clock running through the 200-cycle precharge after VDDA's return, and
-  took 12.5 to 13.5 minutes instead of 5. Its row comes last, so it set the end of the rows at minute
-  47.7.
-- ``model``, the sequencer's benches and the flow add about 10 CPU minutes, and the faults 5.5 minutes
+  about five to two. Every whole-circuit job got a fifth to a quarter slower: ``response`` at tt went
+  from 13.9 to 18.8 minutes and ``wakeup`` from 14.9 to 20.7.
+- ``powerup`` keeps the clock running through the 200-cycle precharge after VDDA's return and takes
+  11 to 12 minutes instead of 5. Its row comes last but one, so it sets the end of the rows. Moving
+  the EN pulses into ``enpulse`` shortened it by 7.5 us but did not end the rows any sooner in this
+  run, where every job ran a little slower than in the run of b548963.
+- ``model``, the sequencer's benches and the flow add about 10 CPU minutes, and the faults 5.8 minutes
   of wall time at the end.
 
 The 30-minute aim is missed by far, and it stays on the pending list. Every single job stays well
-inside signoff's 30-minute time-out for one command; the longest, ``wakeup`` at ss_cold, took 19.3
+inside signoff's 30-minute time-out for one command; the longest, ``wakeup`` at ss_cold, took 21.1
 minutes.
 
 Signoff starts the jobs in the order of the rows, which the locked limits fix: ``detect`` first, then

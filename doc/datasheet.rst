@@ -34,7 +34,7 @@ transistors.
      - What was run
      - Netlist
    * - R1
-     - ``signoff run signoff/rimdet.toml`` of commit b548963 in a clean clone, the run of the README's
+     - ``signoff run signoff/rimdet.toml`` of commit 1368a58 in a clean clone, the run of the README's
        results, 20 fixed-seed mismatch samples for the sampled rows
      - extracted core, other blocks schematic
    * - R2
@@ -63,7 +63,7 @@ transistors.
        the crossings document (commits ccedec9, 4e49635 and ee9cc03)
      - extracted core, other blocks schematic
 
-The circuit of commit c26d2c1 differs from that of b548963 only in the sequencer. At c26d2c1 it already
+The circuit of commit c26d2c1 differs from that of 1368a58 only in the sequencer. At c26d2c1 it already
 read VDDA back, but it still precharged for 44 cycles after a late VDDA and ran its clock while EN was
 low. R2 and the ``load`` runs of R5 do not contain the sequencer, and R2 gives a clear level at tt of
 46.063 mV, the same as R1. R4, R6 and the ``dcstep`` runs of R5 run the whole circuit with the
@@ -160,7 +160,7 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
 ``spec/values.csv``.
 
 .. begin of the table written by scripts/datasheet_table.py
-.. Generated from the clean-clone run of commit b548963, spec/values.csv. Do not edit by hand.
+.. Generated from the clean-clone run of commit 1368a58, spec/values.csv. Do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -405,7 +405,7 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
      - 1
      - 1 (every corner)
      - 
-     - schematic, no mismatch, met
+     - extracted core, no mismatch, met
 
 .. end of the table written by scripts/datasheet_table.py
 
@@ -448,7 +448,7 @@ VDDD does not enter these levels, because the sequencer only gates LOS.
 .. figure:: datasheet_mismatch.png
 
    Clear level and no-input set margin over the 20 mismatch samples at each corner (threshold samples of
-   R1, clean-clone run of commit b548963, extracted core).
+   R1, clean-clone run of commit 1368a58, extracted core).
 
 Mismatch between the signal and replica sides is the largest error. Over 20 samples the clear level has
 a sigma of 2.54 mV at tt, 2.13 mV at ss_cold and 3.41 mV at ff_hot (R1). The right-hand plots give the
@@ -581,7 +581,7 @@ LOS sets at once and the blocks go back into precharge. Once VDDA is back the pr
 cycles (8 us) instead of 44, so that a ramp from zero of up to about 15 us ends inside it, and a fresh
 settling and wake-up follow. With VDDA lost once the wake-up is done and ramped back over 10 us, LOS
 stayed set throughout at every corner, and after the fresh wake-up (21.2 to 22.2 us into the run) V_r
-led V_a by 23.4 mV at tt, 35.1 mV at ss_cold and 13.9 mV at ff_hot (R1, row ``late_vdda_holds_los``).
+led V_a by 23.4 mV at tt, 35.3 mV at ss_cold and 13.9 mV at ff_hot (R1, row ``late_vdda_holds_los``).
 A slower VDDA ramp ends after the precharge and was not simulated, so the chip should still follow the
 order above.
 

@@ -371,19 +371,18 @@ failing case, its severity, the fix, and the test or run that covers it with its
        that ends while VDDA is still rising leaves the PMOS squarer gates behind and is worse than none
        (attempts 2 and 3 in ``doc/attempts``). The sequencer grew from 49 to 78 kit cells.
      - ``powerup`` now loses VDDA once the wake-up is done and ramps it back over 10 us with EN high.
-       LOS held at every corner, with V_r leading V_a by 23.3, 35.1 and 13.9 mV at tt, ss_cold and
-       ff_hot once the second wake-up is done (single ``signoff sim`` runs, extracted core, commit
-       342f72f). The sequencer's own benches cover the read-back (``tests/seq``).
+       LOS held at every corner, with V_r leading V_a by 23.4, 35.3 and 13.9 mV at tt, ss_cold and
+       ff_hot once the second wake-up is done (clean-clone run of commit 1368a58, extracted core). The
+       sequencer's own benches cover the read-back (``tests/seq``).
    * - 35
      - CI time with the new rows. The six fail-safe jobs add about 18 CPU minutes to a run that already
        took 28 to 33 minutes on 8 cores.
      - minor
      - The decks were cut to their cases and stop the bench clock once the sequencer has gated it.
-     - The clean-clone run of commit 5595efd took 34.5 minutes on 8 cores, and that of commit b548963,
-       with the larger sequencer of fault 34, the model, the sequencer's benches and flow, 55.7 minutes.
-       The longest job, ``wakeup`` at ss_cold, took 19.3 minutes against signoff's 30-minute time-out.
-       The EN pulses then moved out of ``powerup`` into their own short deck, ``enpulse``. Open and
-       listed (``doc/cputime.rst``).
+     - The clean-clone run of commit 5595efd took 34.5 minutes on 8 cores, and that of commit 1368a58,
+       with the larger sequencer of fault 34, the model, the sequencer's benches and flow, 55.1 minutes.
+       The longest job, ``wakeup`` at ss_cold, took 21.1 minutes against signoff's 30-minute time-out.
+       Open and listed (``doc/cputime.rst``).
    * - 36
      - A replica that moves with the signal. ``threshold`` finds the comparator's trips with no signal,
        so a slip that puts part of the input on the replica gates (the common-mode divider returned to

@@ -88,7 +88,7 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
 - After the largest input (400 mV) stops, V_a has to fall from about 1.6 V to within 10 mV of its
   resting level while the squarer gates and mirrors recover from the swing, so LOS sets 3.5 to 4.4 us
   later over the corners (row `full_swing_loss_time`, 3 us, still open, clean-clone run of commit
-  b548963). Three attempts are recorded in `doc/attempts`. The best, a quarter of Rb with a series
+  1368a58). Three attempts are recorded in `doc/attempts`. The best, a quarter of Rb with a series
   clamp on V_a, reached 3.22 to 3.41 us on the extracted core with the earlier comparator and was taken
   out again, since the squarer mirrors still recover slowly. At the hot crossings with high passives it
   takes 5.5 to 5.7 us (`doc/crossings.rst`, with the earlier comparator).
@@ -158,8 +158,8 @@ extracted core. The core takes 338.9 x 270.8 um (91 803 um2). `make layout-image
 
 ## Results
 
-All figures below come from one `signoff run signoff/rimdet.toml` of commit b548963 in a clean clone
-with an empty HOME (the run that `.ci/run` makes, 55.7 minutes on 8 cores). The core is drawn and
+All figures below come from one `signoff run signoff/rimdet.toml` of commit 1368a58 in a clean clone
+with an empty HOME (the run that `.ci/run` makes, 55.1 minutes on 8 cores). The core is drawn and
 extracted, and the other blocks are on the schematic with estimated wire loads. Levels are peak
 differential at the pins. The mismatch figures are over 20 fixed-seed samples. The fast, hot corner
 runs VDDA at 1.98 V with VDDD at 1.62 V.
@@ -186,7 +186,7 @@ runs VDDA at 1.98 V with VDDD at 1.62 V.
 | Phase margin of the precharge drivers (degrees) | 66.9 | 68.9 | 65.9 | at least 45 |
 | Model clear level against the transistors' (dB) | 0.26 | 0.25 | 0.25 | at most 1 |
 | LOS held with no IBIAS (1 = held) | 1 | 1 | 1 | 1 |
-| LOS held with VDDA lost and back under EN, lead of V_r over V_a after the fresh wake-up (mV) | 1, 23.4 | 1, 35.1 | 1, 13.9 | 1 |
+| LOS held with VDDA lost and back under EN, lead of V_r over V_a after the fresh wake-up (mV) | 1, 23.4 | 1, 35.3 | 1, 13.9 | 1 |
 | LOS held and blocks down through five short EN pulses (1 = held) | 1 | 1 | 1 | 1 |
 | LOS clearings with a 15 mV PRBS7 | 0 | 0 | 0 | 0 (stretch) |
 
