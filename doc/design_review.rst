@@ -398,9 +398,12 @@ failing case, its severity, the fix, and the test or run that covers it with its
        clear level, because V_a and V_r still settle for about 20 us after the wake-up (V_a 578.5 mV at
        5 us and 594.1 mV at 25 us).
      - minor
-     - None yet, and the nodes that settle slowly are not traced. With the step at 25 us the set level
-       agrees with the static one. The datasheet says to count on the full hysteresis from about 25 us
-       after EN. Listed as open.
+     - None yet. With the step at 25 us the set level agrees with the static one. A by-hand probe at tt
+       (circuit of commit 1368a58, 90 mV through the wake-up) shows V_a rising 14.5 mV from 5 to 25 us
+       while V_r moves 0.7 mV: the signal squarers' NMOS gate rises 1.8 mV, their mirror gate falls
+       3.6 mV and VBN rises 0.6 mV, while the replica gates settle by 10 us. So the signal squarers
+       leave the precharge a little off their bias when a large signal is present. The datasheet says
+       to count on the full hysteresis from about 25 us after EN. Listed as open.
      - By-hand decks of the datasheet at tt (``sweep`` and ``benches/settle_wave.sp``, extracted core,
        commit c26d2c1, ``doc/datasheet.rst``).
    * - 38
