@@ -15,6 +15,7 @@ import time
 from pathlib import Path
 
 from seq_bench import ROOT, BenchError, run
+
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "rimdet_seq.sdc"
 CORNER_TIMING = ROOT / "flow" / "corner_timing.tcl"
