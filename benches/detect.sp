@@ -2,7 +2,7 @@
 .include ../spice/rimdet.spice
 .include prbs7.inc
 
-.param cmdrive={vdd/2} frequency=62.5e6
+.param cmdrive={vdd/2} frequency=62.5e6 prbs_start=15.4u
 
 * supplies: VDDA steps up 10 mV at 23 us
 vdda vdda 0 pwl(0 {vdd} 23u {vdd} 23.02u {vdd+0.01})

@@ -3,7 +3,7 @@
 .include chip_bias.inc
 .include prbs7.inc
 
-.param cmdrive={vdd/2}
+.param cmdrive={vdd/2} prbs_start=4.9u
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

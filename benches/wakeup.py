@@ -30,7 +30,8 @@ def main():
         clear = levels.amplitude_at(result["points"], result["clear_trip"]) / result["pin_ratio"]
         below = clear * 10 ** (-2 / 20)
         cases = [(f"wakeup_sine_{phase}", {"amp": below, "phase": phase}) for phase in (0, 90)]
-        cases += [(f"wakeup_prbs_{index}", {"word": below * PRBS_SCALE, "enable": ENABLE + index * 0.52e-6})
+        cases += [(f"wakeup_prbs_{index}", {"word": below * PRBS_SCALE, "enable": ENABLE + index * 0.52e-6,
+                                            "prbs_start": 0})
                   for index in range(2)]
         for name, values in cases:
             runs[name] = pool.submit(bench_run.simulate, "wakeup.sp", folder, name=name, **values)

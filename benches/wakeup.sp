@@ -6,6 +6,8 @@
 .include prbs7.inc
 
 .param amp=0 word=0 phase=0 enable=0.2u duration=8u cmdrive={vdd/2} frequency=62.5e6
+* The PRBS cases start the pattern at zero. In the others it would only add breakpoints.
+.param prbs_start=1
 .csparam tran_stop={duration}
 
 vdda vdda 0 {vdd}
@@ -13,7 +15,9 @@ vddd vddd 0 {vddd}
 vrefn refnp refnm 0.0286
 vrefp refpp refpm 0.0286
 ven en 0 pwl(0 0 {enable} 0 {enable+0.2n} {vddd})
-vclk clk 0 pulse(0 {vddd} 0 200p 200p 19.8n 40n)
+* The clock stops after 150 cycles (6 us), once the sequencer has gated it off. The latest
+* wake-up, from EN at 0.72 us, is done near 5.2 us.
+vclk clk 0 pulse(0 {vddd} 0 200p 200p 19.8n 40n 150)
 
 * input present from the start, peak differential at the source
 vcm common 0 {cmdrive}

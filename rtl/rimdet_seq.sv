@@ -25,7 +25,23 @@ module rimdet_seq (
     localparam int N_SETTLE    = 62;
     localparam int N_RESTART   = 200;   // 8 us: a linear VDDA ramp from zero of up to 15 us ends inside it
 
-    localparam int COUNT_BITS = $clog2(N_RESTART);
+    // Phase count
+    // The count is a maximal-length shift register (x^8 + x^6 + x^5 + x^4
+    // + 1, XNOR feedback, so zero is a valid start) rather than a binary
+    // counter. It needs no carry chain, and every whole-circuit simulation
+    // carries each transistor of the logic. Its 255 states all differ, so
+    // each phase ends at the state that its length of steps from zero gives.
+    localparam int COUNT_BITS = 8;
+
+    function automatic logic [COUNT_BITS-1:0] step(logic [COUNT_BITS-1:0] state);
+        return {state[COUNT_BITS-2:0], ~(state[7] ^ state[5] ^ state[4] ^ state[3])};
+    endfunction
+
+    function automatic logic [COUNT_BITS-1:0] after(int steps);
+        logic [COUNT_BITS-1:0] state = '0;
+        for (int index = 0; index < steps; index++) state = step(state);
+        return state;
+    endfunction
 
     logic                  en_meta;
     logic                  en_sync;
@@ -40,6 +56,8 @@ module rimdet_seq (
     logic                  done;
     logic                  run;
     logic                  gclk;
+    logic                  precharged;
+    logic                  settled;
 
     // A state left by a supply ramp with EN high can hold ready with pd or
     // pre set. It does not count as done, so the clock keeps running and the
@@ -47,6 +65,9 @@ module rimdet_seq (
     // unsynchronised, so that a VDDA loss sets LOS and restarts the gated
     // clock at once; its synchronised copy then restarts the precharge.
     assign done = ready & ~pd_q & ~pre_q & ack;
+
+    assign precharged = count == (late ? after(N_RESTART - 1) : after(N_PRECHARGE - 1));
+    assign settled = count == after(N_SETTLE - 1);
 
     // Clock gate
     // The enable is latched while CLK is low, so a change of done while CLK
@@ -92,7 +113,6 @@ module rimdet_seq (
             pd_q  <= 1'b1;
             pre_q <= 1'b0;
             ready <= 1'b0;
-            count <= '0;
             waiting <= 1'b0;
             late  <= 1'b0;
         end else if (en_sync) begin
@@ -101,7 +121,6 @@ module rimdet_seq (
                 pd_q  <= 1'b0;
                 pre_q <= 1'b1;
                 ready <= 1'b0;
-                count <= '0;
                 late  <= 1'b0;
             end else if (pre_q) begin
                 // The precharge counts only with VDDA up, and starts again
@@ -111,29 +130,29 @@ module rimdet_seq (
                 // the ramp ends inside it.
                 ready <= 1'b0;
                 if (!ack_sync || ready) begin
-                    count <= '0;
                     if (waiting & ~ack_meta) late <= 1'b1;
-                end else if (count == COUNT_BITS'((late ? N_RESTART : N_PRECHARGE) - 1)) begin
+                end else if (precharged) begin
                     pre_q <= 1'b0;
-                    count <= '0;
                     late  <= 1'b0;
-                end else begin
-                    count <= count + 1'b1;
                 end
             end else if (!ack_sync) begin
                 // VDDA lost while settling or done: precharge again
                 pre_q <= 1'b1;
                 ready <= 1'b0;
-                count <= '0;
                 late  <= 1'b1;
-            end else if (!ready) begin
-                if (count == COUNT_BITS'(N_SETTLE - 1)) begin
-                    ready <= 1'b1;
-                end else begin
-                    count <= count + 1'b1;
-                end
+            end else if (settled) begin
+                ready <= 1'b1;
             end
         end
+    end
+
+    // The count needs no reset, because pd_q is set whenever en_sync is low
+    // and clears it. Past the end of the settle phase it runs on unused.
+    always_ff @(posedge gclk) begin
+        if (pd_q || !ack_sync || (pre_q && (ready || precharged)))
+            count <= '0;
+        else
+            count <= step(count);
     end
 
     // Switch controls

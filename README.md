@@ -103,7 +103,7 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
 | Core | `spice/rimdet_core.spice` | The signal squarer pair and the replica pair at plus and minus Vr/2, each pair's outputs summed straight into its averaging load. The block that matching sizes, drawn in common centroid |
 | Averager | `spice/rimdet_averager.spice` | Matched 200 kohm loads R_a and R_r to VSSA, 2.85 um wide for matching. The comparator's inputs, 1.8 pF at tt and 2.0 pF hot, set the time constant, about 0.4 us. Held at zero in power-down and precharge |
 | Comparator | `spice/rimdet_comparator.spice` | PMOS-input two-stage comparator with a sub-millivolt cross-coupled hysteresis, V_a on + and V_r on -, so its output `signal` is high for a signal present |
-| Sequencer | `rtl/rimdet_seq.sv` | EN and VDDA read-back synchronisers, precharge for 44 clocks (200 after a late VDDA), settle for 62, then done about 4.4 us after EN, and the clock gated off. `LOS = !done \| !signal`. 78 kit cells |
+| Sequencer | `rtl/rimdet_seq.sv` | EN and VDDA read-back synchronisers, precharge for 44 clocks (200 after a late VDDA), settle for 62, then done about 4.4 us after EN, and the clock gated off. The phase count is an 8-bit shift register with XNOR feedback. `LOS = !done \| !signal`. 63 kit cells, 755 transistors |
 | Level shifter | `spice/rimdet_shift.spice` | Cross-coupled latch from VDDD to VDDA with rail-to-rail drivers, one for each of pd, pre and LOS |
 | Top | `spice/rimdet.spice` | The macro with its pins and estimated wire loads |
 
