@@ -3,6 +3,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import bench_run
@@ -79,10 +80,13 @@ def model_levels(folder, params, vdd, reference):
 
 def main():
     folder, vdd = bench_run.folder(), bench_run.vdd()
-    params, extra = block_runs(folder, vdd)
-    clear, set_level, runs = model_levels(folder, params, vdd, extra["reference"])
 
-    result = threshold.measure(folder, vdd)
+    # The transistors' threshold run goes beside the block runs and the model, one ngspice thread each.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        search = pool.submit(threshold.measure, folder, vdd)
+        params, extra = block_runs(folder, vdd)
+        clear, set_level, runs = model_levels(folder, params, vdd, extra["reference"])
+        result = search.result()
     transistor_clear, transistor_set, _ = levels.levels(result["points"], result["clear_trip"], result["set_trip"])
 
     print(f"threshold_error_db = {model_fit.error_db(clear, transistor_clear):.4f}")
