@@ -69,13 +69,20 @@ again since.
 Inside a whole-circuit run
 --------------------------
 
-A whole-circuit transient takes about 2000 time points a microsecond, set by the 1 ns cap on the step
-(which the transistor-level counter needs) and by the breakpoints at the 200 ps edges of the
-25 MHz clock. At each point every device is evaluated, and the sequencer's 583 kit-cell transistors
-outnumber the analog blocks' 270 two to one.
+A whole-circuit transient takes 1000 to 2000 time points a microsecond, set by the 1 ns cap on the step
+(which the transistor-level counter needs and which also holds the averaged V_a: a 2 ns cap moves it
+by 0.5 % with a 90 mV sine) and by the breakpoints at the 200 ps edges of the clock and the PRBS7
+source. At each point every device is evaluated, and the sequencer's kit-cell transistors (755 from
+commit 65a1cde, 886 before it) outnumber the analog blocks' devices about two to one.
 
 We ran, once each, shortened copies of the tt ``detect`` deck to see what the logic and its clock cost
 (on the same machine, outside the project's targets):
+
+- 6 us of the deck of commit 6ff98b0 (886 logic transistors): 157 CPU s as built, 81 s with the
+  clock source stopped from the start, so that nothing switches, and 19.5 s with the sequencer's
+  outputs driven by sources. An iteration took 3.0 ms with the logic and 0.83 ms without it. Without
+  the PRBS7 source, whose amplitude is zero there, the run took 133 s and 10778 time points instead of
+  13509, and with the sequencer of 755 transistors as well, 126 s.
 
 - 6 us of the first circuit's deck (commit 8922abe): 94 CPU s as built, 44 s with the clock source
   stopped after twelve cycles, and 12 s with the sequencer replaced by sources. The logic costs about
@@ -105,7 +112,20 @@ No bench was shortened and no row was weakened.
 - ``response``, ``prbs`` and ``supply`` stop the bench clock after 150 cycles, once the sequencer has
   gated it off, and ``supply`` starts it again when EN falls. ``detect`` keeps it running throughout.
   In a copy of the tt ``detect`` deck run for 8 us, stopping the clock at 5.2 us saved 10 % of the CPU
-  (172 against 190 s) and 1100 time points, with V_a within 7 uV.
+  (172 against 190 s) and 1100 time points, with V_a within 7 uV. ``wakeup`` does the same from commit
+  65a1cde, since its latest wake-up is done near 5.2 us.
+- The PRBS7 source holds its first level until the time that each deck sets, and adds no breakpoints
+  before it (commit 65a1cde). ``detect`` starts it at 15.4 us, ``prbs`` at 4.9 us, and ``wakeup`` only
+  in its two PRBS cases. ``wakeup_idle`` at tt now runs 12413 time points instead of 16970.
+- The sequencer's phase count is a shift register with no reset (commit 65a1cde). The sequencer went
+  from 78 to 63 kit cells and from 886 to 755 transistors, with the same sequence. The tt ``detect``
+  deck with this and the PRBS change took 608 CPU s against 812 s for that of commit 1368a58, run side
+  by side by hand with signoff's start-up file.
+- Our own rows start their jobs in the order that they are listed, after the locked rows' jobs. The
+  longest, ``powerup``, is listed first, and ``supply`` at ss_cold second.
+- ``model`` runs the transistors' threshold run beside its block runs and the model. At tt it takes
+  84 s of wall time instead of about 2.5 minutes, which shortens the planted fault ``divider_to_inp``
+  at the end of CI, which reruns ``model`` at three corners two at a time.
 
 Three other ways were tried on that 8 us copy and not taken. ngspice's device bypass saved a quarter of
 the CPU but moved V_a by 2.7 mV on average. A clock made of a smooth function instead of a pulse source,
@@ -118,25 +138,26 @@ the 1 ns points and the counter has missed toggles with a coarser step (failure 
 Fail-safe benches
 -----------------
 
-``nobias`` and ``powerup`` run in CI at every corner from commit e3aeb33, and both were cut to their
-cases first. ``nobias`` stops at 6 us instead of 10 us, because the wake-up is done at 4.52 us and
-nothing changes in the comparator after that. ``powerup`` raises EN at 0.2 us with VDDA still off,
-ramps VDDA from 5 to 15 us, watches the start without precharge up to 32 us, and then gives its five EN
-pulses 0.4 us apart instead of 2.4 us, so it ends at 34.5 us instead of 38 us. The start without
-precharge sets the length. At ss_cold V_r comes closest to V_a about 13 us after the ramp. Both decks
-stop the bench clock once the sequencer has gated it off (``powerup`` starts it again at 31.6 us, before
-the pulses), which halves the time points in between.
+``nobias``, ``powerup`` and ``enpulse`` run in CI at every corner, each cut to its case. ``nobias``
+stops at 6 us, because the wake-up is done at 4.52 us and nothing changes in the comparator after that.
+``powerup`` loses VDDA at 5 us, after the first wake-up, ramps it back from 7 to 17 us with EN high, and
+keeps the clock for 600 cycles, through the 200-cycle precharge and the settling that VDDA's return
+starts. The second wake-up is done near 22.2 us at tt and the margin of V_r over V_a is read at 26.9 us.
+``enpulse`` gives its five one-period EN pulses in 2.5 us. The tables below and above come from earlier
+circuits, when ``powerup`` also held the EN pulses.
 
-One ``signoff sim signoff/rimdet.toml BENCH --corner CORNER -j 1`` of commit e3aeb33 on this machine,
-with other jobs running beside it, took these CPU seconds (user and system time of the whole command):
+One ``signoff sim signoff/rimdet.toml BENCH --corner tt -j 1`` of commit 65a1cde (``model`` of a92f0c9)
+on this machine, with four to seven other ngspice runs beside it, took these CPU seconds (user and
+system time of the whole command, all its ngspice runs together):
 
-=========================  ======  =======  ======
-Bench                      tt      ss_cold  ff_hot
-=========================  ======  =======  ======
-``nobias`` (6 us)          108     103      85
-``powerup`` (34.5 us)      275     276      259
-=========================  ======  =======  ======
-
-The six jobs add about 18 CPU minutes, a little over 2 minutes on 8 cores. Their rows come last, so
-signoff starts them after every other job, and in a run where the others finish together the tail can
-grow by up to one ``powerup`` job, about 4.6 minutes.
+=================================================  =====
+Bench                                              tt
+=================================================  =====
+``detect`` (27.5 us)                               608
+``wakeup`` (threshold and 46 us in 6 runs)         1357
+``response`` (threshold and 22 us)                 458
+``prbs`` (12 us)                                   320
+``powerup`` (27 us)                                679
+``enpulse`` (2.5 us)                               55
+``model`` (block runs, Icarus and threshold)       144
+=================================================  =====
