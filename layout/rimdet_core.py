@@ -297,10 +297,14 @@ for s in SQUARERS:
 
 # bias and precharge resistors; the bar lengths of a chain add up to the schematic's l
 # Every bar adds the model's head resistance (about 0.9 kOhm), so the short ones stay single bars.
+# The replica pair takes a quarter of Rb, so that its gates follow a tap change quickly.
+RB_BARS = {"xsqp": ([65] * 2, [65] * 8), "xsqn": ([65] * 2, [65] * 8), "xqa": ([32.5], [65] * 2),
+           "xqb": ([32.5], [65] * 2)}
 chains = []
 for s in SQUARERS:
     biasn, biasp = BIAS[s]
-    chains += [([65] * 2, biasn, n(s, "gn")), ([65] * 8, biasp, n(s, "gp")), ([13], biasn, n(s, "qn")),
+    bars_n, bars_p = RB_BARS[s]
+    chains += [(bars_n, biasn, n(s, "gn")), (bars_p, biasp, n(s, "gp")), ([13], biasn, n(s, "qn")),
                ([52], biasp, n(s, "qp")), ([52], "vssa", n(s, "qm"))]
 
 # rows, stack by stack: (kind, transistor type or None, fingers or chains, tie)

@@ -7,17 +7,28 @@
 xcm1 inp cm vssa sky130_fd_pr__res_high_po_1p41 l=6.5 ; about 1.8k with its contacts, low enough that the replica gates precharge as fast as the core's
 xcm2 cm inn vssa sky130_fd_pr__res_high_po_1p41 l=6.5
 
-* NMOS ladder, mid tap at vbn; taps at 0.72 for the set level
+* NMOS ladder, mid tap at midn; taps at 0.72 for the set level
 xln1 refnp tnp vssa sky130_fd_pr__res_high_po_1p41 l=2.3 ; about 0.81k outer with its contacts, set tap at 0.72 (2.85 dB) to keep the set level clear of mismatch
-xln2 tnp vbn vssa sky130_fd_pr__res_high_po_1p41 l=7.8 ; about 2.07k inner, low so precharge reaches the taps
-xln3 vbn tnm vssa sky130_fd_pr__res_high_po_1p41 l=7.8
+xln2 tnp midn vssa sky130_fd_pr__res_high_po_1p41 l=7.8 ; about 2.07k inner, low so precharge reaches the taps
+xln3 midn tnm vssa sky130_fd_pr__res_high_po_1p41 l=7.8
 xln4 tnm refnm vssa sky130_fd_pr__res_high_po_1p41 l=2.3
 
-* PMOS ladder, mid tap at vbp
+* PMOS ladder, mid tap at midp
 xlp1 refpp tpp vssa sky130_fd_pr__res_high_po_1p41 l=2.3
-xlp2 tpp vbp vssa sky130_fd_pr__res_high_po_1p41 l=7.8
-xlp3 vbp tpm vssa sky130_fd_pr__res_high_po_1p41 l=7.8
+xlp2 tpp midp vssa sky130_fd_pr__res_high_po_1p41 l=7.8
+xlp3 midp tpm vssa sky130_fd_pr__res_high_po_1p41 l=7.8
 xlp4 tpm refpm vssa sky130_fd_pr__res_high_po_1p41 l=2.3
+
+* replica common mode
+* The ladders float, so only the replica gates' Rb currents pass here. The replica gates take Rb/4
+* in the core, and these resistors make up the rest of the signal pair's common-mode resistance
+* (about 64k and 245k for a pair, Rb/2 and the feed), so a gap that the precharge leaves closes at
+* the same rate on both pairs. They are shorted while precharging.
+xcn vbn midn vssa sky130_fd_pr__res_high_po_0p35 l=50 ; about 47k
+xcp vbp midp vssa sky130_fd_pr__res_high_po_0p35 l=196 ; about 183k
+xcnq vbn pre midn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpq1 vbp pre midp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpq2 vbp preb midp vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * core bias feeds
 * The core pair takes its bias through about 3.0k, a little more than one ladder half (2.9k with the

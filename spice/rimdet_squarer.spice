@@ -1,5 +1,5 @@
-* RIMDET class-B squarer, four transistors, AC-coupled
-.subckt rimdet_squarer in out biasn biasp pre preb pd pdb vdda vssa
+* RIMDET class-B squarer, four transistors, AC-coupled; the gate bias resistors Rb are in the core
+.subckt rimdet_squarer in out gn gp biasn biasp pre preb pd pdb vdda vssa
 
 * NMOS input
 xcn1 gn in sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; Cc for beta >= 0.9 against 1.45 pF gate, bottom plate on the input
@@ -10,14 +10,12 @@ xcn5 gn in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn6 gn in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn7 gn in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn8 gn in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrbn biasn gn vssa sky130_fd_pr__res_high_po_0p35 l=130 ; 120k, high-pass near 80 kHz
 xmn dn gn sn vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; 320 um2 for matching, IC about 0.1 at 1 uA
 xsn sn pdb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; power-down, drop under 1 mV
 
 * PMOS input
 xcp1 gp in sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; Cc against 0.26 pF gate
 xcp2 gp in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrbp biasp gp vssa sky130_fd_pr__res_high_po_0p35 l=520 ; 480k, same high-pass as the NMOS side
 xmp out gp sp vdda sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; small share of the current, 0.25 uA
 xsp sp pd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; power-down
 
