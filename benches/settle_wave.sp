@@ -41,8 +41,9 @@ let before_at = read - 4.6u
 meas tran before find v(los) at=$&before_at
 let los_before = before gt half
 
-* The last point is the read, where a find measure can miss by a rounding step.
-let los = v(los)[length(time) - 1] gt half
+* The last point is the read, where a find measure can miss by a rounding step. The figure takes its
+* own name, because a vector called los would shadow the node in wrdata.
+let los_read = v(los)[length(time) - 1] gt half
 
 * amplitude at the pins over the last 32 periods
 let vdiff = v(inp) - v(inn)
@@ -63,7 +64,7 @@ let margin = 1000*(va_late - vr_late)
 wrdata settle_wave.txt v(en) v(los) v(sineamp) v(xdut.va) v(xdut.vr)
 
 echo "los_before = $&los_before"
-echo "los = $&los"
+echo "los = $&los_read"
 echo "pin_mv = $&pin"
 echo "va_before_mv = $&va_before_mv"
 echo "vr_before_mv = $&vr_before_mv"
