@@ -1,4 +1,4 @@
-* RIMDET class-B squarer, four transistors, AC-coupled; the gate bias resistors Rb are in the core
+* RIMDET class-B squarer, four transistors, AC-coupled, with its gate bias resistors Rb in the core
 .subckt rimdet_squarer in out gn gp biasn biasp pre preb pd pdb vdda vssa
 
 * NMOS input
