@@ -54,6 +54,10 @@ transistors.
      - The by-hand deck ``benches/settle_wave.sp`` at tt, the sweep's falling branch stepped 25 us after
        EN, commit c26d2c1 (``make datasheet-settle``)
      - extracted core, other blocks schematic
+   * - R7
+     - The by-hand deck ``benches/settle_wave.sp`` at tt, ss_cold and ff_hot, one amplitude a run,
+       stepped down 5 us after EN, commit b0a4709 (``scripts/datasheet_wave.py`` with delay=5e-6)
+     - extracted core, other blocks schematic
    * - M1
      - The real-number model (``model/rimdet.sv``) on the parameters of the ``model`` bench at tt,
        commit 7e2b080, see the model document
@@ -425,14 +429,21 @@ the rising branch LOS is set before the step, and on the falling branch it has b
 In R4, LOS clears between 45.54 and 46.51 mV on the rising branch, which brackets the static clear
 level of 46.06 mV. On the falling branch it sets between 34.88 and 37.79 mV, 2.9 to 5.8 mV above the
 static set level of 31.98 mV, so the loop in this run is only 1.6 to 2.5 dB wide against the static
-3.17 dB. The falling branch steps 0.4 us after LOS has cleared from the wake-up, and the macro has not
-settled by then. With a 90 mV sine, V_a is 578.5 mV at 5 us after EN, 590.4 mV at 12 us and still
-rising at 594.1 mV at 25 us, and V_r at the set tap rises from 511.0 mV at 8 us to 514.8 mV at 25 us
-(R3, R6). R6 repeats the falling branch with the step at 25 us instead. LOS then stays cleared at
-31.95, 32.92 and 34.85 mV, with V_a 0.14, 0.85 and 2.37 mV above V_r at the read, so the settled
-set level agrees with the static one to well under 1 mV. We have not traced which nodes settle this
-slowly. Until that is done, a chip should count on the full hysteresis only from about 25 us after EN
-rises, and on about 1.6 dB before that.
+3.17 dB. The falling branch steps 0.4 us after LOS has cleared from the wake-up. When LOS clears, the
+tap select moves the replica taps about 4 mV inward, and in the circuit of R4 the replica gates
+followed through Rb with 2.2 us, which held V_r high for several microseconds. V_a and V_r also rise
+together for about 5 us after the precharge, because every squarer gate and VBN leave it a little low
+(with a 90 mV sine V_a is 578.5 mV at 5 us after EN and 594.1 mV at 25 us, R3, R6), but that common
+rise leaves the trip alone. R6 repeats the falling branch of that circuit with the step at 25 us, where
+LOS stays cleared at 31.95, 32.92 and 34.85 mV with V_a 0.14, 0.85 and 2.37 mV above V_r, so the
+settled set level agrees with the static one to well under 1 mV.
+
+From commit b0a4709 the replica gates take Rb/4 and follow a tap change in about 0.5 us, and the
+ladders make up the rest of their common-mode resistance. With the step at 5 us (R7), LOS sets between
+31.95 and 32.92 mV at tt against a static 31.99 mV, and stays cleared at 32.83 mV at ff_hot against
+32.17 mV. At ss_cold it still sets between 34.93 and 36.87 mV against 32.02 mV, so in the first
+microseconds after a wake-up the loop there may be as narrow as 1.8 dB. The curve above is that of R4,
+before the change.
 
 .. figure:: datasheet_levels.png
 
@@ -714,5 +725,6 @@ Estimates and what was not simulated
 - Process, supply and temperature were simulated at the three sign-off corners, at the crossings of X1
   and at typical devices in R2, not at every combination of the ranges.
 - The figures of X1 for the loss after a full swing were taken with an earlier comparator.
-- The static levels, the hysteresis and the mismatch figures describe a settled macro. The sweep of R4
-  shows a narrower loop in the first 10 us after a wake-up (see Levels and hysteresis).
+- The static levels, the hysteresis and the mismatch figures describe a settled macro. Just after a
+  wake-up the loop is within 0.25 dB of them at tt and ff_hot but may be 1.8 dB wide at ss_cold (R7,
+  see Levels and hysteresis).

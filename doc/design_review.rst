@@ -394,18 +394,23 @@ failing case, its severity, the fix, and the test or run that covers it with its
        0.26, 0.25 and 0.25 dB without it (single ``signoff sim`` runs, extracted core, commit 7e2b080).
    * - 37
      - The loop is narrow just after a wake-up. With a 90 mV sine through the wake-up and a step down
-       at 5 us, LOS sets between 34.9 and 37.8 mV against a static 32.0 mV, 1.6 to 2.5 dB below the
-       clear level, because V_a and V_r still settle for about 20 us after the wake-up (V_a 578.5 mV at
-       5 us and 594.1 mV at 25 us).
+       at 5 us, LOS set between 34.9 and 37.8 mV against a static 32.0 mV, 1.6 to 2.5 dB below the
+       clear level (tt, commit c26d2c1).
      - minor
-     - None yet. With the step at 25 us the set level agrees with the static one. A by-hand probe at tt
-       (circuit of commit 1368a58, 90 mV through the wake-up) shows V_a rising 14.5 mV from 5 to 25 us
-       while V_r moves 0.7 mV: the signal squarers' NMOS gate rises 1.8 mV, their mirror gate falls
-       3.6 mV and VBN rises 0.6 mV, while the replica gates settle by 10 us. So the signal squarers
-       leave the precharge a little off their bias when a large signal is present. The datasheet says
-       to count on the full hysteresis from about 25 us after EN. Listed as open.
-     - By-hand decks of the datasheet at tt (``sweep`` and ``benches/settle_wave.sp``, extracted core,
-       commit c26d2c1, ``doc/datasheet.rst``).
+     - Probe copies at tt traced it to the replica gates. When LOS clears, the taps step 4 mV inward
+       and the replica gates followed through Rb with Rb (Cc + Cg) = 2.2 us, which held V_r high. The
+       slow rise of V_a over about 20 us is a common mode of every squarer gate and VBN, which V_r
+       shares, and does not move the trip. The replica gates now take Rb/4, and 47 and 183 kohm in
+       each ladder, shorted in precharge, keep the replica pair's common-mode resistance equal to the
+       signal pair's (``doc/attempts/settling-after-wakeup-1.txt``). Open at ss_cold, where the
+       replica now leaves the precharge ahead of the signal pair. Resistors in the ladder's precharge
+       path brought ss_cold within 0.26 dB in a copy (attempt 2), not taken because the locked rows
+       were not run on it.
+     - ``benches/settle_wave.sp`` by hand with the step at 5 us, extracted core, commit b0a4709: LOS
+       sets between 31.95 and 32.92 mV at tt (static 31.99 mV), stays cleared at 32.83 mV at ff_hot
+       (static 32.17 mV), and sets between 34.93 and 36.87 mV at ss_cold (static 32.02 mV).
+       ``threshold``, ``wakeup`` and ``response`` at the three corners and ``powerup`` at tt met on
+       that commit (single ``signoff sim`` runs). Listed as open.
    * - 38
      - VDDD in power-down. The sequencer's clock ran while EN held it in reset, and VDDD drew 4.56 uA at
        tt with CLK running (by-hand deck of the datasheet, commit c26d2c1).

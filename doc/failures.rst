@@ -341,3 +341,19 @@ A precharge at a low VDDA made the late VDDA start worse
    the comparator saw V_a above V_r on the way (LOS cleared at tt and ff_hot, extracted core, working
    tree of commit 7b532c4). A precharge that follows a late VDDA now lasts 200 cycles, so that the ramp
    ends inside it (``doc/attempts/late_vdda_holds_los-2.txt`` and ``-3.txt``).
+
+The replica lagged its tap after a wake-up
+   With a 90 mV sine through the wake-up and a step down at 5 us, LOS set at 34.9 to 37.8 mV instead
+   of 32.0 mV (tt, extracted core, commit c26d2c1). V_a was still rising, but V_r rose with it, because
+   every squarer gate and VBN leave the precharge together a little low and recover in about 5 us. What
+   moved the trip was the tap select. When LOS cleared, the taps stepped 4 mV inward and the replica
+   gates followed through Rb with 2.2 us, which held V_r high. The replica pair now takes Rb/4, and the
+   ladders add the rest of its common-mode resistance (47 and 183 kohm, shorted in precharge). At tt
+   LOS now sets within 0.25 dB of the static level after a 5 us step. At ss_cold the replica, now faster
+   out of the precharge than the signal pair, still leaves 0.75 to 1.23 dB (commit b0a4709).
+
+The PRBS source cost time points where no deck used it
+   The PRBS7 source of ``detect`` and ``wakeup`` ran from time zero, and its 200 ps edges put about 250
+   breakpoints a microsecond into runs whose PRBS amplitude was zero there. Every time point evaluates
+   the sequencer's kit cells, so 6 us of the tt ``detect`` deck took 160 CPU s with the source and 133 s
+   without it. The source now holds its first level until a start that each deck sets (commit 65a1cde).

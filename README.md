@@ -98,9 +98,9 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
 | Block | File | Function |
 |---|---|---|
 | Threshold extractor | `spice/rimdet_vtx.spice` | Ratioed pairs give VBN and VBP at the squarer devices' own current density in weak inversion, so the gates sit a fixed step below threshold at every corner. Precharge drivers for wake-up, and the comparator's bias current |
-| Squarer | `spice/rimdet_squarer.spice` | Four transistors: NMOS and PMOS inputs, PMOS mirror. MIM coupling capacitors with the bottom plate on the input, high-po bias resistors, Rb/10 precharge paths |
-| Ladders | `spice/rimdet_ladder.spice` | Two floating ladders from the REF pins with their mid taps at VBN and VBP, the tap select that LOS drives, the 1.8 kohm pair that gives the replica the input common mode, about 3.0 kohm (a little more than one ladder half) in each of the core's bias feeds so that the core gates end precharge behind the replica gates, and the switches that drive VBN and VBP while precharging. Stays schematic |
-| Core | `spice/rimdet_core.spice` | The signal squarer pair and the replica pair at plus and minus Vr/2, each pair's outputs summed straight into its averaging load. The block that matching sizes, drawn in common centroid |
+| Squarer | `spice/rimdet_squarer.spice` | Four transistors: NMOS and PMOS inputs, PMOS mirror. MIM coupling capacitors with the bottom plate on the input and Rb/10 precharge paths. The bias resistors Rb are in the core |
+| Ladders | `spice/rimdet_ladder.spice` | Two floating ladders from the REF pins with their mid taps at VBN and VBP, the tap select that LOS drives, the 1.8 kohm pair that gives the replica the input common mode, about 3.0 kohm (a little more than one ladder half) in each of the core's bias feeds so that the core gates end precharge behind the replica gates, and the switches that drive VBN and VBP while precharging. Each mid tap reaches VBN or VBP through 47 or 183 kohm, shorted while precharging, which brings the replica pair's common-mode resistance back to the signal pair's. Stays schematic |
+| Core | `spice/rimdet_core.spice` | The signal squarer pair and the replica pair at plus and minus Vr/2, each pair's outputs summed straight into its averaging load, and the gate bias resistors: Rb for the signal pair, Rb/4 for the replica pair, so that the replica gates follow a tap change in about 0.5 us. The block that matching sizes, drawn in common centroid |
 | Averager | `spice/rimdet_averager.spice` | Matched 200 kohm loads R_a and R_r to VSSA, 2.85 um wide for matching. The comparator's inputs, 1.8 pF at tt and 2.0 pF hot, set the time constant, about 0.4 us. Held at zero in power-down and precharge |
 | Comparator | `spice/rimdet_comparator.spice` | PMOS-input two-stage comparator with a sub-millivolt cross-coupled hysteresis, V_a on + and V_r on -, so its output `signal` is high for a signal present |
 | Sequencer | `rtl/rimdet_seq.sv` | EN and VDDA read-back synchronisers, precharge for 44 clocks (200 after a late VDDA), settle for 62, then done about 4.4 us after EN, and the clock gated off. The phase count is an 8-bit shift register with XNOR feedback. `LOS = !done \| !signal`. 63 kit cells, 755 transistors |
@@ -209,7 +209,7 @@ after the step down (single `signoff sim` runs at two of the crossings of `make 
 after three recorded attempts.
 
 Rows that are not met yet are listed in `signoff/pending` with their reasons, with two open items of the
-project: the loop is narrower for about 20 us after a wake-up than once settled, and CI takes longer than
+project: at ss_cold the loop is narrower just after a wake-up than once settled, and CI takes longer than
 its 30-minute aim (`doc/cputime.rst`). `doc/design_review.rst` holds the review of the plan with each
 fault's test and result, and `doc/failures.rst` the design failures met so far.
 
