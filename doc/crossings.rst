@@ -37,62 +37,60 @@ Results
 -------
 
 The limits are those of the specification, or of the project's own rows where it has none. A dash means
-the figure has no limit. The runs are those of ``make crossings`` on commit ccedec9, with the core drawn
-and extracted, the set tap at 0.72, the core's bias fed through about 3.0 kohm, a little more than one
-ladder half, and the comparator's trips read on a slow ramp.
+the figure has no limit. The runs are those of ``make crossings`` on commit 5fce830, with the core drawn
+and extracted, the replica gates on Rb/4 and the sequencer of 63 cells.
 
 =========  ==============================================  ==============  ==============  ==============  ==============  ===========================
 Bench      Figure                                          ss_cold_rc_typ  ff_hot_low_vdd  ss_cold_rc_low  ff_hot_rc_high  Limit
 =========  ==============================================  ==============  ==============  ==============  ==============  ===========================
 bias       VBN below VTN (mV)                              66.97           45.84           66.97           43.19           \-
 bias       VBP above VDDA less abs(VTP) (mV)               38.45           92.67           38.45           90.04           \-
-bias       V_a / V_r, no input (mV)                        433.3 / 464.3   464.1 / 477.1   369.4 / 395.8   666.4 / 685.1   \-
-bias       Comparator headroom, plus / minus input (mV)    455 / 1146      189 / 640       410 / 1084      396 / 889       \-
-bias       Replica gate error, worst of four (%)           0.0024          0.057           0.0021          0.077           at most 1
-bias       Replica quiescent error (%)                     below 0.001     below 0.001     below 0.001     below 0.001     at most 1
-stability  Phase margin, vbnpre / vbppre (deg)             69.4 / 64.2     68.1 / 65.9     64.8 / 59.1     77.5 / 74.6     at least 45
-stability  Gain margin, worse driver (dB)                  10.85           12.64           10.89           10.78           \-
-threshold  Clear level, nominal (mV)                       45.78           47.07           46.08           46.23           31.82 to 63.63
-threshold  Set level, nominal (mV)                         32.33           32.81           32.38           32.55           \-
-threshold  Hysteresis (dB)                                 3.02            3.13            3.06            3.05            2 to 6
-threshold  Excess at clear, share of quiescent (%)         7.27            2.88            7.28            2.88            \-
-threshold  Set trip above resting V_a (mV)                 15.55           6.38            13.18           9.27            \-
+bias       V_a / V_r, no input (mV)                        433.3 / 464.3   464.1 / 477.0   369.4 / 395.8   666.4 / 685.0   \-
+bias       Comparator headroom, plus / minus input (mV)    398 / 1087      120 / 580       355 / 1026      318 / 832       \-
+bias       Replica gate error, worst of four (%)           0.011           0.23            0.0098          0.31            at most 1
+bias       Replica quiescent error (%)                     below 0.001     0.0065          below 0.001     0.0085          at most 1
+stability  Phase margin, vbnpre / vbppre (deg)             69.5 / 64.2     67.6 / 65.8     64.8 / 59.0     77.1 / 74.5     at least 45
+stability  Gain margin, worse driver (dB)                  10.94           12.72           10.99           10.93           \-
+threshold  Clear level, nominal (mV)                       45.89           46.58           46.23           46.05           31.82 to 63.63
+threshold  Set level, nominal (mV)                         32.07           32.72           32.19           31.98           \-
+threshold  Hysteresis (dB)                                 3.11            3.07            3.14            3.17            2 to 6
+threshold  Excess at clear, share of quiescent (%)         7.28            2.85            7.29            2.87            \-
+threshold  Set trip above resting V_a (mV)                 15.49           6.46            13.14           9.19            \-
 threshold  LOS sets with no input (1 = sets)               1               1               1               1               1
-supply     Active current, idle / 400 mV (uA)              29.0 / 41.3     33.3 / 42.3     29.3 / 42.4     35.8 / 45.3     200 (at tt only)
-supply     Power-down current, VDDA (uA)                   0.16            0.83            0.067           1.71            2 (fast and 125 C)
+supply     Active current, idle / 400 mV (uA)              29.3 / 41.4     32.6 / 41.9     29.5 / 42.5     34.6 / 44.7     200 (at tt only)
+supply     Power-down current, VDDA (uA)                   0.18            0.11            0.073           0.31            2 (fast and 125 C)
 supply     LOS clears at 400 mV (1 = clears)               1               1               1               1               1
-supply     Loss time after 400 mV stops (us)               4.31            4.57            3.87            5.25            3 (project row, open)
+supply     Loss time after 400 mV stops (us)               4.14            3.88            3.65            4.30            3 (project row, open)
 =========  ==============================================  ==============  ==============  ==============  ==============  ===========================
 
 The response time was not run at these four crossings. The squarer currents that the first runs printed came
 from device probes inside the core, which the extracted core does not have, and ``bias`` now reads the
 thresholds from the extractor's diodes of the same sizes.
 
-Every block works at every crossing. The clear level stays within 45.8 to 47.1 mV, close to the
-45.6 to 46.6 mV of the sign-off corners, because the replica cancels the device and temperature terms and
-the passives enter only through the coupling ratio (the pin ratio moves from 0.963 to 0.974). The
-hysteresis, the replica rows and the precharge drivers' phase margins hold with room. The lowest phase
-margin is 59.1 degrees, on ``vbppre`` at ``ss_cold_rc_low``, where its MIM compensation capacitors are
-low. The comparator's plus input keeps the least headroom at ``ff_hot_low_vdd`` (189 mV, with VDDA at
-1.62 V), against 396 mV or more at the other crossings.
-
-Two figures need attention.
+Every block works at every crossing. The clear level stays within 45.9 to 46.6 mV, close to the
+45.6 to 46.4 mV of the sign-off corners, because the replica cancels the device and temperature terms and
+the passives enter only through the coupling ratio. The hysteresis, the replica rows and the precharge
+drivers' phase margins hold with room. The lowest phase margin is 59.0 degrees, on ``vbppre`` at
+``ss_cold_rc_low``, where its MIM compensation capacitors are low. The comparator's plus input keeps the
+least headroom at ``ff_hot_low_vdd`` (120 mV, with VDDA at 1.62 V), against 318 mV or more at the other
+crossings. With the long-finger comparator of commit ccedec9 it was 189 mV there. The replica gate error
+rose from 0.06 and 0.08 % to 0.23 and 0.31 % at the two fast crossings with the replica gates' new bias
+path (Rb/4 in the core, 47 and 183 kohm in the ladders). We have not traced it further, and it stays far
+inside 1 %.
 
 Loss time after the largest input
-   LOS sets 3.87 to 5.25 us after a 400 mV sine stops, against 3 us, and the worst crossing,
-   ``ff_hot_rc_high`` at 5.25 us, is worse than any sign-off corner (4.22 to 4.74 us). There R_a and the
-   comparator's input capacitance are both high, so V_a decays more slowly than at ff_hot, and Rb Cc,
-   with which the squarer gates return after a large input, is longest. The row
-   ``full_swing_loss_time`` is open at every corner, and a fix must be checked at ``ff_hot_rc_high`` as
-   well as at the sign-off corners.
+   LOS sets 3.65 to 4.30 us after a 400 mV sine stops, against 3 us, the worst at ``ff_hot_rc_high``.
+   There R_a and the comparator's input capacitance are both high, so V_a decays more slowly, and Rb Cc,
+   with which the squarer gates return after a large input, is longest. With the long-finger comparator
+   of commit ccedec9 the same crossing gave 5.25 us. The row ``full_swing_loss_time`` is open at every
+   corner, and a fix must be checked at ``ff_hot_rc_high`` as well as at the sign-off corners.
 
 Power-down current with high passives
-   The power-down current at ``ff_hot_rc_high`` is 1.71 uA, inside the 2 uA limit but above the 1.48 uA
-   that ff_hot gives with the same devices, supplies and temperature (1.50 uA in the clean-clone run of
-   commit b6ab6f3). ``supply`` averages the current
-   from 8 to 10 us after EN falls, which is four time constants of Rb Cc with nominal passives but fewer
-   with high R and C, so the coupling nodes are still discharging. In a longer run of the first
-   design's deck the current at this crossing fell by about 0.2 uA over the next 10 us.
+   Since the tap-select inverters and the comparator's output PMOS went to L = 0.5, the power-down
+   current is 0.07 to 0.31 uA at the crossings, the most at ``ff_hot_rc_high``. It was 1.71 uA there on
+   commit ccedec9. ``supply`` averages it from 8 to 10 us after EN falls, which is four time constants
+   of Rb Cc with nominal passives but fewer with high R and C, so the coupling nodes may still be
+   discharging.
 
 Response at the hot, slow crossings
 -----------------------------------
@@ -150,8 +148,13 @@ which also covers the 0.06 to 0.09 us that a later step would add. At the sign-o
 commit gives a fall of 1.81 us (tt), 1.80 us (ss_cold) and 1.89 us (ff_hot), from 2.28, 2.18 and
 2.40 us. The attempt is recorded in ``doc/attempts/response_high_passives-2.txt``.
 
-``supply`` was also run once at these two crossings, outside the target, on commit ee9cc03 (the same
-circuit). After a 400 mV sine stops, LOS sets 5.68 us (fs) and 5.48 us (ss) later, the longest of any
+With the replica gates on Rb/4 (commit b0a4709), ``make crossings`` on commit 5fce830 gives a fall of
+2.40 us (fs) and 2.50 us (ss) and a rise of 1.33 and 1.30 us, 2 LOS edges each, so the fall keeps
+0.2 us inside the 2.7 us aim. The replica follows the tap change at each LOS edge faster, and the fall
+gained 0.12 us.
+
+``supply`` was also run once at these two crossings, outside the target, on commit ee9cc03 (the
+circuit of commit 4e49635). After a 400 mV sine stops, LOS sets 5.68 us (fs) and 5.48 us (ss) later, the longest of any
 corner or crossing so far, against the 3 us of the open row ``full_swing_loss_time``. The power-down
 current is 0.78 and 0.31 uA, and the active current with the 400 mV sine 40.2 and 39.1 uA.
 
@@ -163,7 +166,6 @@ The target depends on ``seq`` and ``layout`` and runs one command for each bench
     signoff sim crossings/rimdet_crossings.toml BENCH --corner CROSSING --samples 0 -j 1 --out build/crossings/BENCH-CROSSING
 
 Each command's output goes to ``build/crossings/BENCH-CROSSING.txt``, and the target prints them all at the
-end. The four ``supply`` runs take most of the time, about 10 minutes each, and the other twelve take
-about two minutes together. The whole target took 11 minutes on commit 951fc4c, before the two
-``response`` runs were added. Each of those took about 5 minutes on its own, and the whole target has
-not been run with them.
+end. The four ``supply`` runs take most of the time, about 10 minutes each, the two ``response`` runs
+about 5 minutes each, and the other twelve about two minutes together. The whole target took 15.5
+minutes on commit 5fce830, with four other ngspice runs beside it.
