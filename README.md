@@ -86,12 +86,13 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
   lets it decay. At the source a 30 mV step leaves LOS set, a 100 mV step clears it for 3.3 to 4.7 us
   over the corners and a 300 mV step for 6.7 us at tt (bench `dcstep`, schematic, commit d2a9166).
 - After the largest input (400 mV) stops, V_a has to fall from about 1.6 V to within 10 mV of its
-  resting level while the squarer gates and mirrors recover from the swing, so LOS sets 3.5 to 4.4 us
+  resting level while the squarer gates and mirrors recover from the swing, so LOS sets 3.6 to 4.4 us
   later over the corners (row `full_swing_loss_time`, 3 us, still open, clean-clone run of commit
-  1368a58). Three attempts are recorded in `doc/attempts`. The best, a quarter of Rb with a series
+  5fce830). Three attempts are recorded in `doc/attempts`. The best, a quarter of Rb with a series
   clamp on V_a, reached 3.22 to 3.41 us on the extracted core with the earlier comparator and was taken
-  out again, since the squarer mirrors still recover slowly. At the hot crossings with high passives it
-  takes 5.5 to 5.7 us (`doc/crossings.rst`, with the earlier comparator).
+  out again, since the squarer mirrors still recover slowly. At the four crossings of `make crossings`
+  it takes 3.65 to 4.30 us (commit 5fce830), and at the two hot crossings with high passives 5.5 to
+  5.7 us with the earlier comparator, not run since (`doc/crossings.rst`).
 
 ## Blocks
 
@@ -158,55 +159,64 @@ extracted core. The core takes 338.9 x 270.8 um (91 803 um2). `make layout-image
 
 ## Results
 
-All figures below come from one `signoff run signoff/rimdet.toml` of commit 1368a58 in a clean clone
-with an empty HOME (the run that `.ci/run` makes, 55.1 minutes on 8 cores). The core is drawn and
+All figures below come from one `signoff run signoff/rimdet.toml` of commit 5fce830 in a clean clone
+with an empty HOME (the run that `.ci/run` makes, 46.2 minutes on 8 cores). The core is drawn and
 extracted, and the other blocks are on the schematic with estimated wire loads. Levels are peak
 differential at the pins. The mismatch figures are over 20 fixed-seed samples. The fast, hot corner
-runs VDDA at 1.98 V with VDDD at 1.62 V.
+runs VDDA at 1.98 V with VDDD at 1.62 V. That run failed only because the pending row of the no-input
+set margin had nothing left under it. The row was removed, and the clean-clone run of commit 6475281
+passes (see the end of this section).
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Clear level, nominal (mV) | 46.06 | 45.58 | 46.40 | 31.82 to 63.63 |
-| Clear level over mismatch, mean and sigma (mV) | 45.58, 2.54 | 45.20, 2.13 | 46.32, 3.41 | mean and 3 sigma in 31.82 to 63.63 |
-| Clear level over mismatch, mean less and plus 3 sigma (mV) | 37.97, 53.20 | 38.81, 51.58 | 36.07, 56.56 | 1.02 dB to spare at ff_hot |
-| Set level, nominal (mV) | 31.98 | 32.02 | 32.25 | |
-| Set level over mismatch, mean less 3 sigma (mV) | 21.34 | 23.39 | 17.90 | at least 15.95 |
-| Set trip above the resting V_a with no input, mean and sigma (mV) | 11.61, 2.83 | 17.46, 3.65 | 6.89, 2.13 | |
-| The same, sigma over mean | 0.244 | 0.209 | 0.309 | at most 0.25 (open at ff_hot) |
-| Hysteresis, nominal (dB) | 3.17 | 3.07 | 3.16 | 2 to 6 |
+| Clear level, nominal (mV) | 46.07 | 45.57 | 46.36 | 31.82 to 63.63 |
+| Clear level over mismatch, mean and sigma (mV) | 45.52, 1.94 | 45.20, 1.67 | 45.91, 2.58 | mean and 3 sigma in 31.82 to 63.63 |
+| Clear level over mismatch, mean less and plus 3 sigma (mV) | 39.70, 51.34 | 40.19, 50.20 | 38.16, 53.66 | 1.48 dB to spare at ff_hot |
+| Set level, nominal (mV) | 31.99 | 32.02 | 32.17 | |
+| Set level over mismatch, mean less 3 sigma (mV) | 22.98 | 24.71 | 19.86 | at least 15.95 |
+| Set trip above the resting V_a with no input, mean and sigma (mV) | 11.24, 2.10 | 17.13, 2.68 | 6.47, 1.62 | |
+| The same, sigma over mean | 0.187 | 0.156 | 0.2499 | at most 0.25 |
+| Hysteresis, nominal (dB) | 3.17 | 3.07 | 3.17 | 2 to 6 |
 | Excess current at the clear level, share of quiescent (%) | 4.8 | 7.3 | 2.9 | |
 | Detect decisions right (1 = all) | 1 | 1 | 1 | 1 |
-| Response, up / down (us) | 0.81 / 1.81 | 0.86 / 1.80 | 0.87 / 1.89 | 3 |
+| Response, up / down (us) | 0.81 / 1.85 | 0.90 / 1.87 | 0.86 / 1.91 | 3 |
 | LOS edges in the response run | 2 | 2 | 2 | exactly 2 |
 | Wake-up to a valid output (us) | 4.45 | 4.45 | 4.45 | 5 |
 | LOS clearings in wake-up, 2 dB below clear | 0 | 0 | 0 | 0 |
-| LOS setting after a 400 mV sine stops (us) | 3.60 | 4.38 | 3.54 | 3 (open) |
-| Active current, idle / 400 mV input (uA) | 32.1 / 47.6 | 28.7 / 40.5 | 34.9 / 46.3 | 200 at tt |
-| Power-down current, VDDA (uA) | 0.16 | 0.31 | 0.097 | 2 at ff_hot |
-| Phase margin of the precharge drivers (degrees) | 66.9 | 68.9 | 65.9 | at least 45 |
-| Model clear level against the transistors' (dB) | 0.26 | 0.25 | 0.25 | at most 1 |
+| LOS setting after a 400 mV sine stops (us) | 3.76 | 4.44 | 3.59 | 3 (open) |
+| Active current, idle / 400 mV input (uA) | 32.1 / 47.6 | 28.9 / 40.5 | 34.9 / 46.3 | 200 at tt |
+| Power-down current, VDDA (uA) | 0.16 | 0.33 | 0.10 | 2 at ff_hot |
+| Phase margin of the precharge drivers (degrees) | 66.9 | 68.9 | 65.7 | at least 45 |
+| Model clear level against the transistors' (dB) | 0.27 | 0.25 | 0.25 | at most 1 |
 | LOS held with no IBIAS (1 = held) | 1 | 1 | 1 | 1 |
-| LOS held with VDDA lost and back under EN, lead of V_r over V_a after the fresh wake-up (mV) | 1, 23.4 | 1, 35.3 | 1, 13.9 | 1 |
+| LOS held with VDDA lost and back under EN, lead of V_r over V_a after the fresh wake-up (mV) | 1, 23.4 | 1, 36.0 | 1, 13.9 | 1 |
 | LOS held and blocks down through five short EN pulses (1 = held) | 1 | 1 | 1 | 1 |
 | LOS clearings with a 15 mV PRBS7 | 0 | 0 | 0 | 0 (stretch) |
 
+The mismatch figures come from another draw than before. The replica's bias resistors moved into the
+core (commit b0a4709), the devices are numbered anew, and every fixed-seed sample now gives each device
+other values. The clear level's sigma fell from 2.54, 2.13 and 3.41 mV (run of commit 1368a58) to 1.94,
+1.67 and 2.58 mV, and the no-input set margin at ff_hot now meets its row at 0.2499 against 0.25 after
+0.309 before. We count that as the draw and not as a better design: a sigma from 20 samples carries
+about 16 % of standard error, and three recorded attempts (`doc/attempts/no_input_set_margin-*.txt`)
+did not improve the margin itself. The row now fails CI if a later change loses it.
+
 The sequencer's rows sit at one corner: its Icarus bench around the model and its reset test found no
-failure and no unknown output, and the stock OpenROAD flow routed it with no violation, with 0.47 ns of
-setup slack (slow corner) and 0.16 ns of hold slack (fast corner) after a 5 % derate. The four planted
+failure and no unknown output, and the stock OpenROAD flow routed it with no violation, with 0.52 ns of
+setup slack (slow corner) and 0.15 ns of hold slack (fast corner) after a 5 % derate. The four planted
 faults (`swapped_tap_select`, `divider_to_inp`, `settle_off_by_one` and the core's `core_drain_short`)
 were each caught.
 
 `doc/datasheet.rst` gives these rows with their minimum, typical and maximum, and the curves, for the chip team.
 
 The same run passes `signoff/rimdet_core.toml` (DRC, LVS and the core's own row). Over the 20 samples
-the hysteresis runs from 2.14 to 4.80 dB at ff_hot, 2.32 to 4.21 dB at tt and 2.42 to 3.89 dB at
+the hysteresis runs from 2.35 to 4.55 dB at ff_hot, 2.47 to 3.96 dB at tt and 2.50 to 3.62 dB at
 ss_cold. The specification holds the hysteresis at every corner, not over mismatch.
 
 The response is also run outside CI at the hottest, slowest crossings that the specification's ranges
-allow (fs or ss devices, 125 C, 1.62 V, high resistors and capacitors), where LOS sets 2.28 and 2.38 us
-after the step down (single `signoff sim` runs at two of the crossings of `make crossings`, commit
-4e49635, `doc/crossings.rst`). The no-input set margin at ff_hot and the time LOS takes to set after the largest input are open, each
-after three recorded attempts.
+allow (fs or ss devices, 125 C, 1.62 V, high resistors and capacitors), where LOS sets 2.40 and 2.50 us
+after the step down (`make crossings` on commit 5fce830, `doc/crossings.rst`). The time LOS takes to
+set after the largest input is open after three recorded attempts.
 
 Rows that are not met yet are listed in `signoff/pending` with their reasons, with two open items of the
 project: at ss_cold the loop is narrower just after a wake-up than once settled, and CI takes longer than
