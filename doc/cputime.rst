@@ -10,56 +10,53 @@ failed on it.
 Bench by bench
 --------------
 
-The table gives the wall minutes of each job in one ``signoff run`` of commit 1368a58 in a clean clone
+The table gives the wall minutes of each job in one ``signoff run`` of commit 5fce830 in a clean clone
 with an empty HOME, on this 8-core machine, with the core drawn and extracted and the other blocks on
 the schematic. Each figure is the time between the first and the last file that the job wrote in its
 run folder. A job's wall time depends on how many others run beside it: ``wakeup`` runs up to four
-ngspice processes of its own, so from minute 12 to 33 more processes than cores shared the machine and
-every job there took two to three times as long as alone. The figures show where the time went in
-this run rather than a fixed cost. The last column gives the minute at which the tt job started.
+ngspice processes of its own, so from minute 13 to 28 more processes than cores shared the machine and
+every job there took about twice as long as alone. The figures show where the time went in this run
+rather than a fixed cost. The last column gives the minute at which the tt job started.
 
 ============================================  ======  =======  ======  =====
 Job                                           tt      ss_cold  ff_hot  start
 ============================================  ======  =======  ======  =====
-``detect`` (27.5 us)                          12.4    12.5     12.1    0.0
-``threshold``, 20 samples, summed             21.3    22.7     18.9    0.0
-``threshold``, nominal                        1.4     2.5      1.1     12.2
-``response`` (threshold, then 22 us)          18.8    18.8     18.3    12.5
-``wakeup`` (threshold and 46 us in 7 runs)    20.7    21.1     19.7    12.6
-``supply`` (27 us)                            19.0    8.6      18.7    13.6
-``model`` (block runs and Icarus)             2.3     2.6      2.1     31.2
-``seq_bench``, ``seq_reset``                  0.1                      32.6
-``seq_flow`` (stock flow and two STA runs)    1.6                      32.8
-``prbs`` (12 us)                              5.5     5.4      5.3     33.2
-``nobias`` (6 us)                             3.0     3.0      2.7     33.6
-``powerup`` (VDDA lost and back, 27 us)       11.8    12.1     10.6    34.3
-``enpulse`` (EN pulses, 2.5 us)               1.2     1.0      1.0     36.9
-``bias``, ``stability``                       0.1     0.1      0.1     30.9
+``detect`` (27.5 us)                          11.3    11.6     9.9     0.0
+``threshold``, 20 samples, summed             23.1    26.5     19.7    0.0
+``threshold``, nominal                        1.3     2.1      1.9     12.3
+``response`` (threshold, then 22 us)          15.3    15.5     14.3    12.8
+``wakeup`` (threshold and 46 us in 6 runs)    15.3    15.7     14.4    13.0
+``supply`` (27 us)                            15.2    7.7      15.2    14.6
+``model`` (block runs and Icarus, beside      1.6     1.6      1.1     27.5
+the threshold run)
+``seq_bench``, ``seq_reset``                  0.1                      28.3
+``seq_flow`` (stock flow and two STA runs)    1.7                      28.3
+``prbs`` (12 us)                              5.0     5.1      4.0     28.4
+``powerup`` (VDDA lost and back, 27 us)       10.7    10.5     8.9     29.2
+``nobias`` (6 us)                             3.3     2.6      2.6     30.0
+``enpulse`` (EN pulses, 2.5 us)               1.0     0.9      0.8     33.2
+``bias``, ``stability``                       0.1     0.1      0.1     27.2
 ============================================  ======  =======  ======  =====
 
-The rows ended at minute 48.7 and the planted faults ran after them, 5.8 minutes in all, most of it
-``divider_to_inp``, which reruns ``model`` at three corners. The whole ``.ci/run`` took 55.1 minutes,
-and that of commit b548963, with the EN pulses still inside a 34.5 us ``powerup``, 55.7 minutes,
-against 34.5 minutes for commit 5595efd. Three things add to it:
+The rows ended at minute 41.5, with ``supply`` at ss_cold, which started at minute 33.9 after the
+fail-safe rows. The planted faults ran after them, 3.9 minutes in all. The whole ``.ci/run`` took
+46.2 minutes, against 55.1 minutes for commit 1368a58 and 34.5 minutes for commit 5595efd. From commit
+5bd954d ``supply`` at ss_cold starts right after ``powerup``.
 
-- The sequencer grew from 49 to 78 kit cells (583 to 886 transistors) for the VDDA read-back and the
-  long precharge after a late VDDA (review fault 34), and then outnumbers the analog blocks' devices
-  about five to two. Every whole-circuit job got a fifth to a quarter slower: ``response`` at tt went
-  from 13.9 to 18.8 minutes and ``wakeup`` from 14.9 to 20.7.
-- ``powerup`` keeps the clock running through the 200-cycle precharge after VDDA's return and takes
-  11 to 12 minutes instead of 5. Its row comes last but one, so it sets the end of the rows. Moving
-  the EN pulses into ``enpulse`` shortened it by 7.5 us but did not end the rows any sooner in this
-  run, where every job ran a little slower than in the run of b548963.
-- ``model``, the sequencer's benches and the flow add about 10 CPU minutes, and the faults 5.8 minutes
-  of wall time at the end.
+Three attempts went into it (``doc/attempts/ci-time-1.txt`` to ``-3.txt``): the PRBS source and the
+bench clock only where a deck uses them, with our own rows reordered, the sequencer's count as a shift
+register (886 to 755 transistors), and ``model`` running its threshold run beside its block runs. The
+30-minute aim is still missed, and it stays on the pending list. What is left is CPU. The 60 threshold
+samples, which hold no logic, take about 70 minutes of wall time summed. The whole-circuit benches
+simulate about 170 us at each corner, and every time point of them evaluates the sequencer's 755
+transistors, which cost about three quarters of a whole-circuit run's CPU. Together that is more than
+8 cores give in 30 minutes. Every single job stays well inside signoff's 30-minute time-out for one
+command; the longest, ``wakeup`` at ss_cold, took 15.7 minutes.
 
-The 30-minute aim is missed by far, and it stays on the pending list. Every single job stays well
-inside signoff's 30-minute time-out for one command; the longest, ``wakeup`` at ss_cold, took 21.1
-minutes.
-
-Signoff starts the jobs in the order of the rows, which the locked limits fix: ``detect`` first, then
-the 63 threshold jobs, and the other whole-circuit benches after them. Listing the benches in another
-order in the configuration does not change this.
+Signoff starts the jobs in the order of the rows: ``detect`` first, then the 63 threshold jobs, and the
+other whole-circuit benches after them in the order of the locked rows, and our own rows' jobs last, in
+the order that ``signoff/rimdet.toml`` lists them. Listing the benches in another order in the
+configuration does not change this.
 
 ``make cputime`` runs every bench that a row uses once at each corner and prints the CPU seconds of each
 run. It was run once, on commit a28a317, and all its runs finished, but the script then stopped on a
