@@ -27,8 +27,7 @@ Job                                           tt      ss_cold  ff_hot  start
 ``response`` (threshold, then 22 us)          15.3    15.5     14.3    12.8
 ``wakeup`` (threshold and 46 us in 6 runs)    15.3    15.7     14.4    13.0
 ``supply`` (27 us)                            15.2    7.7      15.2    14.6
-``model`` (block runs and Icarus, beside      1.6     1.6      1.1     27.5
-the threshold run)
+``model`` (block runs and a threshold run)    1.6     1.6      1.1     27.5
 ``seq_bench``, ``seq_reset``                  0.1                      28.3
 ``seq_flow`` (stock flow and two STA runs)    1.7                      28.3
 ``prbs`` (12 us)                              5.0     5.1      4.0     28.4
