@@ -34,7 +34,7 @@ transistors.
      - What was run
      - Netlist
    * - R1
-     - ``signoff run signoff/rimdet.toml`` of commit 1368a58 in a clean clone, the run of the README's
+     - ``signoff run signoff/rimdet.toml`` of commit 5fce830 in a clean clone, the run of the README's
        results, 20 fixed-seed mismatch samples for the sampled rows
      - extracted core, other blocks schematic
    * - R2
@@ -64,14 +64,17 @@ transistors.
      - model, fitted to the extracted core
    * - X1
      - Single ``signoff sim`` runs at the crossings of process, supply, temperature and passives, see
-       the crossings document (commits ccedec9, 4e49635 and ee9cc03)
+       the crossings document (commits ccedec9, 4e49635, ee9cc03 and 5fce830)
      - extracted core, other blocks schematic
 
-The circuit of commit c26d2c1 differs from that of 1368a58 only in the sequencer. At c26d2c1 it already
-read VDDA back, but it still precharged for 44 cycles after a late VDDA and ran its clock while EN was
-low. R2 and the ``load`` runs of R5 do not contain the sequencer, and R2 gives a clear level at tt of
-46.063 mV, the same as R1. R4, R6 and the ``dcstep`` runs of R5 run the whole circuit with the
-sequencer of c26d2c1, whose wake-up matches the present one.
+The circuit of R1 (commit 5fce830) differs from that of c26d2c1, where R2, R4, R5 and R6 were run, in
+two ways. The sequencer now precharges for 200 cycles after a late VDDA, stops its clock while EN is
+low and counts its phases in a shift register, with the same wake-up. The replica gates take Rb/4, so
+they follow the tap change at each LOS edge in about 0.5 us (R7). R2 and the ``load`` runs of R5 hold
+neither change and give a clear level at tt of 46.063 mV against 46.071 mV in R1. The loop of R4 and
+the settling of R6 are those of the older replica, as the text below says. The response of R3 and the
+``dcstep`` runs of R5 have not been run again. At tt R1 gives a step-down response of 1.85 us, against
+1.81 us for the earlier circuit.
 
 Pins
 ----
@@ -164,7 +167,7 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
 ``spec/values.csv``.
 
 .. begin of the table written by scripts/datasheet_table.py
-.. Generated from the clean-clone run of commit 1368a58, spec/values.csv. Do not edit by hand.
+.. Generated from the clean-clone run of commit 5fce830, spec/values.csv. Do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -197,9 +200,9 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
    * - ``clear_threshold``
      - Clear threshold, 62.5 MHz sine, peak differential, mean and 3 sigma of mismatch (45 mV within 3 dB)
      - 31.82 to 63.63
-     - 36.07 (ff_hot)
-     - 45.58
-     - 56.56 (ff_hot)
+     - 38.16 (ff_hot)
+     - 45.52
+     - 53.66 (ff_hot)
      - mV
      - extracted core, mean less and plus 3 sigma, typical the mean, met
    * - ``hysteresis``
@@ -207,15 +210,15 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
      - 2 to 6
      - 3.067 (ss_cold)
      - 3.169
-     - 3.169 (tt)
+     - 3.173 (ff_hot)
      - dB
      - extracted core, no mismatch, met
    * - ``response_time``
      - LOS response to a step from 3 dB below set to 3 dB above clear, and back (worse of the two)
      - at most 3
-     - 1.805 (ss_cold)
-     - 1.813
-     - 1.889 (ff_hot)
+     - 1.849 (tt)
+     - 1.849
+     - 1.912 (ff_hot)
      - us
      - extracted core, no mismatch, met
    * - ``wakeup_time``
@@ -237,33 +240,33 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
    * - ``active_current``
      - Active supply current, both supplies
      - at most 200 at tt
-     - 47.58 (tt)
-     - 47.58
-     - 47.58 (tt)
+     - 47.6 (tt)
+     - 47.6
+     - 47.6 (tt)
      - uA
      - extracted core, no mismatch, met
    * - ``powerdown_current``
      - Analog-supply current in power-down
      - at most 2 at ff_hot
-     - 0.09675 (ff_hot)
+     - 0.1009 (ff_hot)
      - 
-     - 0.09675 (ff_hot)
+     - 0.1009 (ff_hot)
      - uA
      - extracted core, no mismatch, met
    * - ``feedback_stability``
      - Worst loop phase margin of the macro's feedback amplifiers (the extractor's precharge drivers), each loaded as in precharge
      - at least 45
-     - 65.88 (ff_hot)
-     - 66.9
-     - 68.94 (ss_cold)
+     - 65.71 (ff_hot)
+     - 66.86
+     - 68.93 (ss_cold)
      - deg
      - extracted core, no mismatch, met
    * - ``model_agreement``
      - Model clear threshold against the transistors, magnitude of the difference
      - at most 1
-     - 0.2451 (ff_hot)
-     - 0.2636
-     - 0.2636 (tt)
+     - 0.2502 (ff_hot)
+     - 0.265
+     - 0.265 (tt)
      - dB
      - model against the extracted core, no mismatch, met
    * - ``sequencer_bench``
@@ -293,25 +296,25 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
    * - ``sequencer_setup_slack``
      - Sequencer worst setup slack over the slow and fast corners, 5% derate
      - at least 0 at tt
-     - 0.4681 (tt)
-     - 0.4681
-     - 0.4681 (tt)
+     - 0.5207 (tt)
+     - 0.5207
+     - 0.5207 (tt)
      - ns
      - gate netlist, no mismatch, met
    * - ``sequencer_hold_slack``
      - Sequencer worst hold slack over the slow and fast corners, 5% derate
      - at least 0 at tt
-     - 0.1604 (tt)
-     - 0.1604
-     - 0.1604 (tt)
+     - 0.1485 (tt)
+     - 0.1485
+     - 0.1485 (tt)
      - ns
      - gate netlist, no mismatch, met
    * - ``threshold_spread``
      - Clear threshold within 1.5 dB of 45 mV at every corner, no mismatch
      - 37.87 to 53.48 (stretch)
-     - 45.58 (ss_cold)
-     - 46.06
-     - 46.4 (ff_hot)
+     - 45.57 (ss_cold)
+     - 46.07
+     - 46.36 (ff_hot)
      - mV
      - extracted core, no mismatch, met
    * - ``prbs_quiet``
@@ -322,28 +325,68 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
      - 0 (every corner)
      - 
      - extracted core, no mismatch, met
+   * - ``late_vdda_holds_los``
+     - VDDA lost once the wake-up is done and ramping back with EN high, no input: LOS never clears, and VDDA's return brings a precharge and a fresh wake-up (1 = held)
+     - at least 1
+     - 1 (every corner)
+     - 1
+     - 1 (every corner)
+     - 
+     - extracted core, no mismatch, met
+   * - ``full_swing_loss_time``
+     - LOS sets within the response limit after a 400 mV peak differential sine stops
+     - at most 3
+     - 3.594 (ff_hot)
+     - 3.756
+     - 4.436 (ss_cold)
+     - us
+     - extracted core, no mismatch, missed, open
+   * - ``no_bias_holds_los``
+     - No current into IBIAS and a 90 mV sine: LOS stays set once the wake-up is done (1 = held)
+     - at least 1
+     - 1 (every corner)
+     - 1
+     - 1 (every corner)
+     - 
+     - extracted core, no mismatch, met
+   * - ``short_enable_stays_down``
+     - One-period EN pulses at five CLK phases: LOS never clears and the blocks stay powered down (1 = held)
+     - at least 1
+     - 1 (every corner)
+     - 1
+     - 1 (every corner)
+     - 
+     - extracted core, no mismatch, met
+   * - ``one_edge_per_crossing``
+     - LOS edges in the response run, one for each crossing
+     - exactly 2
+     - 2 (every corner)
+     - 2
+     - 2 (every corner)
+     - 
+     - extracted core, no mismatch, met
    * - ``replica_gate_level``
      - Replica gates against VBN or VBP plus or minus Vr/2, worst of four, clear tap
      - at most 1
-     - 0.0008443 (tt)
-     - 0.0008443
-     - 0.05803 (ff_hot)
+     - 0.003688 (tt)
+     - 0.003688
+     - 0.2351 (ff_hot)
      - %
      - extracted core, no mismatch, met
    * - ``replica_quiescent_match``
      - Replica quiescent current against the core's with the reference at zero
      - at most 1
-     - 2.007e-05 (ss_cold)
-     - 2.21e-05
-     - 0.0001759 (ff_hot)
+     - 0.0003652 (tt)
+     - 0.0003652
+     - 0.006353 (ff_hot)
      - %
      - extracted core, no mismatch, met
    * - ``set_level_mismatch``
      - Set level, mean less 3 sigma of mismatch: the lowest clear level allowed, less the largest hysteresis
      - at least 15.95
-     - 17.9 (ff_hot)
-     - 31.67
-     - 45.9 (ff_hot)
+     - 19.86 (ff_hot)
+     - 31.3
+     - 42.31 (ff_hot)
      - mV
      - extracted core, mean less and plus 3 sigma, typical the mean, met
    * - ``set_with_no_input``
@@ -357,53 +400,13 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
    * - ``no_input_set_margin``
      - Set trip above the resting V_a with no input, sigma over mean of mismatch (0.25 is 4 sigma)
      - at most 0.25
-     - 0.209 (ss_cold)
-     - 0.2438
-     - 0.309 (ff_hot)
+     - 0.1563 (ss_cold)
+     - 0.1871
+     - 0.2499 (ff_hot)
      - 
-     - extracted core, sigma/mean of the samples, missed, open
+     - extracted core, sigma/mean of the samples, met
    * - ``large_input_clears``
      - LOS clears with a 400 mV peak differential sine, the largest input (1 = clears)
-     - at least 1
-     - 1 (every corner)
-     - 1
-     - 1 (every corner)
-     - 
-     - extracted core, no mismatch, met
-   * - ``full_swing_loss_time``
-     - LOS sets within the response limit after a 400 mV peak differential sine stops
-     - at most 3
-     - 3.544 (ff_hot)
-     - 3.603
-     - 4.383 (ss_cold)
-     - us
-     - extracted core, no mismatch, missed, open
-   * - ``one_edge_per_crossing``
-     - LOS edges in the response run, one for each crossing
-     - exactly 2
-     - 2 (every corner)
-     - 2
-     - 2 (every corner)
-     - 
-     - extracted core, no mismatch, met
-   * - ``no_bias_holds_los``
-     - No current into IBIAS and a 90 mV sine: LOS stays set once the wake-up is done (1 = held)
-     - at least 1
-     - 1 (every corner)
-     - 1
-     - 1 (every corner)
-     - 
-     - extracted core, no mismatch, met
-   * - ``late_vdda_holds_los``
-     - VDDA lost once the wake-up is done and ramping back with EN high, no input: LOS never clears, and VDDA's return brings a precharge and a fresh wake-up (1 = held)
-     - at least 1
-     - 1 (every corner)
-     - 1
-     - 1 (every corner)
-     - 
-     - extracted core, no mismatch, met
-   * - ``short_enable_stays_down``
-     - One-period EN pulses at five CLK phases: LOS never clears and the blocks stay powered down (1 = held)
      - at least 1
      - 1 (every corner)
      - 1
@@ -452,21 +455,24 @@ before the change.
 
 The replica cancels the device and temperature terms, so at tt the clear level moves only from
 45.58 mV at -40 C to 46.48 mV at 125 C, and by 0.2 mV over the VDDA range. The set level stays within
-31.91 to 32.15 mV (R2). Over the three sign-off corners the clear level is 45.58 to 46.40 mV and the
-hysteresis 3.07 to 3.17 dB (R1). At the crossings of X1 the clear level stays within 45.8 to 47.1 mV.
+31.91 to 32.15 mV (R2). Over the three sign-off corners the clear level is 45.57 to 46.36 mV and the
+hysteresis 3.07 to 3.17 dB (R1). At the four crossings of X1 the clear level stays within 45.9 to 46.6 mV.
 VDDD does not enter these levels, because the sequencer only gates LOS.
 
 .. figure:: datasheet_mismatch.png
 
    Clear level and no-input set margin over the 20 mismatch samples at each corner (threshold samples of
-   R1, clean-clone run of commit 1368a58, extracted core).
+   R1, clean-clone run of commit 5fce830, extracted core).
 
 Mismatch between the signal and replica sides is the largest error. Over 20 samples the clear level has
-a sigma of 2.54 mV at tt, 2.13 mV at ss_cold and 3.41 mV at ff_hot (R1). The right-hand plots give the
+a sigma of 1.94 mV at tt, 1.67 mV at ss_cold and 2.58 mV at ff_hot (R1). The right-hand plots give the
 margin that makes LOS set again with no input at all, which is the comparator's set trip above the
-resting V_a. Its mean stands 4.10 sigma clear of zero at tt, 4.79 at ss_cold and 3.24 at ff_hot. The project's row
-asks for 4 sigma, so ff_hot is open. Every one of the 60 samples sets LOS with no input. Twenty samples
-fix a sigma to about 16 % (one standard error), so these margins are estimates to that accuracy.
+resting V_a. Its mean stands 5.35 sigma clear of zero at tt, 6.40 at ss_cold and 4.00 at ff_hot, which
+meets the project's 4 sigma. Every one of the 60 samples sets LOS with no input. Twenty samples fix a
+sigma to about 16 % (one standard error), so these margins are estimates to that accuracy. The
+renumbered devices of commit b0a4709 draw other mismatch values for each fixed seed, and the earlier
+draw of commit 1368a58 gave sigmas of 2.54, 2.13 and 3.41 mV and 3.24 sigma at ff_hot. A chip team
+should read the ff_hot margin as close to 4 sigma.
 
 A 125 Mb/s PRBS7 carries twice the mean square of a sine of the same peak, so it clears LOS about 3 dB
 lower. The model gives a PRBS7 clear level of 31.66 mV and a set level of 22.10 mV, against 44.66 and
@@ -526,8 +532,8 @@ and VDDA 8 to 10 us after EN falls (R1). R3 adds VDDD in power-down at tt with C
      - ss_cold
      - ff_hot
    * - VDDA, running, no input
-     - 32.0
-     - 28.6
+     - 32.1
+     - 28.8
      - 34.7
    * - VDDA, running, 400 mV sine
      - 47.6
@@ -535,16 +541,16 @@ and VDDA 8 to 10 us after EN falls (R1). R3 adds VDDD in power-down at tt with C
      - 46.2
    * - VDDD, running, no input, CLK at the pin
      - 0.079
-     - 0.063
-     - 0.22
+     - 0.064
+     - 0.23
    * - VDDD, running, 400 mV sine, CLK stopped
-     - 0.0007
-     - 0.0005
-     - 0.035
+     - 0.0009
+     - 0.0006
+     - 0.049
    * - VDDA, power-down
      - 0.16
-     - 0.31
-     - 0.097
+     - 0.33
+     - 0.10
    * - VDDD, power-down, CLK running
      - 0.16
      -
@@ -561,7 +567,8 @@ the first window the clock gate's input still switches. In the second the bench'
 and VDDD carries only leakage. Every VDDD figure lacks the logic's junction capacitance (see
 Estimates). The specification bounds the active current at tt (200 uA, both supplies) and the VDDA
 power-down current at ff_hot (2 uA). At the crossing ff_hot_rc_high the power-down current reads
-1.71 uA, because the coupling nodes are still discharging 8 to 10 us after EN falls (X1).
+0.31 uA, the most of any crossing, with the coupling nodes still discharging 8 to 10 us after EN falls
+(X1, ``make crossings`` on commit 5fce830).
 
 Power-up and enable
 -------------------
@@ -592,7 +599,7 @@ LOS sets at once and the blocks go back into precharge. Once VDDA is back the pr
 cycles (8 us) instead of 44, so that a ramp from zero of up to about 15 us ends inside it, and a fresh
 settling and wake-up follow. With VDDA lost once the wake-up is done and ramped back over 10 us, LOS
 stayed set throughout at every corner, and after the fresh wake-up (21.2 to 22.2 us into the run) V_r
-led V_a by 23.4 mV at tt, 35.3 mV at ss_cold and 13.9 mV at ff_hot (R1, row ``late_vdda_holds_los``).
+led V_a by 23.4 mV at tt, 36.0 mV at ss_cold and 13.9 mV at ff_hot (R1, row ``late_vdda_holds_los``).
 A slower VDDA ramp ends after the precharge and was not simulated, so the chip should still follow the
 order above.
 
@@ -625,15 +632,16 @@ is high for 46 cycles, the 44 of the count and two for the synchroniser on the V
 V_r then rise from zero, overshoot by 100 to 150 mV and settle,
 and LOS is released once the 62 settle cycles are over. When LOS clears, the replica moves to its set
 tap and V_r comes down by about 11 mV (R2 gives 11.4 mV at tt), and it goes back up when LOS sets.
-V_r follows the tap through the replica gates' own bias network, not through the averager alone, so it
-takes microseconds. In R3, V_r is within 1 mV of its new level 2 us after LOS clears. After LOS sets
-it is slower, and 4 us later V_r is still rising at 1.8 mV/us, about 5 mV below the 526.5 mV that the
-``bias`` bench gives at the clear tap (R1). The hysteresis is therefore fully there only
-a few microseconds after each change of LOS (see Levels and hysteresis).
+V_r follows the tap through the replica gates' own bias network, not through the averager alone. In
+R3, with the replica gates on the full Rb, V_r is within 1 mV of its new level 2 us after LOS clears,
+and 4 us after LOS sets it is still rising at 1.8 mV/us, about 5 mV below the 526.5 mV that the
+``bias`` bench gave at the clear tap. From commit b0a4709 the replica gates take Rb/4 and follow the
+tap in about 0.5 us (R7), so the hysteresis is there within about a microsecond of each change of
+LOS, except just after a wake-up at ss_cold (see Levels and hysteresis).
 
 LOS sets 1.99 us after the step from 90 mV to 3 dB below the set level, and clears 0.73 us after the
 step to 3 dB above the clear level (R3). The ``response`` bench steps down from 3 dB above the clear
-level instead of 90 mV and gives 1.81 us at tt (R1), so the time to set grows with the level that
+level instead of 90 mV and gives 1.85 us at tt (R1), so the time to set grows with the level that
 V_a has to come down from (see After the largest input).
 
 The averaging time constant is set by the load resistor R_a (198 kohm at tt) and the capacitance on
@@ -644,19 +652,20 @@ frequencies more of the ripple at twice the input frequency passes the averager,
 the hysteresis shrinking to 1.5 dB at 1 MHz (M1).
 
 The response to a step from 3 dB below the set level to 3 dB above the clear level takes 0.81 to
-0.87 us, and back 1.80 to 1.89 us over the corners (R1). The fall is the slower because V_a decays
+0.90 us, and back 1.85 to 1.91 us over the corners (R1). The fall is the slower because V_a decays
 toward a level only a few millivolts past the set trip, where the comparator decides slowly. At the
-hot, slow crossings with high passives and a 1.62 V supply the fall takes 2.28 and 2.38 us (X1),
-against the 3 us limit.
+hot, slow crossings with high passives and a 1.62 V supply the fall takes 2.40 and 2.50 us (X1,
+commit 5fce830), against the 3 us limit.
 
 After the largest input
 -----------------------
 
 A 400 mV sine, the largest input, lifts V_a to about 1.6 V and pulls the squarer gates and mirrors away
-from their bias. When it stops, LOS sets 3.65 us later at tt, 4.35 us at ss_cold and 3.52 us at ff_hot
+from their bias. When it stops, LOS sets 3.76 us later at tt, 4.44 us at ss_cold and 3.59 us at ff_hot
 (R1, row ``full_swing_loss_time``), against the project's aim of the 3 us response limit. The row is
-open. At the crossings it takes up to 5.25 us (ff_hot_rc_high) and 5.68 us (fs devices, 125 C, 1.62 V,
-high passives), though those runs had an earlier comparator (X1). A link that stops from a full
+open. At the four crossings of X1 it takes up to 4.30 us (ff_hot_rc_high, commit 5fce830), and at the
+hot crossing with fs devices, 1.62 V and high passives 5.68 us, in a run with an earlier comparator
+that has not been repeated (X1). A link that stops from a full
 swing should therefore allow about 6 us before LOS is set. LOS clears with the 400 mV sine at every
 corner (R1, row ``large_input_clears``).
 
@@ -713,7 +722,7 @@ Estimates and what was not simulated
   above is free of noise. A hand estimate of the white noise at V_a less V_r, from the shot noise of
   the squarer currents into the loads and the kT/C of the averaging capacitance on both sides, gives
   about 0.3 mV rms at tt. That is about 1 % of the replica's 23.7 mV step at the clear level and 4 % of
-  the 6.9 mV mean set margin at ff_hot. Flicker noise of the squarer and comparator inputs was neither
+  the 6.5 mV mean set margin at ff_hot (R1). Flicker noise of the squarer and comparator inputs was neither
   simulated nor estimated.
 - The standard cells' SPICE carries no junction areas, so the logic's junction capacitance is missing.
   The VDDD currents and the sequencer's gate delays read low by an amount we have not estimated. The
@@ -724,7 +733,8 @@ Estimates and what was not simulated
 - The PRBS7 levels and the levels below 62.5 MHz are model figures (M1), not transistor figures.
 - Process, supply and temperature were simulated at the three sign-off corners, at the crossings of X1
   and at typical devices in R2, not at every combination of the ranges.
-- The figures of X1 for the loss after a full swing were taken with an earlier comparator.
+- The loss after a full swing at the two hot crossings with high passives was run only with an earlier
+  comparator. The four crossings of ``make crossings`` were run on commit 5fce830.
 - The static levels, the hysteresis and the mismatch figures describe a settled macro. Just after a
   wake-up the loop is within 0.25 dB of them at tt and ff_hot but may be 1.8 dB wide at ss_cold (R7,
   see Levels and hysteresis).
