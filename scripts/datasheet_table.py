@@ -39,11 +39,11 @@ def read_rows(root):
     return rows
 
 
-def read_pending(root):
+def read_pending(path):
     try:
-        lines = (root / PENDING).read_text().splitlines()
+        lines = Path(path).read_text().splitlines()
     except OSError as error:
-        raise MeasurementError(f"{PENDING}: {error.strerror}") from None
+        raise MeasurementError(f"{path}: {error.strerror}") from None
     return {line.split()[0].split(":")[-1] for line in lines if line.startswith("rimdet:spec:")}
 
 
@@ -145,10 +145,10 @@ def met(row, entries):
     return all(low <= value <= high for _, _, value, _ in entries)
 
 
-def table(spec_folder, run, root=ROOT):
+def table(spec_folder, run, pending_path, root=ROOT):
     rows = read_rows(root)
     values = read_values(spec_folder / "values.csv")
-    pending = read_pending(root)
+    pending = read_pending(pending_path)
     lines = [BEGIN, f".. Generated from {run}, spec/values.csv. Do not edit by hand.", "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 16 30 12 11 11 11 9 14", "",
              "   * - Row", "     - Figure", "     - Limit", "     - Min", "     - Typical", "     - Max",
@@ -187,9 +187,10 @@ def main(argv):
     parser.add_argument("spec", help="the spec folder of a signoff run, which holds values.csv")
     parser.add_argument("--run", required=True, help="the run, as the document names it")
     parser.add_argument("--write", help="document whose marked table is replaced; stdout without it")
+    parser.add_argument("--pending", default=ROOT / PENDING, help="pending list that marks open rows")
     options = parser.parse_args(argv)
     try:
-        text = table(Path(options.spec), options.run)
+        text = table(Path(options.spec), options.run, options.pending)
         if options.write:
             write_into(options.write, text)
         else:

@@ -42,7 +42,8 @@ def spec_folder(tmp_path, values=CASES / "datasheet_values.csv", extracted=True)
 # table of specification rows
 
 def test_table_known_answer(tmp_path):
-    result = script("datasheet_table.py", spec_folder(tmp_path), "--run", "run X")
+    result = script("datasheet_table.py", spec_folder(tmp_path), "--run", "run X",
+                    "--pending", CASES / "datasheet_pending.txt")
     assert result.returncode == 0, result.stderr
     rows = table_rows(result.stdout)
     assert rows["clear_threshold"][1:5] == ["31.82 to 63.63", "36 (ff_hot)", "45", "56 (ff_hot)"]
@@ -68,6 +69,12 @@ def test_table_rows_in_either_order(tmp_path):
 def test_table_schematic_run(tmp_path):
     result = script("datasheet_table.py", spec_folder(tmp_path, extracted=False), "--run", "run X")
     assert table_rows(result.stdout)["hysteresis"][-1].startswith("schematic,")
+
+
+def test_table_missing_pending_fails(tmp_path):
+    result = script("datasheet_table.py", spec_folder(tmp_path), "--run", "run X", "--pending", tmp_path / "none")
+    assert result.returncode != 0
+    assert "none" in result.stderr
 
 
 def test_table_garbled_value_fails(tmp_path):
