@@ -357,3 +357,10 @@ The PRBS source cost time points where no deck used it
    breakpoints a microsecond into runs whose PRBS amplitude was zero there. Every time point evaluates
    the sequencer's kit cells, so 6 us of the tt ``detect`` deck took 160 CPU s with the source and 133 s
    without it. The source now holds its first level until a start that each deck sets (commit 65a1cde).
+
+A met row left its pending row behind
+   With the new mismatch draw, ``no_input_set_margin`` read 0.2499 at ff_hot, and signoff failed the run
+   of commit 5fce830 because nothing failed under the row's pending entry. The entry was removed. The
+   datasheet table's test then failed, because it read the project's own pending list to mark a row
+   open and took that row as its example. The script takes the pending list as an option now, and its
+   test brings its own (commit 7b552f2).
