@@ -26,8 +26,8 @@ xlp4 tpm refpm vssa sky130_fd_pr__res_high_po_1p41 l=2.3
 * the same rate on both pairs. They are shorted while precharging.
 xcn vbn midn vssa sky130_fd_pr__res_high_po_0p35 l=50 ; about 47k
 xcp vbp midp vssa sky130_fd_pr__res_high_po_0p35 l=196 ; about 183k
-xcnq vbn pre midn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcpq1 vbp pre midp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcnq vbn pre midn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a few hundred ohms on, small against the 47k it shorts
+xcpq1 vbp pre midp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; CMOS pair, since VBP sits near VDDA
 xcpq2 vbp preb midp vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * core bias feeds
