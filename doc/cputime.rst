@@ -40,7 +40,9 @@ Job                                           tt      ss_cold  ff_hot  start
 The rows ended at minute 41.5, with ``supply`` at ss_cold, which started at minute 33.9 after the
 fail-safe rows. The planted faults ran after them, 3.9 minutes in all. The whole ``.ci/run`` took
 46.2 minutes, against 55.1 minutes for commit 1368a58 and 34.5 minutes for commit 5595efd. From commit
-5bd954d ``supply`` at ss_cold starts right after ``powerup``.
+5bd954d ``supply`` at ss_cold starts right after ``powerup``. The clean-clone run of commit 7b552f2
+took 45.4 minutes, with the rows ending at minute 41.1, ``supply`` at ss_cold now starting at minute
+30.9 and ending before ``powerup``, and its longest job ``supply`` at ff_hot, 17.6 minutes.
 
 Three attempts went into it (``doc/attempts/ci-time-1.txt`` to ``-3.txt``): the PRBS source and the
 bench clock only where a deck uses them, with our own rows reordered, the sequencer's count as a shift

@@ -388,8 +388,8 @@ failing case, its severity, the fix, and the test or run that covers it with its
        with the larger sequencer of fault 34, the model, the sequencer's benches and flow, 55.1 minutes.
        Three recorded attempts (the PRBS source and the bench clock only where used, the sequencer's
        count as a shift register, ``model``'s threshold run beside its block runs) brought the
-       clean-clone run of commit 5fce830 to 46.2 minutes. The longest job, ``wakeup`` at ss_cold, took
-       15.7 minutes against signoff's 30-minute time-out. Open and listed (``doc/cputime.rst``).
+       clean-clone run of commit 5fce830 to 46.2 minutes and that of commit 7b552f2 to 45.4 minutes. The
+       longest job took 17.6 minutes against signoff's 30-minute time-out. Open and listed (``doc/cputime.rst``).
    * - 36
      - A replica that moves with the signal. ``threshold`` finds the comparator's trips with no signal,
        so a slip that puts part of the input on the replica gates (the common-mode divider returned to

@@ -164,8 +164,8 @@ with an empty HOME (the run that `.ci/run` makes, 46.2 minutes on 8 cores). The 
 extracted, and the other blocks are on the schematic with estimated wire loads. Levels are peak
 differential at the pins. The mismatch figures are over 20 fixed-seed samples. The fast, hot corner
 runs VDDA at 1.98 V with VDDD at 1.62 V. That run failed only because the pending row of the no-input
-set margin had nothing left under it. The row was removed, and the clean-clone run of commit 6475281
-passes (see the end of this section).
+set margin had nothing left under it. The row was removed, and the clean-clone run of commit 7b552f2
+(45.4 minutes) passes with the same figures in every row (see the end of this section).
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -209,7 +209,9 @@ were each caught.
 
 `doc/datasheet.rst` gives these rows with their minimum, typical and maximum, and the curves, for the chip team.
 
-The same run passes `signoff/rimdet_core.toml` (DRC, LVS and the core's own row). Over the 20 samples
+The run of commit 7b552f2 ends with SIGNOFF PASS for `signoff/rimdet_core.toml` (DRC, LVS and the
+core's own row) and SIGNOFF OPEN for `signoff/rimdet.toml`, 26 of 27 spec items met and the one miss,
+`full_swing_loss_time`, on the pending list. Over the 20 samples
 the hysteresis runs from 2.35 to 4.55 dB at ff_hot, 2.47 to 3.96 dB at tt and 2.50 to 3.62 dB at
 ss_cold. The specification holds the hysteresis at every corner, not over mismatch.
 
