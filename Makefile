@@ -70,9 +70,10 @@ CROSSINGS := crossings/rimdet_crossings.toml
 CROSSING_RUNS := build/crossings
 CROSSING_CORNERS := ss_cold_rc_typ ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES := bias stability threshold supply
-CROSSING_RESPONSE_CORNERS := fs_hot_low_vdd_rc_high ss_hot_low_vdd_rc_high
+CROSSING_HOT_CORNERS := fs_hot_low_vdd_rc_high ss_hot_low_vdd_rc_high
+CROSSING_HOT_BENCHES := response wakeup_time
 CROSSING_JOBS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench)/$(corner))) \
-	$(foreach corner,$(CROSSING_RESPONSE_CORNERS),response/$(corner))
+	$(foreach bench,$(CROSSING_HOT_BENCHES),$(foreach corner,$(CROSSING_HOT_CORNERS),$(bench)/$(corner)))
 
 # four single-threaded runs at a time, and a failed run leaves the others going
 crossings: seq layout
