@@ -425,3 +425,9 @@ failing case, its severity, the fix, and the test or run that covers it with its
      - The clock gate's latch takes EN with not done, so the clock stops while EN is low.
      - ``seq_bench`` counts the gated clock's edges with EN low (none allowed). The datasheet's by-hand
        deck gives 0.16 uA on VDDD in power-down at tt with CLK running (commit cafd8bc).
+   * - 39
+     - 3 dB above clear at ss, 125 C, 1.62 V and high passives, the signal gates left precharge 3 mV
+       behind, and LOS cleared 5.25 us after EN.
+     - minor
+     - Precharge 59 cycles, settling 47.
+     - Row ``wakeup_time_hot_slow``, 4.445 us.

@@ -352,6 +352,21 @@ The replica lagged its tap after a wake-up
    LOS now sets within 0.25 dB of the static level after a 5 us step. At ss_cold the replica, now faster
    out of the precharge than the signal pair, still leaves 0.75 to 1.23 dB (commit b0a4709).
 
+The signal pair left the precharge too far behind at hot, slow crossings
+   With a sine 3 dB above the clear level held from before EN, LOS cleared 5.245 us after EN at ss
+   devices, 125 C and 1.62 V with high passives, against the specification's 5 us (``wakeup_time``,
+   commit 64dfa1a). ``wakeup`` had timed the wake-up only with a 90 mV sine and only at the sign-off
+   corners, where it takes 4.445 us. The core's 3.0 kohm bias feeds, which keep the signal pair behind
+   the replica out of the precharge, give the signal gates a precharge time constant about 1.3 times
+   the replica's, and at that crossing the 44-cycle precharge lasted only about four and a half of
+   them. The signal NMOS gates ended it 3.2 mV behind the replica's and the PMOS gates 2.3 mV, with
+   1.3 and 1.2 mV left when the sequencer was done, so V_a stood level with V_r and the comparator
+   took 0.6 us more. A probe of the analog chain with pd and pre replayed gave 5.49 us at the fs
+   crossing. Feeds of about 1.0 kohm matched the two time constants, but moved the no-input set margin
+   at ff_hot from 0.24989 to 0.25008, past its row (``doc/attempts/wakeup_time_hot_slow-1.txt``). The
+   feeds stay, and the precharge now lasts 59 cycles and the settling 47 instead of 44 and 62, so the
+   sequencer is done at the same count and the threshold benches see the same netlist.
+
 The PRBS source cost time points where no deck used it
    The PRBS7 source of ``detect`` and ``wakeup`` ran from time zero, and its 200 ps edges put about 250
    breakpoints a microsecond into runs whose PRBS amplitude was zero there. Every time point evaluates

@@ -21,8 +21,11 @@ module rimdet_seq (
 );
 
     // Phase lengths in CLK cycles (25 MHz)
-    localparam int N_PRECHARGE = 44;
-    localparam int N_SETTLE    = 62;
+    // The precharge takes the larger share of the wake-up. With slow devices
+    // and high passives a shorter one leaves the signal gates millivolts
+    // behind the replica's, which the settling cannot close in time.
+    localparam int N_PRECHARGE = 59;
+    localparam int N_SETTLE    = 47;
     localparam int N_RESTART   = 200;   // 8 us: a linear VDDA ramp from zero of up to 15 us ends inside it
 
     // Phase count

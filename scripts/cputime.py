@@ -15,10 +15,10 @@ BENCHES = ["threshold", "detect", "response", "wakeup", "supply", "prbs", "bias"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # The sequencer's outputs as sources with its own timing at 25 MHz, for the share measurement only:
-# pd falls at the third CLK edge after EN, pre lasts 44 cycles, ready follows 62 cycles later.
+# pd falls at the third CLK edge after EN, pre lasts 59 cycles, ready follows 47 cycles later.
 SOURCES = """.subckt rimdet_seq EN CLK signal LOS pd pre VDDD VSSD
 vpd pd VSSD pwl(0 {vddd} 0.28u {vddd} 0.2802u 0)
-vpre pre VSSD pwl(0 0 0.28u 0 0.2802u {vddd} 2.04u {vddd} 2.0402u 0)
+vpre pre VSSD pwl(0 0 0.28u 0 0.2802u {vddd} 2.64u {vddd} 2.6402u 0)
 vready ready VSSD pwl(0 0 4.52u 0 4.5202u {vddd})
 blos LOS VSSD v = (v(ready, VSSD) < {0.5*vddd} || v(signal, VSSD) < {0.5*vddd}) ? {vddd} : 0
 .ends rimdet_seq

@@ -21,7 +21,9 @@ END = ".. end of the table written by scripts/datasheet_table.py"
 # benches that run no transistors of the macro
 NOT_SPICE = {"seq_bench": "model and RTL", "seq_reset": "RTL", "seq_flow": "gate netlist"}
 
-WHERE = re.compile(r"^(?P<corner>\w+)(?:, (?P<statistic>3sigma|sigma/mean|sigma|mean) of (?P<count>\d+) samples"
+# a corner, with the parameters of a row's at = {...} point after it ("ss_cold temp=125.0")
+WHERE = re.compile(r"^(?P<corner>\w+(?: \w+=[-+0-9.eE]+)*)"
+                   r"(?:, (?P<statistic>3sigma|sigma/mean|sigma|mean) of (?P<count>\d+) samples"
                    r"| sample (?P<sample>\d+))?$")
 
 
@@ -101,6 +103,8 @@ def limit(row):
         text = f"at most {number(high)}"
     if row.get("corners") and len(row["corners"]) == 1:
         text += f" at {row['corners'][0]}"
+    for name, value in row.get("at", {}).items():
+        text += f" {name}={number(value) if isinstance(value, (int, float)) else value}"
     return text + (" (stretch)" if row.get("stretch") else "")
 
 

@@ -22,23 +22,24 @@ xlp4 tpm refpm vssa sky130_fd_pr__res_high_po_1p41 l=2.3
 * replica common mode
 * The ladders float, so only the replica gates' Rb currents pass here. The replica gates take Rb/4
 * in the core, and these resistors make up the rest of the signal pair's common-mode resistance
-* (about 66k and 260k for a pair at tt, Rb/2 and the feed), so a gap that the precharge leaves
-* closes at the same rate on both pairs. They are shorted while precharging.
-xcn vbn midn vssa sky130_fd_pr__res_high_po_0p35 l=48 ; about 49k at tt
-xcp vbp midp vssa sky130_fd_pr__res_high_po_0p35 l=194 ; about 194k at tt
-xcnq vbn pre midn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a few hundred ohms on, small against the 49k it shorts
+* (about 64k and 245k for a pair, Rb/2 and the feed), so a gap that the precharge leaves closes at
+* the same rate on both pairs. They are shorted while precharging.
+xcn vbn midn vssa sky130_fd_pr__res_high_po_0p35 l=50 ; about 47k
+xcp vbp midp vssa sky130_fd_pr__res_high_po_0p35 l=196 ; about 183k
+xcnq vbn pre midn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a few hundred ohms on, small against the 47k it shorts
 xcpq1 vbp pre midp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; CMOS pair, since VBP sits near VDDA
 xcpq2 vbp preb midp vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * core bias feeds
-* Both core gates share this feed, and only precharge current flows here. The replica gates precharge
-* through the ladder, the tap select and the common-mode divider, beside their Rb/4. About 1.0k here
-* brings the signal pair's precharge time constant to the replica's, so when the wake-up ends V_a - V_r
-* is within a few millivolts of its settled value at every corner. A larger feed leaves the core gates
-* millivolts behind with slow devices and high passives, and an input just above the clear level then
-* clears LOS only after the sequencer is done. With none, V_a leads V_r at the cold corners.
-xfn vbn vbn_core vssa sky130_fd_pr__res_high_po_1p41 l=3.3 ; about 1.04k at tt
-xfp vbp vbp_core vssa sky130_fd_pr__res_high_po_1p41 l=3.3
+* The core pair takes its bias through about 3.0k, a little more than one ladder half (2.9k with the
+* 2.3 um outer resistors). The replica gates precharge through the ladder, the tap select and the
+* common-mode divider, and would otherwise end precharge behind the core gates, so V_a would lead V_r
+* until Rb Cc let them catch up. Both core gates share this feed, which makes the core the slower side
+* at every corner. Only precharge current flows here.
+xfn1 vbn vbn_feed vssa sky130_fd_pr__res_high_po_1p41 l=7.8
+xfn2 vbn_feed vbn_core vssa sky130_fd_pr__res_high_po_1p41 l=3
+xfp1 vbp vbp_feed vssa sky130_fd_pr__res_high_po_1p41 l=7.8
+xfp2 vbp_feed vbp_core vssa sky130_fd_pr__res_high_po_1p41 l=3
 
 * tap select, clear level while clear is high
 xinv_p clearb clear vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L=0.5 for low leakage hot in power-down, still about 1 ns into the four tap gates at ss_cold

@@ -54,6 +54,8 @@ def test_table_known_answer(tmp_path):
     assert rows["no_input_set_margin"][-1].endswith("missed, open")
     assert rows["set_with_no_input"][-1].endswith("missed")
     assert rows["response_time"][-1] == "not measured in this run"
+    assert rows["wakeup_time_hot_slow"][1:5] == ["at most 5 at ss_cold temp=125", "4.6 (ss_cold temp=125.0)", "",
+                                                 "4.6 (ss_cold temp=125.0)"]
     assert "Generated from run X" in result.stdout
 
 

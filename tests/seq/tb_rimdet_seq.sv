@@ -4,8 +4,8 @@
 module tb_rimdet_seq;
 
     localparam real PERIOD      = 40.0;
-    localparam int  N_PRECHARGE = 44;
-    localparam int  N_SETTLE    = 62;
+    localparam int  N_PRECHARGE = 59;
+    localparam int  N_SETTLE    = 47;
     localparam int  N_RESTART   = 200;
 
     logic EN;

@@ -64,7 +64,7 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
   wake-up follows.
 - The sequencer reads the power-up control back from VDDA (`pdb`, as its input `ack`). If VDDA is late
   or drops while EN is high, LOS sets at once, the blocks go back into precharge, and once VDDA is back
-  the precharge lasts 200 clocks (8 us) instead of 44, so that a ramp of up to about 15 us from zero
+  the precharge lasts 200 clocks (8 us) instead of 59, so that a ramp of up to about 15 us from zero
   ends inside it. A VDDA ramp slower than that finishes after the precharge and is not simulated.
 - The comparator's output is high for a signal present. With VDDA absent it reads low, so LOS is set.
 - VDDD must be present whenever VDDA is. Without VDDD the shifters' latches hold whatever state they
@@ -104,7 +104,7 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
 | Core | `spice/rimdet_core.spice` | The signal squarer pair and the replica pair at plus and minus Vr/2, each pair's outputs summed straight into its averaging load, and the gate bias resistors: Rb for the signal pair, Rb/4 for the replica pair, so that the replica gates follow a tap change in about 0.5 us. The block that matching sizes, drawn in common centroid |
 | Averager | `spice/rimdet_averager.spice` | Matched 200 kohm loads R_a and R_r to VSSA, 2.85 um wide for matching. The comparator's inputs, 1.8 pF at tt and 2.0 pF hot, set the time constant, about 0.4 us. Held at zero in power-down and precharge |
 | Comparator | `spice/rimdet_comparator.spice` | PMOS-input two-stage comparator with a sub-millivolt cross-coupled hysteresis, V_a on + and V_r on -, so its output `signal` is high for a signal present |
-| Sequencer | `rtl/rimdet_seq.sv` | EN and VDDA read-back synchronisers, precharge for 44 clocks (200 after a late VDDA), settle for 62, then done about 4.4 us after EN, and the clock gated off. The phase count is an 8-bit shift register with XNOR feedback. `LOS = !done \| !signal`. 63 kit cells, 755 transistors |
+| Sequencer | `rtl/rimdet_seq.sv` | EN and VDDA read-back synchronisers, precharge for 59 clocks (200 after a late VDDA), settle for 47, then done about 4.4 us after EN, and the clock gated off. The phase count is an 8-bit shift register with XNOR feedback. `LOS = !done \| !signal`. 65 kit cells, 765 transistors |
 | Level shifter | `spice/rimdet_shift.spice` | Cross-coupled latch from VDDD to VDDA with rail-to-rail drivers, one for each of pd, pre and LOS |
 | Top | `spice/rimdet.spice` | The macro with its pins and estimated wire loads |
 
@@ -265,7 +265,8 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`, the
 | `threshold` | command | Extractor, core, averager and comparator. A sine stepped through nine amplitudes gives V_a against the source amplitude, and an ac run the ratio of pin to source amplitude. A coarse DC sweep and then a slow current ramp into V_a, with the averager connected, give the comparator's trips at both taps. `scripts/levels.py` solves for the clear and set levels |
 | `detect` | deck | Whole circuit after wake-up: no input and 11 mV keep LOS set, 90 mV sine and PRBS7 clear it, a 10 mV VDDA step and a 25 mV common-mode step leave it set |
 | `response` | command | This corner's levels from a threshold run, then the whole circuit stepped from 3 dB below set to 3 dB above clear and back, with the LOS edges counted |
-| `wakeup` | command | Whole circuit from EN low with a 90 mV sine (time to a valid output), with no input, and with a sine and a PRBS7 2 dB below this corner's clear level at several phases, the cases side by side |
+| `wakeup` | command | Whole circuit from EN low with a sine 3 dB above this corner's clear level (time to a valid output), with no input, and with a sine and a PRBS7 2 dB below the clear level at several phases, the cases side by side. Every input is there from before EN |
+| `wakeup_time` | command | The threshold run and the timed case of `wakeup` alone, for the project row `wakeup_time_hot_slow` at ss devices, 125 C, both supplies at 1.62 V and high R and C |
 | `supply` | deck | Whole circuit idle and with a 400 mV sine (active current, both supplies), the time LOS takes to set after that sine stops, then EN low (VDDA current) |
 | `prbs` | deck | Whole circuit with a 15 mV PRBS7, LOS clearings counted |
 | `bias` | deck | Operating point of the analog blocks: bias against threshold, replica gate levels and quiescent match |
