@@ -409,15 +409,12 @@ failing case, its severity, the fix, and the test or run that covers it with its
        slow rise of V_a over about 20 us is a common mode of every squarer gate and VBN, which V_r
        shares, and does not move the trip. The replica gates now take Rb/4, and 47 and 183 kohm in
        each ladder, shorted in precharge, keep the replica pair's common-mode resistance equal to the
-       signal pair's (``doc/attempts/settling-after-wakeup-1.txt``). Open at ss_cold, where the
-       replica now leaves the precharge ahead of the signal pair. Resistors in the ladder's precharge
-       path brought ss_cold within 0.26 dB in a copy (attempt 2), not taken because the locked rows
-       were not run on it.
-     - ``benches/settle_wave.sp`` by hand with the step at 5 us, extracted core, commit b0a4709: LOS
-       sets between 31.95 and 32.92 mV at tt (static 31.99 mV), stays cleared at 32.83 mV at ff_hot
-       (static 32.17 mV), and sets between 34.93 and 36.87 mV at ss_cold (static 32.02 mV).
-       ``threshold``, ``wakeup`` and ``response`` at the three corners and ``powerup`` at tt met on
-       that commit (single ``signoff sim`` runs). Listed as open.
+       signal pair's (``doc/attempts/settling-after-wakeup-1.txt``). At ss_cold the replica still
+       left the precharge ahead of the signal pair until the precharge went to 59 cycles (fault 39,
+       attempt 3).
+     - ``benches/settle_wave.sp`` by hand with the step at 5 us, extracted core, commit bc484d4: LOS
+       stays cleared at 31.95 mV at tt (static 31.99 mV) and at 31.86 mV at ff_hot (static 32.17 mV),
+       and sets between 30.08 and 32.02 mV at ss_cold (static 32.02 mV). Closed.
    * - 38
      - VDDD in power-down. The sequencer's clock ran while EN held it in reset, and VDDD drew 4.56 uA at
        tt with CLK running (by-hand deck of the datasheet, commit c26d2c1).
