@@ -606,13 +606,14 @@ order above.
 REF and IBIAS
 -------------
 
-Each REF pair must carry a floating level of 28.6 mV, which sets the clear level. Each ladder ties its
-mid tap to the on-chip bias through about 1.45 kohm and draws about 5.0 uA from the REF source at tt,
-4.5 uA at ss_cold and 5.5 uA at ff_hot (operating point of the ``bias`` circuit, schematic, run by hand
-on commit af3d6bf). The REF source's common mode must therefore not pull on the bias. A source whose
-common-mode impedance to either supply is well above 10 Mohm moves the bias by well under 1 mV. An
-open REF leaves V_r at its resting level, the clear level then falls to the mismatch between signal
-and replica, and LOS can clear with no input.
+Each REF pair must carry a floating level of 28.6 mV, which sets the clear level. Each ladder draws
+about 5.0 uA from the REF source at tt, 4.5 uA at ss_cold and 5.5 uA at ff_hot (operating point of the
+``bias`` circuit, schematic, run by hand on commit af3d6bf). The figures assume an ideal floating REF
+source. Each ladder's mid tap reaches VBN or VBP through about 47 or 183 kohm at ff_hot (51 or
+196 kohm at tt), so any common-mode current from the REF source moves the replica gates against the
+signal gates, which raises the clear level and narrows the hysteresis. An open REF leaves V_r at its
+resting level, the clear level then falls to the mismatch between signal and replica, and LOS can
+clear with no input.
 
 IBIAS takes 1 uA from the chip's bias. With no current into IBIAS every stage of the comparator is off,
 and a bias watch in the comparator pulls its output to "no signal", so LOS stays set even with a

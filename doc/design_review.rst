@@ -428,3 +428,9 @@ failing case, its severity, the fix, and the test or run that covers it with its
      - minor
      - Precharge 59 cycles, settling 47.
      - Row ``wakeup_time_hot_slow``, 4.445 us.
+   * - 40
+     - REF guidance gave a 1.45 kohm tie and a 10 MOhm bound. The tie is 47 or 183 kohm, and 50 MOhm
+       to each supply gave 1.7 dB hysteresis at ff_hot.
+     - minor
+     - Withdrawn, ideal floating REF assumed.
+     - Not rerun.

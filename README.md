@@ -74,12 +74,12 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
 
 ## Reference, bias and input limits
 
-- REF: each pair of REF pins must carry a floating level. Each ladder ties its mid tap (VBN or VBP) to
-  the REF source's common mode through about 1.45 kOhm (two 2.9 kOhm halves, from an operating point at tt), and VBN and VBP come from 1 uA diodes, so the
-  REF source's common mode must not pull on them: a source whose common-mode impedance to either
-  supply is well above 10 MOhm moves VBN by well under 1 mV for 0.3 V of difference. An open REF
-  leaves Vr at zero, the clear level then falls to the mismatch between core and replica, and LOS can
-  clear with no input. REF must therefore be driven before EN rises.
+- REF: each pair of REF pins must carry a floating level. The figures assume an ideal floating REF
+  source. Each ladder's mid tap reaches VBN or VBP through about 47 or 183 kOhm at ff_hot (51 or
+  196 kOhm at tt), so any common-mode current from the REF source moves the replica gates against the
+  signal gates, which raises the clear level and narrows the hysteresis. An open REF leaves Vr at zero,
+  the clear level then falls to the mismatch between core and replica, and LOS can clear with no input.
+  REF must therefore be driven before EN rises.
 - IBIAS: with no current into IBIAS every stage of the comparator is off. A bias watch in the
   comparator then pulls its output to "no signal", so LOS stays set.
 - A differential DC step at the inputs passes the coupling capacitors and reads as signal until Rb Cc
