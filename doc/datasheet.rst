@@ -56,7 +56,7 @@ transistors.
      - extracted core, other blocks schematic
    * - R7
      - The by-hand deck ``benches/settle_wave.sp`` at tt, ss_cold and ff_hot, one amplitude a run,
-       stepped down 5 us after EN, commit b0a4709 (``scripts/datasheet_wave.py`` with delay=5e-6)
+       stepped down 5 us after EN, commit bc484d4 (``scripts/datasheet_wave.py`` with delay=5e-6)
      - extracted core, other blocks schematic
    * - M1
      - The real-number model (``model/rimdet.sv``) on the parameters of the ``model`` bench at tt,
@@ -442,11 +442,12 @@ LOS stays cleared at 31.95, 32.92 and 34.85 mV with V_a 0.14, 0.85 and 2.37 mV a
 settled set level agrees with the static one to well under 1 mV.
 
 From commit b0a4709 the replica gates take Rb/4 and follow a tap change in about 0.5 us, and the
-ladders make up the rest of their common-mode resistance. With the step at 5 us (R7), LOS sets between
-31.95 and 32.92 mV at tt against a static 31.99 mV, and stays cleared at 32.83 mV at ff_hot against
-32.17 mV. At ss_cold it still sets between 34.93 and 36.87 mV against 32.02 mV, so in the first
-microseconds after a wake-up the loop there may be as narrow as 1.8 dB. The curve above is that of R4,
-before the change.
+ladders make up the rest of their common-mode resistance. From commit bc484d4 the precharge lasts 59
+cycles, which leaves the signal pair and the replica closer together when the wake-up ends. With the
+step at 5 us (R7), LOS stays cleared at 31.95 mV at tt against a static 31.99 mV and at 31.86 mV at
+ff_hot against 32.17 mV, and at ss_cold it sets between 30.08 and 32.02 mV against 32.02 mV. In the
+first microseconds after a wake-up the loop is therefore at least as wide as the static one, and at
+ss_cold up to 0.55 dB wider. The curve above is that of R4, before both changes.
 
 .. figure:: datasheet_levels.png
 
@@ -582,21 +583,21 @@ to rail on VDDA. The rules for the chip are:
 - VDDD must be present whenever VDDA is. Without VDDD the level shifters' latches keep whatever state
   they take, and the analog blocks may be powered.
 - REF and IBIAS must be driven before EN rises.
-- CLK must run from EN rising until the wake-up is done, 4.45 us later at every corner (R1). The
+- CLK must run from EN rising until the wake-up is done, 4.44 us later at every corner. The
   sequencer then gates its clock off, and LOS follows the comparator through gates alone. We advise
   leaving CLK running, because the sequencer needs it again after a loss of VDDA (below). While EN is
   low the sequencer gates its clock off too.
 
 While EN is low, LOS is high, the analog blocks are off and every internal node is held. After EN rises
-the sequencer synchronises it, precharges the coupling capacitors and bias nets for 44 clock cycles and
-lets the blocks settle for 62 more, and only then lets the comparator reach LOS. No input, and no sine
+the sequencer synchronises it, precharges the coupling capacitors and bias nets for 59 clock cycles and
+lets the blocks settle for 47 more, and only then lets the comparator reach LOS. No input, and no sine
 or PRBS7 2 dB below the clear level, clears LOS during the wake-up at any corner (R1, row
 ``wakeup_no_false_clear``). Five EN pulses of one clock period at different clock phases leave LOS set
 and the blocks powered down (R1, row ``short_enable_stays_down``).
 
 The sequencer reads the VDDA side's power-up control back. If VDDA is late, or drops while EN is high,
 LOS sets at once and the blocks go back into precharge. Once VDDA is back the precharge lasts 200 clock
-cycles (8 us) instead of 44, so that a ramp from zero of up to about 15 us ends inside it, and a fresh
+cycles (8 us) instead of 59, so that a ramp from zero of up to about 15 us ends inside it, and a fresh
 settling and wake-up follow. With VDDA lost once the wake-up is done and ramped back over 10 us, LOS
 stayed set throughout at every corner, and after the fresh wake-up (21.2 to 22.2 us into the run) V_r
 led V_a by 23.4 mV at tt, 36.0 mV at ss_cold and 13.9 mV at ff_hot (R1, row ``late_vdda_holds_los``).
@@ -628,10 +629,13 @@ Timing
    the set level, a step to 3 dB above the clear level and EN falling (R3, tt, commit cafd8bc, extracted
    core).
 
-In R3, LOS clears 4.44 us after EN rises, and R1 gives 4.45 us at every corner. The precharge control
-is high for 46 cycles, the 44 of the count and two for the synchroniser on the VDDA read-back. V_a and
-V_r then rise from zero, overshoot by 100 to 150 mV and settle,
-and LOS is released once the 62 settle cycles are over. When LOS clears, the replica moves to its set
+In R3, LOS clears 4.44 us after EN rises. R1 times the wake-up with a sine 3 dB above each corner's
+clear level, held from before EN, and gives 4.445 us at every corner and at ss devices, 125 C and
+1.62 V with high passives (row ``wakeup_time_hot_slow``). In R3 the precharge control is high for 46
+cycles, the 44 of that sequencer's count and two for the synchroniser on the VDDA read-back, and LOS
+is released once its 62 settle cycles are over. The present sequencer precharges for 59 cycles and
+settles for 47, and is done at the same time. V_a and V_r rise from zero at the end of the precharge,
+overshoot by 100 to 150 mV and settle. When LOS clears, the replica moves to its set
 tap and V_r comes down by about 11 mV (R2 gives 11.4 mV at tt), and it goes back up when LOS sets.
 V_r follows the tap through the replica gates' own bias network, not through the averager alone. In
 R3, with the replica gates on the full Rb, V_r is within 1 mV of its new level 2 us after LOS clears,
@@ -737,5 +741,4 @@ Estimates and what was not simulated
 - The loss after a full swing at the two hot crossings with high passives was run only with an earlier
   comparator. The four crossings of ``make crossings`` were run on commit 5fce830.
 - The static levels, the hysteresis and the mismatch figures describe a settled macro. Just after a
-  wake-up the loop is within 0.25 dB of them at tt and ff_hot but may be 1.8 dB wide at ss_cold (R7,
-  see Levels and hysteresis).
+  wake-up LOS sets at or up to 0.55 dB below the static set level (R7, see Levels and hysteresis).

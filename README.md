@@ -220,9 +220,8 @@ allow (fs or ss devices, 125 C, 1.62 V, high resistors and capacitors), where LO
 after the step down (`make crossings` on commit 5fce830, `doc/crossings.rst`). The time LOS takes to
 set after the largest input is open after three recorded attempts.
 
-Rows that are not met yet are listed in `signoff/pending` with their reasons, with two open items of the
-project: at ss_cold the loop is narrower just after a wake-up than once settled, and CI takes longer than
-its 30-minute aim (`doc/cputime.rst`). `doc/design_review.rst` holds the review of the plan with each
+Rows that are not met yet are listed in `signoff/pending` with their reasons, with one open item of the
+project: CI takes longer than its 30-minute aim (`doc/cputime.rst`). `doc/design_review.rst` holds the review of the plan with each
 fault's test and result, and `doc/failures.rst` the design failures met so far.
 
 ![LOS against amplitude](doc/los_sweep.png)
