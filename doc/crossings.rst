@@ -6,7 +6,7 @@ with it. Slow devices run cold at 1.62 V with high resistors and capacitors (ss_
 hot with VDDA at 1.98 V, VDDD at 1.62 V and low resistors and capacitors (ff_hot). The specification's
 ranges (each supply 1.62 to 1.98 V, -40 to 125 C) also allow the crossings between them. Before the
 corners count as closed, we ran each block's shortest bench once at four such crossings, outside CI,
-and the ``response`` bench at two more where the passives are high and the supply low.
+and the ``response`` and ``wakeup_time`` benches at two more where the passives are high and the supply low.
 
 Every figure here comes from the extracted core, with the other blocks on the schematic with estimated
 wire loads. The ``supply`` bench runs the whole circuit, with the sequencer as its synthesised kit
@@ -29,7 +29,7 @@ Crossing                    Devices  VDDA (V)  VDDD (V)  Temp   Resistors and ca
 The first is slow and cold with nominal passives, the second fast and hot at the low supply. The third
 and fourth set the passives against the transistors, low R and C with slow devices and high R and C with
 fast ones. The last two are hot, at the low supply and with high R and C, where the averaging loads are
-largest and ``response`` is slowest. Only ``response`` runs at those two.
+largest and ``response`` is slowest. Only ``response`` and ``wakeup_time`` run at those two.
 The corners are defined in ``crossings/rimdet_crossings.toml``, which is kept out of ``signoff/`` so that
 CI neither runs it nor judges any row at these corners.
 
@@ -37,8 +37,10 @@ Results
 -------
 
 The limits are those of the specification, or of the project's own rows where it has none. A dash means
-the figure has no limit. The runs are those of ``make crossings`` on commit 5fce830, with the core drawn
-and extracted, the replica gates on Rb/4 and the sequencer of 63 cells.
+the figure has no limit. The runs are those of ``make crossings`` on commit bc484d4, with the core drawn
+and extracted, the replica gates on Rb/4 and the sequencer of 65 cells that precharges for 59 cycles.
+``bias``, ``stability`` and ``threshold`` hold no sequencer, and every figure of theirs is the same as on
+commit 5fce830.
 
 =========  ==============================================  ==============  ==============  ==============  ==============  ===========================
 Bench      Figure                                          ss_cold_rc_typ  ff_hot_low_vdd  ss_cold_rc_low  ff_hot_rc_high  Limit
@@ -57,10 +59,10 @@ threshold  Hysteresis (dB)                                 3.11            3.07 
 threshold  Excess at clear, share of quiescent (%)         7.28            2.85            7.29            2.87            \-
 threshold  Set trip above resting V_a (mV)                 15.49           6.46            13.14           9.19            \-
 threshold  LOS sets with no input (1 = sets)               1               1               1               1               1
-supply     Active current, idle / 400 mV (uA)              29.3 / 41.4     32.6 / 41.9     29.5 / 42.5     34.6 / 44.7     200 (at tt only)
+supply     Active current, idle / 400 mV (uA)              29.4 / 41.5     32.6 / 42.0     29.5 / 42.6     34.8 / 44.8     200 (at tt only)
 supply     Power-down current, VDDA (uA)                   0.18            0.11            0.073           0.31            2 (fast and 125 C)
 supply     LOS clears at 400 mV (1 = clears)               1               1               1               1               1
-supply     Loss time after 400 mV stops (us)               4.14            3.88            3.65            4.30            3 (project row, open)
+supply     Loss time after 400 mV stops (us)               4.15            3.88            3.64            4.40            3 (project row, open)
 =========  ==============================================  ==============  ==============  ==============  ==============  ===========================
 
 The response time was not run at these four crossings. The squarer currents that the first runs printed came
@@ -79,7 +81,8 @@ path (Rb/4 in the core, 47 and 183 kohm in the ladders). We have not traced it f
 inside 1 %.
 
 Loss time after the largest input
-   LOS sets 3.65 to 4.30 us after a 400 mV sine stops, against 3 us, the worst at ``ff_hot_rc_high``.
+   LOS sets 3.64 to 4.40 us after a 400 mV sine stops, against 3 us, the worst at ``ff_hot_rc_high``
+   (3.65 to 4.30 us with the 44-cycle precharge of commit 5fce830).
    There R_a and the comparator's input capacitance are both high, so V_a decays more slowly, and Rb Cc,
    with which the squarer gates return after a large input, is longest. With the long-finger comparator
    of commit ccedec9 the same crossing gave 5.25 us. The row ``full_swing_loss_time`` is open at every
@@ -151,12 +154,25 @@ commit gives a fall of 1.81 us (tt), 1.80 us (ss_cold) and 1.89 us (ff_hot), fro
 With the replica gates on Rb/4 (commit b0a4709), ``make crossings`` on commit 5fce830 gives a fall of
 2.40 us (fs) and 2.50 us (ss) and a rise of 1.33 and 1.30 us, 2 LOS edges each, so the fall keeps
 0.2 us inside the 2.7 us aim. The replica follows the tap change at each LOS edge faster, and the fall
-gained 0.12 us.
+gained 0.12 us. With the 59-cycle precharge, ``make crossings`` on commit bc484d4 gives a fall of
+2.45 us (fs) and 2.53 us (ss) and a rise of 1.12 us at both, 2 LOS edges each.
 
 ``supply`` was also run once at these two crossings, outside the target, on commit ee9cc03 (the
 circuit of commit 4e49635). After a 400 mV sine stops, LOS sets 5.68 us (fs) and 5.48 us (ss) later, the longest of any
 corner or crossing so far, against the 3 us of the open row ``full_swing_loss_time``. The power-down
 current is 0.78 and 0.31 uA, and the active current with the 400 mV sine 40.2 and 39.1 uA.
+
+Wake-up at the hot, slow crossings
+----------------------------------
+
+``wakeup_time`` times the wake-up with a sine 3 dB above the crossing's own clear level, held from
+before EN. With the 44-cycle precharge LOS cleared 5.245 us after EN at ``ss_hot_low_vdd_rc_high``
+(a single ``signoff sim`` of the project row ``wakeup_time_hot_slow`` on commit 64dfa1a), over the
+specification's 5 us, and a probe of the analog chain with the sequencer's controls replayed gave
+5.49 us at ``fs_hot_low_vdd_rc_high``. The signal pair left the precharge millivolts behind the
+replica there (see the design failure log). ``make crossings`` on commit bc484d4, with the 59-cycle
+precharge, gives 4.445 us at both crossings, with 67.5 and 68.0 mV at the source. In CI the row
+``wakeup_time_hot_slow`` holds the ss crossing, which is ss_cold with the temperature at 125 C.
 
 Running it
 ----------
@@ -166,6 +182,7 @@ The target depends on ``seq`` and ``layout`` and runs one command for each bench
     signoff sim crossings/rimdet_crossings.toml BENCH --corner CROSSING --samples 0 -j 1 --out build/crossings/BENCH-CROSSING
 
 Each command's output goes to ``build/crossings/BENCH-CROSSING.txt``, and the target prints them all at the
-end. The four ``supply`` runs take most of the time, about 10 minutes each, the two ``response`` runs
-about 5 minutes each, and the other twelve about two minutes together. The whole target took 15.5
-minutes on commit 5fce830, with four other ngspice runs beside it.
+end. The four ``supply`` runs and the four ``response`` and ``wakeup_time`` runs take most of the time,
+and the other twelve about three minutes together. The whole target took 37.4 minutes on commit
+bc484d4, with four to eight other ngspice runs beside it, in which each ``supply`` and ``response`` run
+took about 17 minutes and each ``wakeup_time`` run about 11.

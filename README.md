@@ -91,7 +91,7 @@ fast, hot corner runs VDDA at 1.98 V with VDDD at 1.62 V, the worst pair for swi
   5fce830). Three attempts are recorded in `doc/attempts`. The best, a quarter of Rb with a series
   clamp on V_a, reached 3.22 to 3.41 us on the extracted core with the earlier comparator and was taken
   out again, since the squarer mirrors still recover slowly. At the four crossings of `make crossings`
-  it takes 3.65 to 4.30 us (commit 5fce830), and at the two hot crossings with high passives 5.5 to
+  it takes 3.64 to 4.40 us (commit bc484d4), and at the two hot crossings with high passives 5.5 to
   5.7 us with the earlier comparator, not run since (`doc/crossings.rst`).
 
 ## Blocks
@@ -215,9 +215,11 @@ core's own row) and SIGNOFF OPEN for `signoff/rimdet.toml`, 26 of 27 spec items 
 the hysteresis runs from 2.35 to 4.55 dB at ff_hot, 2.47 to 3.96 dB at tt and 2.50 to 3.62 dB at
 ss_cold. The specification holds the hysteresis at every corner, not over mismatch.
 
-The response is also run outside CI at the hottest, slowest crossings that the specification's ranges
-allow (fs or ss devices, 125 C, 1.62 V, high resistors and capacitors), where LOS sets 2.40 and 2.50 us
-after the step down (`make crossings` on commit 5fce830, `doc/crossings.rst`). The time LOS takes to
+The response and the wake-up are also run outside CI at the hottest, slowest crossings that the
+specification's ranges allow (fs or ss devices, 125 C, 1.62 V, high resistors and capacitors), where LOS
+sets 2.45 and 2.53 us after the step down and clears 4.445 us after EN with a sine 3 dB above the clear
+level (`make crossings` on commit bc484d4, `doc/crossings.rst`). The ss crossing's wake-up is also the
+project row `wakeup_time_hot_slow` in CI. The time LOS takes to
 set after the largest input is open after three recorded attempts.
 
 Rows that are not met yet are listed in `signoff/pending` with their reasons, with one open item of the
