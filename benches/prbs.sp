@@ -28,6 +28,8 @@ cload los 0 20f
 .control
 set num_threads=1
 option noinit method=gear klu
+* only the vectors that the measures read
+save v(los) v(vddd)
 tran 1n 12u 0 1n
 
 * count the clearings on a 1 ns grid

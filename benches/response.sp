@@ -29,6 +29,8 @@ cload los 0 20f
 .control
 set num_threads=1
 option noinit method=gear klu
+* only the vectors that the measures read
+save v(los) v(vddd)
 tran 1n 22u 0 1n
 let half = v(vddd)[0]/2
 meas tran held min v(los) from=5u to=8u

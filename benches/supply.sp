@@ -12,9 +12,9 @@ vrefp refpp refpm 0.0286
 * enable from 0.2 us to 17 us
 ven en 0 pwl(0 0 0.2u 0 0.2002u {vddd} 17u {vddd} 17.0002u 0)
 * The clock stops after 150 cycles (6 us), once the wake-up is done and the sequencer has gated it
-* off, and runs again from EN low, when the sequencer ungates it.
-vclk clk restart pulse(0 {vddd} 0 200p 200p 19.8n 40n 150)
-vrestart restart 0 pulse(0 {vddd} 17u 200p 200p 19.8n 40n)
+* off. With EN low the sequencer keeps it gated, and the VDDA current read in power-down has no path
+* from it, so it stays stopped.
+vclk clk 0 pulse(0 {vddd} 0 200p 200p 19.8n 40n 150)
 
 * 400 mV peak differential sine from 7 us, the largest input the macro takes
 vsine sineamp 0 pwl(0 0 7u 0 7.02u {largest} 11u {largest} 11.02u 0)
@@ -30,6 +30,8 @@ cload los 0 20f
 .control
 set num_threads=1
 option noinit method=gear klu
+* only the vectors that the measures read
+save v(los) v(vddd) i(vdda) i(vddd)
 tran 1n 27u 0 1n
 meas tran analog_idle avg i(vdda) from=5u to=7u
 meas tran digital_idle avg i(vddd) from=5u to=7u

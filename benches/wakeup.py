@@ -22,9 +22,9 @@ def main():
     time_only = parser.parse_args().time_only
     folder, vdd = bench_run.folder(), bench_run.vdd()
 
-    # The cases run side by side, one ngspice thread each. All but the one with no input wait for this
-    # corner's threshold run.
-    with ThreadPoolExecutor(max_workers=6) as pool:
+    # The cases run four at a time, one ngspice thread each, the longest (PRBS7) first. All but the one
+    # with no input wait for this corner's threshold run.
+    with ThreadPoolExecutor(max_workers=4) as pool:
         level = pool.submit(threshold.measure, folder, vdd)
         runs = {}
         if not time_only:
@@ -34,19 +34,27 @@ def main():
         clear = levels.amplitude_at(result["points"], result["clear_trip"]) / result["pin_ratio"]
         above, below = clear * 10 ** (3 / 20), clear * 10 ** (-2 / 20)
 
+        if not time_only:
+            cases = [(f"wakeup_prbs_{index}", {"word": below * PRBS_SCALE, "enable": ENABLE + index * 0.52e-6,
+                                               "prbs_start": 0})
+                     for index in range(2)]
+            cases += [(f"wakeup_sine_{phase}", {"amp": below, "phase": phase}) for phase in (0, 90)]
+            for name, values in cases:
+                runs[name] = pool.submit(bench_run.simulate, "wakeup.sp", folder, name=name, **values)
         # The timed case runs past the limit, so that a late wake-up is still timed.
         strong = pool.submit(bench_run.simulate, "wakeup.sp", folder, name="wakeup_above", amp=above,
                              enable=ENABLE, duration=7e-6)
-        if not time_only:
-            cases = [(f"wakeup_sine_{phase}", {"amp": below, "phase": phase}) for phase in (0, 90)]
-            cases += [(f"wakeup_prbs_{index}", {"word": below * PRBS_SCALE, "enable": ENABLE + index * 0.52e-6,
-                                                "prbs_start": 0})
-                      for index in range(2)]
-            for name, values in cases:
-                runs[name] = pool.submit(bench_run.simulate, "wakeup.sp", folder, name=name, **values)
 
         strong = strong.result()
         figures = {name: run.result() for name, run in runs.items()}
+
+    # the sequencer's time from EN to ready in every case, which a miscounted wake-up would move
+    enables = {name: ENABLE for name in figures}
+    enables.update({f"wakeup_prbs_{index}": ENABLE + index * 0.52e-6 for index in range(2)})
+    sequence = [strong["ready_us"] - 1e6 * ENABLE]
+    sequence += [values["ready_us"] - 1e6 * enables[name] for name, values in figures.items()]
+    print(f"ready_earliest_us = {min(sequence):.4f}")
+    print(f"ready_latest_us = {max(sequence):.4f}")
 
     if strong["first_clear_us"] < 0:
         raise levels.MeasurementError("LOS never cleared with a sine 3 dB above the clear level")

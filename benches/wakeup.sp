@@ -32,7 +32,19 @@ cload los 0 20f
 .control
 set num_threads=1
 option noinit method=gear klu
-tran 5n $&tran_stop 0 1n
+* only the vectors that the measures read
+save v(los) v(vddd) v(xdut.xseq.ready)
+* The largest step is 2 ns, not the 1 ns of the decks that time LOS against a signal level: each case
+* here only asks whether and when LOS clears, with the input 2 dB below or 3 dB above the clear level,
+* and the 0.12 % by which a 2 ns step raised the clear level in the threshold sweep is far inside that.
+* Every case reads the sequencer's ready, so that a miscounted wake-up shows.
+tran 5n $&tran_stop 0 2n
+
+* the sequencer's first ready; a case whose wake-up never ends voids the run
+let half = v(vddd)[0]/2
+meas tran ready_at when v(xdut.xseq.ready)=half rise=1
+let ready = 1e6*ready_at
+echo "ready_us = $&ready"
 
 * clearings and the first one, on a 5 ns grid
 linearize v(los) v(vddd)

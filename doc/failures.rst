@@ -174,7 +174,17 @@ Cells on the kit's exclusion list
 Counter miscounted with a coarse step
    With ``tran 10n`` ngspice missed a toggle of the transistor-level counter at tt, so precharge ran 35
    cycles and settle 51. This is a simulator artefact, not a design fault. Decks that hold the sequencer
-   keep the largest step at 1 ns or below.
+   keep the largest step at 1 ns or below, except ``wakeup``, whose cases take 2 ns and read the
+   sequencer's ready back: at tt its idle case reached ready at 4.640598 us with 2 ns steps and at
+   4.640614 us with 1 ns steps, and the timed case at ss devices, 125 C and 1.62 V with high passives
+   cleared at 4.445 us with either step.
+
+A coarser step moved the restart after VDDA's return
+   ``powerup`` was also tried with 2 ns steps. At tt and ss_cold its second wake-up ended as with 1 ns
+   (21.601 against 21.6006 us, 20.601 against 20.601 us), but at ff_hot 1.2 us later (21.881 against
+   20.681 us), with LOS held and the margins within 0.25 mV either way. There the sequencer samples a
+   read-back ack that rises with VDDA's 10 us ramp, and how the step moved its restart was not traced.
+   The deck keeps 1 ns, where its figures were taken.
 
 No reset in RTL simulation
    Icarus never applied the asynchronous reset while EN was declared as 0, because no falling edge

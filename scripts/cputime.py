@@ -16,7 +16,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # The sequencer's outputs as sources with its own timing at 25 MHz, for the share measurement only:
 # pd falls at the third CLK edge after EN, pre lasts 59 cycles, ready follows 47 cycles later.
-SOURCES = """.subckt rimdet_seq EN CLK signal LOS pd pre VDDD VSSD
+SOURCES = """.subckt rimdet_seq EN CLK signal ack LOS pd pre VDDD VSSD
 vpd pd VSSD pwl(0 {vddd} 0.28u {vddd} 0.2802u 0)
 vpre pre VSSD pwl(0 0 0.28u 0 0.2802u {vddd} 2.64u {vddd} 2.6402u 0)
 vready ready VSSD pwl(0 0 4.52u 0 4.5202u {vddd})
@@ -57,9 +57,9 @@ def replace_sequencer(deck):
 
 
 def logic_share(out):
-    """CPU of the tt detect deck as built, and with the sequencer replaced by sources."""
+    """CPU of the tt detect sine deck as built, and with the sequencer replaced by sources."""
     run = out / "detect-tt" / "spec" / "detect" / "tt"
-    deck = (run / "run.sp").read_text()
+    deck = (run / "detect_sine.sp").read_text()
     cells = (run / "cells.spice").read_text()
     spiceinit = (out / "detect-tt" / "spice" / ".spiceinit").read_text()
     results = {}

@@ -264,9 +264,9 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`, the
 | Bench | Kind | What it runs |
 |---|---|---|
 | `threshold` | command | Extractor, core, averager and comparator. A sine stepped through nine amplitudes gives V_a against the source amplitude, and an ac run the ratio of pin to source amplitude. A coarse DC sweep and then a slow current ramp into V_a, with the averager connected, give the comparator's trips at both taps. `scripts/levels.py` solves for the clear and set levels |
-| `detect` | deck | Whole circuit after wake-up: no input and 11 mV keep LOS set, 90 mV sine and PRBS7 clear it, a 10 mV VDDA step and a 25 mV common-mode step leave it set |
+| `detect` | command | Whole circuit after wake-up, in two runs side by side that each wake it up: no input and 11 mV keep LOS set, a 90 mV sine clears it and a 25 mV common-mode step leaves it set (`detect.sp`); a 90 mV PRBS7 clears it and a 10 mV VDDA step leaves it set (`detect_word.sp`) |
 | `response` | command | This corner's levels from a threshold run, then the whole circuit stepped from 3 dB below set to 3 dB above clear and back, with the LOS edges counted |
-| `wakeup` | command | Whole circuit from EN low with a sine 3 dB above this corner's clear level (time to a valid output), with no input, and with a sine and a PRBS7 2 dB below the clear level at several phases, the cases side by side. Every input is there from before EN |
+| `wakeup` | command | Whole circuit from EN low with a sine 3 dB above this corner's clear level (time to a valid output), with no input, and with a sine and a PRBS7 2 dB below the clear level at several phases, the cases four at a time. Every input is there from before EN, and every case reads the sequencer's ready |
 | `wakeup_time` | command | The threshold run and the timed case of `wakeup` alone, for the project row `wakeup_time_hot_slow` at ss devices, 125 C, both supplies at 1.62 V and high R and C |
 | `supply` | deck | Whole circuit idle and with a 400 mV sine (active current, both supplies), the time LOS takes to set after that sine stops, then EN low (VDDA current) |
 | `prbs` | deck | Whole circuit with a 15 mV PRBS7, LOS clearings counted |
@@ -287,6 +287,9 @@ Inputs come through 50 ohm per side from a 62.5 MHz sine or a 125 Mb/s PRBS7 wit
 (`benches/prbs7.inc`, written by `scripts/prbs7.py`). Amplitudes in the figures are peak differential at
 the pins unless a bench says "at the source".
 
-CLK runs at 25 MHz with 200 ps edges. `detect` keeps it running throughout. `response`, `prbs` and
-`supply` stop it after 150 cycles, once the wake-up is done and the sequencer has gated it off, because
-its edges there only add time points. `supply` starts it again when EN falls.
+CLK runs at 25 MHz with 200 ps edges. `detect` keeps it running throughout. `response`, `prbs`,
+`wakeup` and `supply` stop it after 150 cycles, once the wake-up is done and the sequencer has gated it
+off, because its edges there only add time points; in `supply` it stays stopped through power-down,
+where the sequencer keeps it gated. Every whole-circuit deck takes steps of at most 1 ns, except
+`wakeup`, which takes at most 2 ns: its cases judge only whether and when LOS clears, with EN rising on
+steady supplies, and each reads the sequencer's ready back.
