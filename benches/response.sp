@@ -31,7 +31,9 @@ set num_threads=1
 option noinit method=gear klu
 * only the vectors that the measures read
 save v(los) v(vddd)
-tran 1n 22u 0 1n
+* The largest step is 2 ns: the case reads when LOS crosses after a step to 3 dB past either level,
+* against a 3 us limit. A 2 ns step moved the averaged V_a by 0.5 % with a 90 mV sine.
+tran 1n 22u 0 2n
 let half = v(vddd)[0]/2
 meas tran held min v(los) from=5u to=8u
 meas tran cleared when v(los)=half fall=1 from=8u
@@ -40,7 +42,8 @@ let up = 1e6*(cleared - 8u)
 let down = 1e6*(reset - 16u)
 
 * LOS edges after wake-up, on the raw time points
-* The step is held at 1 ns, so a few-ns chatter burst at a trip shows in the count.
+* The step is at most 2 ns and ngspice shortens it wherever LOS switches, so a chatter burst of a few ns
+* at a trip shows in the count.
 let points = length(time)
 let above = v(los) gt half
 let change = abs(above[1,points-1] - above[0,points-2]) * (time[1,points-1] ge 5u)

@@ -32,7 +32,9 @@ set num_threads=1
 option noinit method=gear klu
 * only the vectors that the measures read
 save v(los) v(vddd) i(vdda) i(vddd)
-tran 1n 27u 0 1n
+* The largest step is 2 ns: the case reads currents averaged over microseconds and when LOS sets after
+* the largest input.
+tran 1n 27u 0 2n
 meas tran analog_idle avg i(vdda) from=5u to=7u
 meas tran digital_idle avg i(vddd) from=5u to=7u
 meas tran analog_full avg i(vdda) from=9.5u to=11u

@@ -69,9 +69,11 @@ Inside a whole-circuit run
 
 A whole-circuit transient takes 1000 to 2000 time points a microsecond, set by the 1 ns cap on the step
 (which the transistor-level counter needs and which also holds the averaged V_a: a 2 ns cap moves it
-by 0.5 % with a 90 mV sine) and by the breakpoints at the 200 ps edges of the clock and the PRBS7
-source. At each point every device is evaluated, and the sequencer's kit-cell transistors (755 from
-commit 65a1cde, 886 before it) outnumber the analog blocks' devices about two to one.
+by 0.5 % with a 90 mV sine; ``wakeup`` alone takes 2 ns) and by the breakpoints at the 200 ps edges of
+the clock and the PRBS7 source. In the tt ``wakeup`` case with no input, 1800 points a microsecond
+came while the clock ran and 1000 after it stopped. At each point every device is evaluated, and the
+sequencer's kit-cell transistors (765 from commit bc484d4, 755 from commit 65a1cde, 886 before it)
+outnumber the analog blocks' devices about two to one.
 
 We ran, once each, shortened copies of the tt ``detect`` deck to see what the logic and its clock cost
 (on the same machine, outside the project's targets):
@@ -94,11 +96,13 @@ We ran, once each, shortened copies of the tt ``detect`` deck to see what the lo
 What was changed
 ----------------
 
-No bench was shortened and no row was weakened.
+No check window was shortened and no row was weakened.
 
-- ``wakeup`` runs its cases side by side, one ngspice thread each: the 90 mV case and the case with no
-  input start with the threshold run, and the four cases below the clear level follow as soon as that
-  run gives the level. The 90 mV case stops at 6 us, since it only needs the first clearing (4.3 us).
+- ``wakeup`` runs its cases side by side, one ngspice thread each. The case with no input starts with
+  the threshold run, and the cases 2 dB below and 3 dB above the clear level follow as soon as that run
+  gives the level. From commit d73a454 they run four at a time, the PRBS7 cases first, where six had
+  run at once: the three ``wakeup`` jobs start together after the threshold samples, and eighteen of
+  their processes then shared the 8 cores with every other job.
 - The threshold bench takes the pin amplitude from an ac run instead of the transient's peaks and runs
   its sweep on 1 ns steps. The averaged V_a was already exact there, so one tt run went from 97 to 57
   CPU seconds. Referred to the source, the clear level changed by 0.02 %.
@@ -108,7 +112,10 @@ No bench was shortened and no row was weakened.
   the comparator's branch (review fault 28). A nominal run at tt went from 85 to about 42 CPU seconds,
   and the 63 threshold jobs from 87 to 40 minutes of summed wall time.
 - ``response``, ``prbs`` and ``supply`` stop the bench clock after 150 cycles, once the sequencer has
-  gated it off, and ``supply`` starts it again when EN falls. ``detect`` keeps it running throughout.
+  gated it off. ``detect`` keeps it running throughout. Until commit d73a454 ``supply`` started it
+  again when EN fell, for the 10 us of power-down, where the sequencer keeps it gated and the VDDA
+  current has no path from it. Leaving it stopped took the run from 36.7k to 31.4k time points and
+  moved the power-down current by 0.02 %.
   In a copy of the tt ``detect`` deck run for 8 us, stopping the clock at 5.2 us saved 10 % of the CPU
   (172 against 190 s) and 1100 time points, with V_a within 7 uV. ``wakeup`` does the same from commit
   65a1cde, since its latest wake-up is done near 5.2 us.
@@ -124,13 +131,27 @@ No bench was shortened and no row was weakened.
 - ``model`` runs the transistors' threshold run beside its block runs and the model. At tt it takes
   84 s of wall time instead of about 2.5 minutes, which shortens the planted fault ``divider_to_inp``
   at the end of CI, which reruns ``model`` at three corners two at a time.
+- Every whole-circuit deck saves only the vectors that its measures read (commit d73a454). ``detect``,
+  ``prbs``, ``response``, ``supply`` and ``wakeup`` had saved every node. The tt case of ``wakeup``
+  with no input took 350 instead of 391 CPU s for the same 12404 time points, and a ``detect`` run had
+  held about 2 GB of memory, with no swap on the machine.
+- ``detect`` runs as two decks side by side (commit d73a454), each waking the circuit up itself: no
+  input, 11 mV, a 90 mV sine and a common-mode step in 18 us, and a 90 mV PRBS7 and a VDDA step in
+  14.5 us, in place of one 27.5 us run. The PRBS7 and the VDDA step now follow the wake-up instead of
+  the sine. Every window that a decision is read over keeps its length.
+- ``wakeup`` takes steps of at most 2 ns (commit d73a454), and every case reads the sequencer's ready,
+  so that a miscounted wake-up shows. Its idle case at tt took 326 instead of 391 CPU s and 8790
+  instead of 12404 time points, and reached ready at 4.640598 us against 4.640614 us with 1 ns steps.
+  ``powerup`` was tried the same way and kept at 1 ns, because at ff_hot its restart after VDDA's
+  return ended 1.2 us later (failure log).
 
 Three other ways were tried on that 8 us copy and not taken. ngspice's device bypass saved a quarter of
 the CPU but moved V_a by 2.7 mV on average. A clock made of a smooth function instead of a pulse source,
 which sets no breakpoints, saved a sixth, but the wake-up then did not complete within 8 us. A largest
 step of 2 ns instead of 1 ns saved a sixth in the whole circuit and half of the threshold run's sweep,
-with the clear level 0.12 % higher. It was not taken either, because ``response`` counts LOS edges on
-the 1 ns points and the counter has missed toggles with a coarser step (failure log).
+with the clear level 0.12 % higher. It was not taken there, because ``response`` counts LOS edges on
+the 1 ns points and the counter has missed toggles with a coarser step (failure log); ``wakeup`` takes
+it from commit d73a454, as above.
 
 
 Fail-safe benches

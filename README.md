@@ -290,6 +290,8 @@ the pins unless a bench says "at the source".
 CLK runs at 25 MHz with 200 ps edges. `detect` keeps it running throughout. `response`, `prbs`,
 `wakeup` and `supply` stop it after 150 cycles, once the wake-up is done and the sequencer has gated it
 off, because its edges there only add time points; in `supply` it stays stopped through power-down,
-where the sequencer keeps it gated. Every whole-circuit deck takes steps of at most 1 ns, except
-`wakeup`, which takes at most 2 ns: its cases judge only whether and when LOS clears, with EN rising on
-steady supplies, and each reads the sequencer's ready back.
+where the sequencer keeps it gated. `wakeup`, `response` and `supply` take steps of at most 2 ns: they
+read when LOS clears or sets, and average currents, with EN rising on steady supplies, and every
+`wakeup` case reads the sequencer's ready back. The other whole-circuit decks take at most 1 ns:
+`powerup`, whose restart after VDDA's return moved with a 2 ns step, and `detect`, `prbs`, `nobias`
+and `enpulse`.
