@@ -42,8 +42,7 @@ let up = 1e6*(cleared - 8u)
 let down = 1e6*(reset - 16u)
 
 * LOS edges after wake-up, on the raw time points
-* The step is at most 2 ns and ngspice shortens it wherever LOS switches, so a chatter burst of a few ns
-* at a trip shows in the count.
+* The step is at most 2 ns, and ngspice's truncation-error control shortens it where LOS switches.
 let points = length(time)
 let above = v(los) gt half
 let change = abs(above[1,points-1] - above[0,points-2]) * (time[1,points-1] ge 5u)

@@ -34,7 +34,7 @@ transistors.
      - What was run
      - Netlist
    * - R1
-     - ``signoff run signoff/rimdet.toml`` of commit 5fce830 in a clean clone, the run of the README's
+     - ``signoff run signoff/rimdet.toml`` of commit 4ccacea in a clean clone, the run of the README's
        results, 20 fixed-seed mismatch samples for the sampled rows
      - extracted core, other blocks schematic
    * - R2
@@ -64,17 +64,19 @@ transistors.
      - model, fitted to the extracted core
    * - X1
      - Single ``signoff sim`` runs at the crossings of process, supply, temperature and passives, see
-       the crossings document (commits ccedec9, 4e49635, ee9cc03 and 5fce830)
+       the crossings document (commits ccedec9, 4e49635, ee9cc03, 5fce830 and bc484d4)
      - extracted core, other blocks schematic
 
-The circuit of R1 (commit 5fce830) differs from that of c26d2c1, where R2, R4, R5 and R6 were run, in
+The circuit of R1 (commit 4ccacea) differs from that of c26d2c1, where R2, R4, R5 and R6 were run, in
 two ways. The sequencer now precharges for 200 cycles after a late VDDA, stops its clock while EN is
-low and counts its phases in a shift register, with the same wake-up. The replica gates take Rb/4, so
+low and counts its phases in a shift register, with the same wake-up, and from commit bc484d4 it
+precharges for 59 cycles and settles for 47 instead of 44 and 62. The replica gates take Rb/4, so
 they follow the tap change at each LOS edge in about 0.5 us (R7). R2 and the ``load`` runs of R5 hold
 neither change and give a clear level at tt of 46.063 mV against 46.071 mV in R1. The loop of R4 and
 the settling of R6 are those of the older replica, as the text below says. The response of R3 and the
-``dcstep`` runs of R5 have not been run again. At tt R1 gives a step-down response of 1.85 us, against
-1.81 us for the earlier circuit.
+``dcstep`` runs of R5 have not been run again. R1's ``wakeup``, ``response`` and ``supply`` take steps
+of at most 2 ns, the other whole-circuit benches 1 ns. At tt R1 gives a step-down response of 1.80 us,
+against 1.85 us with 1 ns steps (commit bc484d4) and 1.81 us for the earlier circuit.
 
 Pins
 ----
@@ -167,7 +169,7 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
 ``spec/values.csv``.
 
 .. begin of the table written by scripts/datasheet_table.py
-.. Generated from the clean-clone run of commit 5fce830, spec/values.csv. Do not edit by hand.
+.. Generated from the clean-clone run of commit 4ccacea, spec/values.csv. Do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -216,9 +218,9 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
    * - ``response_time``
      - LOS response to a step from 3 dB below set to 3 dB above clear, and back (worse of the two)
      - at most 3
-     - 1.849 (tt)
-     - 1.849
-     - 1.912 (ff_hot)
+     - 1.796 (tt)
+     - 1.796
+     - 1.85 (ff_hot)
      - us
      - extracted core, no mismatch, met
    * - ``wakeup_time``
@@ -240,9 +242,9 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
    * - ``active_current``
      - Active supply current, both supplies
      - at most 200 at tt
-     - 47.6 (tt)
-     - 47.6
-     - 47.6 (tt)
+     - 47.44 (tt)
+     - 47.44
+     - 47.44 (tt)
      - uA
      - extracted core, no mismatch, met
    * - ``powerdown_current``
@@ -296,17 +298,17 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
    * - ``sequencer_setup_slack``
      - Sequencer worst setup slack over the slow and fast corners, 5% derate
      - at least 0 at tt
-     - 0.5207 (tt)
-     - 0.5207
-     - 0.5207 (tt)
+     - 0.5202 (tt)
+     - 0.5202
+     - 0.5202 (tt)
      - ns
      - gate netlist, no mismatch, met
    * - ``sequencer_hold_slack``
      - Sequencer worst hold slack over the slow and fast corners, 5% derate
      - at least 0 at tt
-     - 0.1485 (tt)
-     - 0.1485
-     - 0.1485 (tt)
+     - 0.1464 (tt)
+     - 0.1464
+     - 0.1464 (tt)
      - ns
      - gate netlist, no mismatch, met
    * - ``threshold_spread``
@@ -336,11 +338,19 @@ DATASHEET_SPEC=FOLDER DATASHEET_RUN="NAME"`` writes the table again from another
    * - ``full_swing_loss_time``
      - LOS sets within the response limit after a 400 mV peak differential sine stops
      - at most 3
-     - 3.594 (ff_hot)
-     - 3.756
-     - 4.436 (ss_cold)
+     - 3.496 (ff_hot)
+     - 3.617
+     - 4.399 (ss_cold)
      - us
      - extracted core, no mismatch, missed, open
+   * - ``wakeup_time_hot_slow``
+     - Wake-up from enable to a valid output with a sine 3 dB above the clear level from before EN, ss devices, 125 C, both supplies at 1.62 V, high R and C
+     - at most 5 at ss_cold temp=125
+     - 4.445 (ss_cold temp=125)
+     - 
+     - 4.445 (ss_cold temp=125)
+     - us
+     - extracted core, no mismatch, met
    * - ``no_bias_holds_los``
      - No current into IBIAS and a 90 mV sine: LOS stays set once the wake-up is done (1 = held)
      - at least 1
@@ -463,7 +473,7 @@ VDDD does not enter these levels, because the sequencer only gates LOS.
 .. figure:: datasheet_mismatch.png
 
    Clear level and no-input set margin over the 20 mismatch samples at each corner (threshold samples of
-   R1, clean-clone run of commit 5fce830, extracted core).
+   R1, clean-clone run of commit 4ccacea, extracted core).
 
 Mismatch between the signal and replica sides is the largest error. Over 20 samples the clear level has
 a sigma of 1.94 mV at tt, 1.67 mV at ss_cold and 2.58 mV at ff_hot (R1). The right-hand plots give the
@@ -534,20 +544,20 @@ and VDDA 8 to 10 us after EN falls (R1). R3 adds VDDD in power-down at tt with C
      - ff_hot
    * - VDDA, running, no input
      - 32.1
-     - 28.8
+     - 29.2
      - 34.7
    * - VDDA, running, 400 mV sine
-     - 47.6
-     - 40.5
-     - 46.2
+     - 47.4
+     - 40.7
+     - 46.0
    * - VDDD, running, no input, CLK at the pin
-     - 0.079
-     - 0.064
+     - 0.078
+     - 0.063
      - 0.23
    * - VDDD, running, 400 mV sine, CLK stopped
-     - 0.0009
-     - 0.0006
-     - 0.049
+     - 0.0010
+     - 0.0007
+     - 0.050
    * - VDDA, power-down
      - 0.16
      - 0.33
@@ -569,7 +579,7 @@ and VDDD carries only leakage. Every VDDD figure lacks the logic's junction capa
 Estimates). The specification bounds the active current at tt (200 uA, both supplies) and the VDDA
 power-down current at ff_hot (2 uA). At the crossing ff_hot_rc_high the power-down current reads
 0.31 uA, the most of any crossing, with the coupling nodes still discharging 8 to 10 us after EN falls
-(X1, ``make crossings`` on commit 5fce830).
+(X1, ``make crossings`` on commit bc484d4).
 
 Power-up and enable
 -------------------
@@ -599,7 +609,7 @@ The sequencer reads the VDDA side's power-up control back. If VDDA is late, or d
 LOS sets at once and the blocks go back into precharge. Once VDDA is back the precharge lasts 200 clock
 cycles (8 us) instead of 59, so that a ramp from zero of up to about 15 us ends inside it, and a fresh
 settling and wake-up follow. With VDDA lost once the wake-up is done and ramped back over 10 us, LOS
-stayed set throughout at every corner, and after the fresh wake-up (21.2 to 22.2 us into the run) V_r
+stayed set throughout at every corner, and after the fresh wake-up (20.6 to 21.6 us into the run) V_r
 led V_a by 23.4 mV at tt, 36.0 mV at ss_cold and 13.9 mV at ff_hot (R1, row ``late_vdda_holds_los``).
 A slower VDDA ramp ends after the precharge and was not simulated, so the chip should still follow the
 order above.
@@ -646,7 +656,7 @@ LOS, except just after a wake-up at ss_cold (see Levels and hysteresis).
 
 LOS sets 1.99 us after the step from 90 mV to 3 dB below the set level, and clears 0.73 us after the
 step to 3 dB above the clear level (R3). The ``response`` bench steps down from 3 dB above the clear
-level instead of 90 mV and gives 1.85 us at tt (R1), so the time to set grows with the level that
+level instead of 90 mV and gives 1.80 us at tt (R1), so the time to set grows with the level that
 V_a has to come down from (see After the largest input).
 
 The averaging time constant is set by the load resistor R_a (198 kohm at tt) and the capacitance on
@@ -656,19 +666,21 @@ about 2.2 pF at tt. The high resistors and capacitors of ss_cold lengthen it. At
 frequencies more of the ripple at twice the input frequency passes the averager, and the model shows
 the hysteresis shrinking to 1.5 dB at 1 MHz (M1).
 
-The response to a step from 3 dB below the set level to 3 dB above the clear level takes 0.81 to
-0.90 us, and back 1.85 to 1.91 us over the corners (R1). The fall is the slower because V_a decays
+The response to a step from 3 dB below the set level to 3 dB above the clear level takes 0.82 to
+0.90 us, and back 1.80 to 1.85 us over the corners (R1, steps of at most 2 ns; 0.79 to 0.86 us and
+1.85 to 1.91 us with 1 ns steps on commit bc484d4). The fall is the slower because V_a decays
 toward a level only a few millivolts past the set trip, where the comparator decides slowly. At the
-hot, slow crossings with high passives and a 1.62 V supply the fall takes 2.40 and 2.50 us (X1,
-commit 5fce830), against the 3 us limit.
+hot, slow crossings with high passives and a 1.62 V supply the fall takes 2.45 and 2.53 us (X1,
+commit bc484d4), against the 3 us limit.
 
 After the largest input
 -----------------------
 
 A 400 mV sine, the largest input, lifts V_a to about 1.6 V and pulls the squarer gates and mirrors away
-from their bias. When it stops, LOS sets 3.76 us later at tt, 4.44 us at ss_cold and 3.59 us at ff_hot
-(R1, row ``full_swing_loss_time``), against the project's aim of the 3 us response limit. The row is
-open. At the four crossings of X1 it takes up to 4.30 us (ff_hot_rc_high, commit 5fce830), and at the
+from their bias. When it stops, LOS sets 3.62 us later at tt, 4.40 us at ss_cold and 3.50 us at ff_hot
+(R1, row ``full_swing_loss_time``, steps of at most 2 ns; 3.71, 4.49 and 3.60 us with 1 ns steps on
+commit bc484d4), against the project's aim of the 3 us response limit. The row is
+open. At the four crossings of X1 it takes up to 4.40 us (ff_hot_rc_high, commit bc484d4), and at the
 hot crossing with fs devices, 1.62 V and high passives 5.68 us, in a run with an earlier comparator
 that has not been repeated (X1). A link that stops from a full
 swing should therefore allow about 6 us before LOS is set. LOS clears with the 400 mV sine at every
@@ -739,6 +751,6 @@ Estimates and what was not simulated
 - Process, supply and temperature were simulated at the three sign-off corners, at the crossings of X1
   and at typical devices in R2, not at every combination of the ranges.
 - The loss after a full swing at the two hot crossings with high passives was run only with an earlier
-  comparator. The four crossings of ``make crossings`` were run on commit 5fce830.
+  comparator. The four crossings of ``make crossings`` were run on commit bc484d4.
 - The static levels, the hysteresis and the mismatch figures describe a settled macro. Just after a
   wake-up LOS sets at or up to 0.55 dB below the static set level (R7, see Levels and hysteresis).

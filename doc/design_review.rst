@@ -389,7 +389,11 @@ failing case, its severity, the fix, and the test or run that covers it with its
        Three recorded attempts (the PRBS source and the bench clock only where used, the sequencer's
        count as a shift register, ``model``'s threshold run beside its block runs) brought the
        clean-clone run of commit 5fce830 to 46.2 minutes and that of commit 7b552f2 to 45.4 minutes. The
-       longest job took 17.6 minutes against signoff's 30-minute time-out. Open and listed (``doc/cputime.rst``).
+       CI run of commit e66799f failed after 101 minutes on a machine about twice as slow. A fourth
+       attempt (``doc/attempts/ci-time-4.txt``) saves only the vectors read, splits ``detect`` in two and
+       takes 2 ns steps in ``wakeup``, ``response`` and ``supply``. On a machine as slow, the clean-clone
+       run of commit 4ccacea ended its rows at minute 94.4, and ``wakeup`` at ss_cold 29.8 minutes against the
+       30-minute time-out. Open and listed (``doc/cputime.rst``).
    * - 36
      - A replica that moves with the signal. ``threshold`` finds the comparator's trips with no signal,
        so a slip that puts part of the input on the replica gates (the common-mode divider returned to

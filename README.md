@@ -159,13 +159,15 @@ extracted core. The core takes 338.9 x 270.8 um (91 803 um2). `make layout-image
 
 ## Results
 
-All figures below come from one `signoff run signoff/rimdet.toml` of commit 5fce830 in a clean clone
-with an empty HOME (the run that `.ci/run` makes, 46.2 minutes on 8 cores). The core is drawn and
+All figures below come from one `signoff run signoff/rimdet.toml` of commit 4ccacea in a clean clone
+with an empty HOME (the run that `.ci/run` makes, on 8 cores of this session's machine, about 2.3 times
+slower than the machine of the earlier runs; its time is in `doc/cputime.rst`). The core is drawn and
 extracted, and the other blocks are on the schematic with estimated wire loads. Levels are peak
 differential at the pins. The mismatch figures are over 20 fixed-seed samples. The fast, hot corner
-runs VDDA at 1.98 V with VDDD at 1.62 V. That run failed only because the pending row of the no-input
-set margin had nothing left under it. The row was removed, and the clean-clone run of commit 7b552f2
-(45.4 minutes) passes with the same figures in every row (see the end of this section).
+runs VDDA at 1.98 V with VDDD at 1.62 V. The threshold benches see the netlist of commit 5fce830, and
+their rows give the same figures as its run. `wakeup`, `response` and `supply` take steps of at most
+2 ns from commits d73a454 and 4ccacea, which moved the response by up to 0.06 us and the loss after a
+400 mV sine by about 0.1 us against 1 ns steps (commit bc484d4).
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -179,12 +181,12 @@ set margin had nothing left under it. The row was removed, and the clean-clone r
 | Hysteresis, nominal (dB) | 3.17 | 3.07 | 3.17 | 2 to 6 |
 | Excess current at the clear level, share of quiescent (%) | 4.8 | 7.3 | 2.9 | |
 | Detect decisions right (1 = all) | 1 | 1 | 1 | 1 |
-| Response, up / down (us) | 0.81 / 1.85 | 0.90 / 1.87 | 0.86 / 1.91 | 3 |
+| Response, up / down (us) | 0.82 / 1.80 | 0.84 / 1.82 | 0.90 / 1.85 | 3 |
 | LOS edges in the response run | 2 | 2 | 2 | exactly 2 |
-| Wake-up to a valid output (us) | 4.45 | 4.45 | 4.45 | 5 |
+| Wake-up to a valid output, sine 3 dB above the clear level from before EN (us) | 4.445 | 4.445 | 4.445 | 5 |
 | LOS clearings in wake-up, 2 dB below clear | 0 | 0 | 0 | 0 |
-| LOS setting after a 400 mV sine stops (us) | 3.76 | 4.44 | 3.59 | 3 (open) |
-| Active current, idle / 400 mV input (uA) | 32.1 / 47.6 | 28.9 / 40.5 | 34.9 / 46.3 | 200 at tt |
+| LOS setting after a 400 mV sine stops (us) | 3.62 | 4.40 | 3.50 | 3 (open) |
+| Active current, idle / 400 mV input (uA) | 32.2 / 47.4 | 29.2 / 40.7 | 34.9 / 46.0 | 200 at tt |
 | Power-down current, VDDA (uA) | 0.16 | 0.33 | 0.10 | 2 at ff_hot |
 | Phase margin of the precharge drivers (degrees) | 66.9 | 68.9 | 65.7 | at least 45 |
 | Model clear level against the transistors' (dB) | 0.27 | 0.25 | 0.25 | at most 1 |
@@ -209,8 +211,8 @@ were each caught.
 
 `doc/datasheet.rst` gives these rows with their minimum, typical and maximum, and the curves, for the chip team.
 
-The run of commit 7b552f2 ends with SIGNOFF PASS for `signoff/rimdet_core.toml` (DRC, LVS and the
-core's own row) and SIGNOFF OPEN for `signoff/rimdet.toml`, 26 of 27 spec items met and the one miss,
+The run of commit 4ccacea ends with SIGNOFF PASS for `signoff/rimdet_core.toml` (DRC, LVS and the
+core's own row) and, in its spec check, 27 of 28 items met for `signoff/rimdet.toml`, the one miss,
 `full_swing_loss_time`, on the pending list. Over the 20 samples
 the hysteresis runs from 2.35 to 4.55 dB at ff_hot, 2.47 to 3.96 dB at tt and 2.50 to 3.62 dB at
 ss_cold. The specification holds the hysteresis at every corner, not over mismatch.
@@ -223,7 +225,8 @@ project row `wakeup_time_hot_slow` in CI. The time LOS takes to
 set after the largest input is open after three recorded attempts.
 
 Rows that are not met yet are listed in `signoff/pending` with their reasons, with one open item of the
-project: CI takes longer than its 30-minute aim (`doc/cputime.rst`). `doc/design_review.rst` holds the review of the plan with each
+project: CI takes longer than its 30-minute aim, and on a machine as slow as this session's its longest
+jobs end less than two minutes inside signoff's 30-minute time-out (`doc/cputime.rst`). `doc/design_review.rst` holds the review of the plan with each
 fault's test and result, and `doc/failures.rst` the design failures met so far.
 
 ![LOS against amplitude](doc/los_sweep.png)
