@@ -38,7 +38,8 @@ Job                                           tt      ss_cold  ff_hot  start
 ============================================  ======  =======  ======  =====
 
 The rows ended at minute 94.4 (signoff's spec check, 27 of 28 items met, the miss on the pending list),
-and the planted faults ran after them. Its longest jobs, ``wakeup`` at ss_cold (29.8 minutes) and
+and the planted faults after them took 10.0 minutes; the whole ``.ci/run`` took 106.0 minutes and
+exited 0. Its longest jobs, ``wakeup`` at ss_cold (29.8 minutes) and
 at tt (28.7), ended less than two minutes inside signoff's
 30-minute time-out, which is not the margin that the project asks for; it stays listed. ``powerup``
 took 22.8 to 26.4 minutes and ``response`` 21.2 to 25.3. In the run of commit d73a454, with 1 ns steps in

@@ -392,7 +392,7 @@ failing case, its severity, the fix, and the test or run that covers it with its
        CI run of commit e66799f failed after 101 minutes on a machine about twice as slow. A fourth
        attempt (``doc/attempts/ci-time-4.txt``) saves only the vectors read, splits ``detect`` in two and
        takes 2 ns steps in ``wakeup``, ``response`` and ``supply``. On a machine as slow, the clean-clone
-       run of commit 4ccacea ended its rows at minute 94.4, and ``wakeup`` at ss_cold 29.8 minutes against the
+       run of commit 4ccacea took 106.0 minutes (rows 94.4), and ``wakeup`` at ss_cold 29.8 minutes against the
        30-minute time-out. Open and listed (``doc/cputime.rst``).
    * - 36
      - A replica that moves with the signal. ``threshold`` finds the comparator's trips with no signal,

@@ -161,7 +161,7 @@ extracted core. The core takes 338.9 x 270.8 um (91 803 um2). `make layout-image
 
 All figures below come from one `signoff run signoff/rimdet.toml` of commit 4ccacea in a clean clone
 with an empty HOME (the run that `.ci/run` makes, on 8 cores of this session's machine, about 2.3 times
-slower than the machine of the earlier runs; its time is in `doc/cputime.rst`). The core is drawn and
+slower than the machine of the earlier runs; 106.0 minutes, `doc/cputime.rst`). The core is drawn and
 extracted, and the other blocks are on the schematic with estimated wire loads. Levels are peak
 differential at the pins. The mismatch figures are over 20 fixed-seed samples. The fast, hot corner
 runs VDDA at 1.98 V with VDDD at 1.62 V. The threshold benches see the netlist of commit 5fce830, and
@@ -212,8 +212,9 @@ were each caught.
 `doc/datasheet.rst` gives these rows with their minimum, typical and maximum, and the curves, for the chip team.
 
 The run of commit 4ccacea ends with SIGNOFF PASS for `signoff/rimdet_core.toml` (DRC, LVS and the
-core's own row) and, in its spec check, 27 of 28 items met for `signoff/rimdet.toml`, the one miss,
-`full_swing_loss_time`, on the pending list. Over the 20 samples
+core's own row) and SIGNOFF OPEN for `signoff/rimdet.toml`, 27 of 28 spec items met and the one miss,
+`full_swing_loss_time`, on the pending list; the three planted faults were caught. It took 106.0
+minutes. Over the 20 samples
 the hysteresis runs from 2.35 to 4.55 dB at ff_hot, 2.47 to 3.96 dB at tt and 2.50 to 3.62 dB at
 ss_cold. The specification holds the hysteresis at every corner, not over mismatch.
 
