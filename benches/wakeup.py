@@ -26,7 +26,7 @@ def main():
     # with no input wait for this corner's threshold run.
     with ThreadPoolExecutor(max_workers=4) as pool:
         level = pool.submit(threshold.measure, folder, vdd)
-        runs = {}
+        runs, enables = {}, {"wakeup_idle": ENABLE}
         if not time_only:
             runs["wakeup_idle"] = pool.submit(bench_run.simulate, "wakeup.sp", folder, name="wakeup_idle")
 
@@ -40,6 +40,7 @@ def main():
                      for index in range(2)]
             cases += [(f"wakeup_sine_{phase}", {"amp": below, "phase": phase}) for phase in (0, 90)]
             for name, values in cases:
+                enables[name] = values.get("enable", ENABLE)
                 runs[name] = pool.submit(bench_run.simulate, "wakeup.sp", folder, name=name, **values)
         # The timed case runs past the limit, so that a late wake-up is still timed.
         strong = pool.submit(bench_run.simulate, "wakeup.sp", folder, name="wakeup_above", amp=above,
@@ -49,8 +50,6 @@ def main():
         figures = {name: run.result() for name, run in runs.items()}
 
     # the sequencer's time from EN to ready in every case, which a miscounted wake-up would move
-    enables = {name: ENABLE for name in figures}
-    enables.update({f"wakeup_prbs_{index}": ENABLE + index * 0.52e-6 for index in range(2)})
     sequence = [strong["ready_us"] - 1e6 * ENABLE]
     sequence += [values["ready_us"] - 1e6 * enables[name] for name, values in figures.items()]
     print(f"ready_earliest_us = {min(sequence):.4f}")
